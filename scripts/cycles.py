@@ -1,0 +1,123 @@
+from dataclasses import dataclass, field
+
+CYCLE_NS = 10.0
+EDGE_NS = 0.1
+
+# PHASE TABLE
+# One table for every corner, set at ss. Times in ns from the cycle's clock edge.
+PRECHARGE_OFF = (0.0, 5.0)                      # PCHB high
+WORDLINE_READ = (0.3, 2.5)
+WORDLINE_WRITE = (0.3, 4.0)
+SENSE = (2.5, 4.5)
+WRITE_ENABLE = (0.3, 4.5)
+
+PHASE_OHM = 200
+INPUT_OHM = 500
+OUTPUT_LOAD_FF = 20
+
+
+@dataclass
+class Cycle:
+    write: bool
+    address: int                                # A[4:0], A0 selects the column
+    word: int = 0                               # data in, for a write
+    trim: int = 1
+    assist: bool = True
+
+    @property
+    def row(self):
+        return self.address >> 1
+
+    @property
+    def column(self):
+        return self.address & 1
+
+
+def checkerboard(row, column):
+    """The word that the function test stores: 0xFF where row + A0 is odd, inverted in rows 7 and 8."""
+    word = 0xFF if (row + column) % 2 else 0x00
+    return word ^ 0xFF if row in (7, 8) else word
+
+
+def function_sequence():
+    addresses = [(row << 1) | column for row in (0, 7, 8, 15) for column in (0, 1)]
+    sequence = []
+    for inverse in (False, True):
+        for address in addresses:
+            word = checkerboard(address >> 1, address & 1) ^ (0xFF if inverse else 0)
+            sequence.append(Cycle(True, address, word))
+        for address in addresses:
+            word = checkerboard(address >> 1, address & 1) ^ (0xFF if inverse else 0)
+            sequence.append(Cycle(False, address, word))
+    return sequence
+
+
+@dataclass
+class Waveform:
+    """A logic signal as (time in ns, level 0 or 1) corners, with finite edges."""
+    points: list = field(default_factory=lambda: [(0.0, 0)])
+
+    def level(self):
+        return self.points[-1][1]
+
+    def set(self, time, level):
+        if level == self.level():
+            return
+        if time < self.points[-1][0]:
+            raise ValueError(f"edge at {time} ns overlaps the previous one")
+        if time > self.points[-1][0]:
+            self.points.append((time, 1 - level))
+        self.points.append((time + EDGE_NS, level))
+
+    def pwl(self):
+        words = []
+        for time, level in self.points:
+            words.append(f"{time:g}n {'{vdd}' if level else '0'}")
+        return "pwl(" + " ".join(words) + ")"
+
+
+def waveforms(sequence):
+    """Every bench-driven input of the macro over a sequence of cycles."""
+    names = ["PCHB", "WLEN", "SAE", "WREN", "NBLEN", "TRIM0", "TRIM1"]
+    names += [f"A{k}" for k in range(5)] + [f"DIN{k}" for k in range(8)]
+    signals = {name: Waveform() for name in names}
+    for index, cycle in enumerate(sequence):
+        start = index * CYCLE_NS
+        for k in range(5):
+            signals[f"A{k}"].set(start, (cycle.address >> k) & 1)
+        for k in range(8):
+            signals[f"DIN{k}"].set(start, (cycle.word >> k) & 1 if cycle.write else signals[f"DIN{k}"].level())
+        signals["NBLEN"].set(start, int(cycle.assist))
+        signals["TRIM0"].set(start, cycle.trim & 1)
+        signals["TRIM1"].set(start, (cycle.trim >> 1) & 1)
+        wordline = WORDLINE_WRITE if cycle.write else WORDLINE_READ
+        pulses = [("PCHB", PRECHARGE_OFF), ("WLEN", wordline)]
+        pulses.append(("WREN", WRITE_ENABLE) if cycle.write else ("SAE", SENSE))
+        for name, (rise, fall) in pulses:
+            signals[name].set(start + rise, 1)
+            signals[name].set(start + fall, 0)
+    return signals
+
+
+def source_cards(sequence, static=None):
+    """Sources with their series resistance, one per macro input; static inputs stay at 0 or vdd."""
+    cards = []
+    for name, wave in waveforms(sequence).items():
+        node = name.lower()
+        ohm = PHASE_OHM if name in ("PCHB", "WLEN", "SAE", "WREN") else INPUT_OHM
+        if static and name in static:
+            cards.append(f"V{node} {node}_source 0 {'{vdd}' if static[name] else '0'}")
+        elif len(wave.points) == 1:
+            cards.append(f"V{node} {node}_source 0 0")
+        else:
+            cards.append(f"V{node} {node}_source 0 {wave.pwl()}")
+        cards.append(f"R{node} {node}_source {node} {ohm}")
+    return cards
+
+
+def macro_instance():
+    pins = [f"a{k}" for k in range(5)] + [f"din{k}" for k in range(8)] + [f"dout{k}" for k in range(8)]
+    pins += ["wlen", "pchb", "sae", "wren", "nblen", "trim0", "trim1", "vdd", "0"]
+    cards = ["Xdut " + " ".join(pins) + " terneg"]
+    cards += [f"Cdout{k} dout{k} 0 {OUTPUT_LOAD_FF}f" for k in range(8)]
+    return cards
