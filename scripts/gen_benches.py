@@ -32,6 +32,14 @@ def supply_half():
     return ["meas tran supply avg v(vdd) from=0.5n to=1n", "let half = supply / 2"]
 
 
+def finished(sequence, figures):
+    """Print the figures only if the transient reached its end; a run cut short prints none."""
+    end = len(sequence) * CYCLE_NS - 0.01
+    return ["let t_end = time[length(time) - 1]",
+            f"if t_end > {end:g}e-9", f"  print {figures}", "else",
+            '  echo "transient stopped early, no figure"', "end"]
+
+
 def nbl_measures(index, line, tag=""):
     """Level on the pulled-down line of a write cycle, the fire and far-wordline times."""
     begin, end = index * CYCLE_NS, (index + 1) * CYCLE_NS
@@ -49,7 +57,7 @@ def function_deck():
     sequence = function_sequence()
     lines = header("Terneg function: checkerboard and inverse over eight addresses", sequence)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{k})" for k in range(8)),
-              f"tran 20p {stop(sequence)}"] + supply_half() + ["let bit_errors = 0"]
+              f"tran 0.1n {stop(sequence)}"] + supply_half() + ["let bit_errors = 0"]
     for index, cycle in enumerate(sequence):
         if cycle.write:
             continue
@@ -59,7 +67,7 @@ def function_deck():
             expected_one = (cycle.word >> bit) & 1
             lines.append(f"meas tran {name} find v(dout{bit}) at={sample}")
             lines.append(f"let bit_errors = bit_errors + ({name} {'lt' if expected_one else 'gt'} half)")
-    lines += ["print bit_errors", ".endc", ".end", ""]
+    lines += finished(sequence, "bit_errors") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -77,7 +85,7 @@ def nbl_deck():
         "let level_1ns_mv = level_late * 1000",
         "let fire_minus_wl_ps = (t_fire - t_wl) * 1e12",
         "let fire_high_mv = fire_high * 1000",
-        "print level_mv level_1ns_mv fire_minus_wl_ps fire_high_mv",
+        *finished(sequence, "level_mv level_1ns_mv fire_minus_wl_ps fire_high_mv"),
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -97,8 +105,8 @@ def nbl_trim_deck():
     for k in (1, 2):
         lines += [f"if step{k} < step_min_mv", f"  let step_min_mv = step{k}", "end",
                   f"if step{k} > step_max_mv", f"  let step_max_mv = step{k}", "end"]
-    lines += ["print level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv",
-              ".endc", ".end", ""]
+    lines += finished(sequence, "level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -117,7 +125,7 @@ def access_deck():
             name = f"t_c{index}_b{bit}"
             lines += [f"meas tran {name} when v(dout{bit})=half cross=1 from={begin:g}n to={end:g}n",
                       f"if {name} - {begin:g}e-9 > access", f"  let access = {name} - {begin:g}e-9", "end"]
-    lines += ["let access_ns = access * 1e9", "print access_ns", ".endc", ".end", ""]
+    lines += ["let access_ns = access * 1e9"] + finished(sequence, "access_ns") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -128,7 +136,7 @@ def energy_deck():
     lines = header("Terneg energy per write, every bit of the word flipped", sequence)
     lines += [".control", "save v(vdd) i(vsupply)", f"tran 10p {stop(sequence)}"] + supply_half()
     lines += [f"meas tran charge integ i(vsupply) from={start_of(1)} to={start_of(2)}",
-              "let write_pj = -charge * supply * 1e12", "print write_pj", ".endc", ".end", ""]
+              "let write_pj = -charge * supply * 1e12"] + finished(sequence, "write_pj") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -151,13 +159,17 @@ def write_margin_deck():
         ".nodeset v(xmargin.q)={vdd} v(xmargin.qb)=0", "",
         ".control", f"save v(vdd) v({NBL_LINE[1]}) v({FAR_WORDLINE}) v({FIRE_NODE}) v(xmargin.q)",
         f"tran 5p {stop(sequence)}"] + supply_half() + nbl_measures(1, NBL_LINE[1])
+    end = len(sequence) * CYCLE_NS - 0.01
     lines += [
+        "let t_end = time[length(time) - 1]",
+        "set tran_end = $&t_end",
         "alter vbl_margin = $&level",
         "dc vwl_margin 0 2 2m",
         "meas dc wl_flip when v(xmargin.q)=$&half fall=1",
         "let margin_mv = (supply - wl_flip) * 1000",
         "let nbl_mv = level * 1000",
-        "print margin_mv nbl_mv",
+        f"if $tran_end > {end:g}e-9", "  print margin_mv nbl_mv", "else",
+        '  echo "transient stopped early, no figure"', "end",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
