@@ -57,8 +57,7 @@ def check_inverting(name, vin, out):
     span = vin[-1] - vin[0]
     if out[0] - out[-1] < 0.5 * span:
         raise SnmError(f"{name} does not invert: {out[0]:.3f} V at the start, {out[-1]:.3f} V at the end")
-    highest_so_far = np.maximum.accumulate(out[::-1])[::-1]
-    rise = np.max(out - highest_so_far[np.r_[1:len(out), len(out) - 1]])
+    rise = np.max(out - np.minimum.accumulate(out))      # largest climb above an earlier point
     if rise > RISE_ALLOWED * span:
         raise SnmError(f"{name} rises by {1e3 * rise:.1f} mV along the sweep")
 

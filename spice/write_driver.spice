@@ -62,16 +62,22 @@ Xcfg1   cfg1_b cfg1 VDD VSS inv
 Xcfg2_b NBLEN TRIM1 cfg2_b VDD VSS nand2
 Xcfg2   cfg2_b cfg2 VDD VSS inv
 
+* REPLICA WORDLINE DELAY
+* Two gates after the far end of WLR, so that the data-line charge that the drivers dump
+* into NVSS at WREN has drained through the clamp before the clamp opens.
+Xwlr_d1 WLRF   wlr_d1 VDD VSS inv
+Xwlr_d  wlr_d1 wlr_d  VDD VSS inv wn=0.84 wp=1.68
+
 * NVSS CLAMP
-* Opens one gate after the far end of the replica wordline, two gates before the fire
-* node falls. It carries the write current of all eight bits before the fire.
-Xclamp_g WREN NBLEN WLRF clamp_g VDD VSS nand3 wn=3 wp=2
+* Opens one gate after the delayed replica edge, two gates before the fire node falls.
+* It carries the write current of all eight bits before the fire.
+Xclamp_g WREN NBLEN wlr_d clamp_g VDD VSS nand3 wn=3 wp=2
 Xclamp nvss clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=33 ps=44
 
 * FIRE TIMING
 * The fire node must be up before the far wordline arrives, so WREN reaches it in two
 * gates from the column control's buffer.
-Xwlr_b WLRF wlr_b VDD VSS inv wn=0.84 wp=1.68
+Xwlr_b wlr_d wlr_b VDD VSS inv wn=0.84 wp=1.68
 Xfire0_b WREN NBLEN wlr_b fire0_b VDD VSS nand3 wn=3 wp=2
 Xfire1_b WREN cfg1  wlr_b fire1_b VDD VSS nand3 wn=3 wp=2
 Xfire2_b WREN cfg2  wlr_b fire2_b VDD VSS nand3 wn=3 wp=2
@@ -87,15 +93,11 @@ Xunit2b fire2_b nvss VDD VSS nbl_unit
 
 * BALLAST
 * Same unit as the coupling capacitors, so the coupling ratio tracks the MIM corner.
-* It sets the decay time of NVSS into the written cells to about 0.5 ns.
+* The data lines, bitlines and driver junctions on NVSS already come to about 0.8 pF
+* (the NVSS step over the fire swing in the nbl bench), so two units bring C_t to about
+* 1.1 pF and the decay time into the written cells to about 0.5 ns.
 Xballast0 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast1 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast2 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast3 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast4 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast5 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast6 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast7 nvss VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * NVSS rail wire estimate, 40 um of met3 across the eight slices
 Cnvss_wire nvss VSS 8f
