@@ -130,7 +130,7 @@ def nbl_trim_deck():
     lines = column_header("Terneg NBL level against trim code, column bench", sequence)
     lines += [".control", f"save v(vdd) v({COLUMN_NBL_LINE[0]}) v({COLUMN_NBL_LINE[1]}) "
               f"v({COLUMN_FAR_WORDLINE}) v({COLUMN_FIRE_NODE})",
-              f"tran 5p {stop(sequence)}"] + supply_half()
+              f"tran 10p {stop(sequence)}"] + supply_half()
     for code in range(4):
         word = sequence[code + 1].word
         lines += nbl_measures(code + 1, COLUMN_NBL_LINE[word & 1], f"_code{code}",
@@ -178,6 +178,9 @@ def energy_deck():
 
 # WRITE MARGIN
 
+MARGIN_STOP_NS = 15.0
+
+
 def write_margin_deck():
     sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF)]
     lines = column_header("Terneg wordline-sweep write margin with this sample's NBL level, column bench", sequence)
@@ -194,17 +197,30 @@ def write_margin_deck():
         "Xmargin bl_margin blb_margin wl_margin vdd 0 bitcell",
         ".nodeset v(xmargin.q)={vdd} v(xmargin.qb)=0", "",
         ".control", f"save v(vdd) v({COLUMN_NBL_LINE[1]}) v({COLUMN_FAR_WORDLINE}) v({COLUMN_FIRE_NODE}) v(xmargin.q)",
-        f"tran 5p {stop(sequence)}"] + supply_half() + nbl_measures(1, COLUMN_NBL_LINE[1], "",
-                                                                    COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE)
-    end = len(sequence) * CYCLE_NS - 0.01
+        # 20 ps steps, and the run ends once the second write's NBL has decayed: 30 samples
+        # at two corners make this the longest bench after the function test.
+        f"tran 20p {MARGIN_STOP_NS:g}n"] + supply_half() + nbl_measures(1, COLUMN_NBL_LINE[1], "",
+                                                                        COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE)
+    end = MARGIN_STOP_NS - 0.01
     lines += [
         "let t_end = time[length(time) - 1]",
+        "* The DC sweep makes a new plot, so what it needs from the transient goes into variables.",
         "set tran_end = $&t_end",
+        "set supply_v = $&supply",
+        "set half_v = $&half",
+        "set level_v = $&level",
         "alter vbl_margin = $&level",
-        "dc vwl_margin 0 2 2m",
-        "meas dc wl_flip when v(xmargin.q)=$&half fall=1",
-        "let margin_mv = (supply - wl_flip) * 1000",
-        "let nbl_mv = level * 1000",
+        "* Coarse sweep, then 2 mV steps around the flip: each DC point solves the whole column.",
+        "dc vwl_margin 0 2 20m",
+        "meas dc wl_coarse when v(xmargin.q)=$half_v fall=1",
+        "let wl_from = wl_coarse - 0.04",
+        "let wl_to = wl_coarse + 0.02",
+        "set wl_from_v = $&wl_from",
+        "set wl_to_v = $&wl_to",
+        "dc vwl_margin $wl_from_v $wl_to_v 2m",
+        "meas dc wl_flip when v(xmargin.q)=$half_v fall=1",
+        "let margin_mv = ($supply_v - wl_flip) * 1000",
+        "let nbl_mv = $level_v * 1000",
         f"if $tran_end > {end:g}e-9", "  print margin_mv nbl_mv", "else",
         '  echo "transient stopped early, no figure"', "end",
         ".endc", ".end", ""]
@@ -229,12 +245,13 @@ def vmin_deck():
             name = f"q_c{index}_b{bit}"
             checks += [f"  let d_{name} = v({cell}.q) - v({cell}.qb)",
                        f"  meas tran {name} find d_{name} at={sample}",
-                       f"  let wrong = wrong + ({name} {'lt' if (cycle.word >> bit) & 1 else 'gt'} 0)"]
+                       # a bit counts as written only with its nodes at least half the supply apart
+                       f"  let wrong = wrong + ({name} {'lt half' if (cycle.word >> bit) & 1 else 'gt -half'})"]
     end = len(sequence) * CYCLE_NS - 0.01
     trial = ["  alterparam vdd = $trial", "  reset", f"  tran 0.1n {stop(sequence)}",
              "  let t_end = time[length(time) - 1]",
              f"  if t_end < {end:g}e-9", '    echo "transient stopped early at $trial V"', "    set complete = 0", "  end",
-             "  let wrong = 0"] + checks
+             "  let half = $trial / 2", "  let wrong = 0"] + checks
     lines += [".control", "save " + " ".join(f"v({cell}.q) v({cell}.qb)" for cell in cells),
               "set complete = 1", f"set trial = {VMIN_HIGH}"] + trial + [
               "if wrong > 0", f'  echo "write fails at {VMIN_HIGH} V"', "  set complete = 0", "end",
