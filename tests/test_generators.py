@@ -1,0 +1,157 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cycles  # noqa: E402
+import gen_array  # noqa: E402
+import gen_benches  # noqa: E402
+
+
+def instances(text, pattern):
+    return [line for line in text.splitlines() if re.match(pattern, line)]
+
+
+# ARRAY
+
+def test_array_holds_the_critical_rows_and_loads():
+    text = gen_array.build(full=False)
+    assert len(instances(text, r"Xcell_r")) == 4 * 16
+    assert len(instances(text, r"Xload_r")) == 12 * 16 * 2
+    assert len(instances(text, r"Xdummy_c")) == 16 * 2
+    rows = {int(m) for m in re.findall(r"^Xcell_r(\d+)_", text, re.M)}
+    assert rows == {0, 7, 8, 15}
+
+
+def test_full_array_has_every_cell():
+    text = gen_array.build(full=True)
+    assert ".subckt array_full " in text
+    assert len(instances(text, r"Xcell_r")) == 256
+    assert not instances(text, r"Xload_r")
+
+
+def test_far_cell_sits_at_the_far_ends():
+    text = gen_array.build(full=False)
+    assert "Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 VDD VSS bitcell" in text
+    assert "Xcell_r0_c0 bl0_s0 blb0_s0 wl0_s0 VDD VSS bitcell" in text
+    assert re.search(r"^Rwlr_3 wlr_s2 WLRF ", text, re.M)
+
+
+def test_wire_segments_follow_the_cell_pitch():
+    text = gen_array.build(full=False)
+    # 16 cells of 1.6 um in four pieces: 6.4 um of 0.14 um met2 at 0.125 ohm/sq, 0.12 fF/um
+    resistance = float(re.search(r"^Rbl0_0 BL0 bl0_s0 (\S+)", text, re.M).group(1))
+    capacitance = float(re.search(r"^Cbl0_0 bl0_s0 VSS (\S+)f", text, re.M).group(1))
+    assert resistance == pytest.approx(6.4 * 0.125 / 0.14, rel=0.01)
+    assert capacitance == pytest.approx(6.4 * 0.12, rel=0.01)
+    # wordline pieces are 9.6 um long
+    capacitance = float(re.search(r"^Cwl3_0 wl3_s0 VSS (\S+)f", text, re.M).group(1))
+    assert capacitance == pytest.approx(0.96, rel=0.01)
+
+
+def test_column_load_merges_fifteen_rows_per_bitline():
+    text = gen_array.build_column()
+    assert len(instances(text, r"Xcell_r15_c")) == 16
+    widths = [float(w) for w in re.findall(r"^Xload_s\d_c3_l bl3_s\d \S+ \S+ \S+ \S+ w=(\S+)", text, re.M)]
+    assert widths == pytest.approx([1.68, 1.68, 1.68, 1.26])
+    assert sum(widths) == pytest.approx(15 * 0.42)
+
+
+def test_every_device_has_junctions():
+    for text in (gen_array.build(full=False), gen_array.build_column()):
+        for line in instances(text, r"X\S+ .*sky130_fd_pr__nfet_01v8"):
+            assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
+
+
+def test_missing_output_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        gen_array.main(["--out", str(tmp_path / "none")])
+
+
+# PATTERN AND PHASES
+
+def test_checkerboard_words():
+    assert cycles.checkerboard(0, 0) == 0x00
+    assert cycles.checkerboard(0, 1) == 0xFF
+    assert cycles.checkerboard(7, 0) == 0x00        # odd row, inverted
+    assert cycles.checkerboard(8, 0) == 0xFF        # even row, inverted
+    assert cycles.checkerboard(15, 1) == 0x00
+
+
+def test_rows_that_differ_only_in_a4_hold_opposite_words():
+    for column in (0, 1):
+        assert cycles.checkerboard(0, column) ^ cycles.checkerboard(8, column) == 0xFF
+        assert cycles.checkerboard(7, column) ^ cycles.checkerboard(15, column) == 0xFF
+
+
+def test_function_sequence_order():
+    sequence = cycles.function_sequence()
+    assert len(sequence) == 32
+    assert [c.write for c in sequence] == [True] * 8 + [False] * 8 + [True] * 8 + [False] * 8
+    assert sequence[0].address == 0 and sequence[7].address == 31
+    assert sequence[16].word == sequence[0].word ^ 0xFF
+    assert all(c.trim == 1 and c.assist for c in sequence)
+
+
+def test_waveform_edges():
+    wave = cycles.Waveform()
+    wave.set(1.0, 1)
+    wave.set(3.0, 0)
+    assert wave.pwl() == "pwl(0n 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)"
+
+
+def test_waveform_overlapping_edge_fails():
+    wave = cycles.Waveform()
+    wave.set(1.0, 1)
+    with pytest.raises(ValueError):
+        wave.set(1.05, 0)
+
+
+def test_write_and_read_phases():
+    signals = cycles.waveforms([cycles.Cycle(True, 30, 0xFF), cycles.Cycle(False, 30)])
+    assert signals["WREN"].points[1:3] == [(0.3, 0), (0.4, 1)]
+    assert (4.5, 1) in signals["WREN"].points and (4.6, 0) in signals["WREN"].points
+    assert (12.5, 0) in signals["SAE"].points and (12.6, 1) in signals["SAE"].points
+    assert all(time < 10 for time, _ in signals["WREN"].points)
+
+
+# BENCHES
+
+def test_function_deck_expects_each_word():
+    deck = gen_benches.function_deck()
+    reads = re.findall(r"^meas tran dout_c(\d+)_b(\d) find v\(dout\d\) at=(\S+)n", deck, re.M)
+    assert len(reads) == 16 * 8
+    # cycle 8 reads row 0, A0 = 0, which holds 0x00; cycle 9 reads 0xFF
+    assert "let bit_errors = bit_errors + (dout_c8_b0 gt half)" in deck
+    assert "let bit_errors = bit_errors + (dout_c9_b0 lt half)" in deck
+    assert "let bit_errors = bit_errors + (dout_c24_b0 lt half)" in deck
+    assert ("8", "0", "89.5") in reads
+
+
+def test_trim_deck_flips_the_cell_at_every_code():
+    deck = gen_benches.nbl_trim_deck()
+    lines = re.findall(r"meas tran level_code(\d) min v\((\S+)\)", deck)
+    assert lines == [("0", "xload.blb14_s3"), ("1", "xload.bl14_s3"), ("2", "xload.blb14_s3"), ("3", "xload.bl14_s3")]
+    assert "let step0 = level_code0_mv - level_code1_mv" in deck
+
+
+def test_decks_print_only_after_a_complete_transient():
+    for build in (gen_benches.function_deck, gen_benches.nbl_deck, gen_benches.access_deck):
+        deck = build()
+        guard = deck.index("let t_end = time[length(time) - 1]")
+        assert deck.index("  print ", guard) > guard
+        assert "print" not in deck[:guard].replace("set wr_vecnames", "")
+
+
+def test_vmin_counts_a_bit_only_when_resolved():
+    deck = gen_benches.vmin_deck()
+    assert "let half = $trial / 2" in deck
+    assert "(q_c0_b0 lt half)" in deck and "(q_c1_b0 gt -half)" in deck
+    assert deck.count("alterparam vdd = $trial") == 2
+
+
+def test_missing_bench_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        gen_benches.main(["--out", str(tmp_path / "none")])
