@@ -10,14 +10,15 @@ Xsae_n SAE   sae_n   VDD VSS inv wn=0.84 wp=1.68
 Xsae   sae_n sae_buf VDD VSS inv wn=1.68 wp=3.36
 
 * LATCH
-* L = 0.3 halves the threshold mismatch of the input pair against minimum length, for
-* an offset well under the 120 mV bitline split. The PMOS pair sits on VDD: with both
-* data lines precharged high it is off until the latch starts to resolve.
+* L = 0.3 doubles the input pair's gate area against minimum length, which cuts its
+* threshold mismatch by about 1.4, for an offset well under the 120 mV bitline split.
+* The PMOS pair sits on VDD: with both data lines precharged high it is off until the
+* latch starts to resolve.
 Xln_dl  DL  DLB foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.3 pd=4.58 ps=2.3
 Xln_dlb DLB DL  foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.3 pd=4.58 ps=2.3
 Xlp_dl  DL  DLB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlp_dlb DLB DL  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Foot: pulls the 30 fF data lines apart within about 200 ps at ss.
+* Foot: SAE to DOUT is about 0.5 ns at ss in the access bench, against 1 ns in the budget.
 Xfoot foot sae_buf VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3.3 ps=6.58
 
 * OUTPUT LATCH
