@@ -60,6 +60,13 @@ def bitline_wires(lines, ohm, ff):
             wire(lines, f"{side.lower()}{c}", f"{side}{c}", bitline_nodes(f"{side.lower()}{c}"), ohm, ff)
 
 
+def replica_row(lines):
+    for c in range(COLUMNS):
+        wl = wordline_nodes("wlr")[segment_of(c, COLUMNS, WL_SEGMENTS)]
+        for side in ("l", "r"):
+            lines.append(pass_gate(f"dummy_c{c}_{side}", "VSS", wl, "VSS"))
+
+
 def wire_pieces():
     """Resistance and capacitance of one wordline piece and one bitline piece."""
     per_wl_segment = COLUMNS * CELL_WIDTH_UM / WL_SEGMENTS
@@ -113,10 +120,7 @@ def build(full):
     lines.append("* REPLICA ROW")
     lines.append("* Pass-gate loads with both ends on VSS, so they invert as the real row's do and the")
     lines.append("* replica is never faster than a wordline.")
-    for c in range(COLUMNS):
-        wl = wordline_nodes("wlr")[segment_of(c, COLUMNS, WL_SEGMENTS)]
-        for side in ("l", "r"):
-            lines.append(pass_gate(f"dummy_c{c}_{side}", "VSS", wl, "VSS"))
+    replica_row(lines)
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -148,10 +152,7 @@ def build_column():
             lines.append(pass_gate(f"load_s{k}_c{c}_l", f"bl{c}_s{k}", "VSS", "VSS", rows))
             lines.append(pass_gate(f"load_s{k}_c{c}_r", f"blb{c}_s{k}", "VSS", "VDD", rows))
     lines += ["", "* REPLICA ROW"]
-    for c in range(COLUMNS):
-        wl = wordline_nodes("wlr")[segment_of(c, COLUMNS, WL_SEGMENTS)]
-        for side in ("l", "r"):
-            lines.append(pass_gate(f"dummy_c{c}_{side}", "VSS", wl, "VSS"))
+    replica_row(lines)
     lines += ["", ".ends column_load", ""]
     return "\n".join(lines)
 

@@ -9,14 +9,12 @@ FAR_ROW_EVEN = 30                               # row 15, A0 = 0: bit 7 sits in 
 NBL_LINE = {1: "xdut.xarray.blb14_s3", 0: "xdut.xarray.bl14_s3"}   # line pulled low when writing DIN
 FAR_WORDLINE = "xdut.xarray.wl15_s3"
 FIRE_NODE = "xdut.xcolumn.xdriver.xunit0a.fire"
-FAR_CELL = "xdut.xarray.xcell_r15_c14"
 
 
-# Column bench nodes: the far-row word on its bitlines, no decoder
+# Column bench nodes
 COLUMN_NBL_LINE = {1: "xload.blb14_s3", 0: "xload.bl14_s3"}
 COLUMN_FAR_WORDLINE = "xload.wl15_s3"
 COLUMN_FIRE_NODE = "xcolumn.xdriver.xunit0a.fire"
-COLUMN_FAR_CELL = "xload.xcell_r15_c14"
 
 
 def header(title, sequence, static=None):
@@ -66,9 +64,9 @@ def supply_half():
     return ["meas tran supply avg v(vdd) from=0.5n to=1n", "let half = supply / 2"]
 
 
-def finished(sequence, figures):
+def finished(stop_ns, figures):
     """Print the figures only if the transient reached its end; a run cut short prints none."""
-    end = len(sequence) * CYCLE_NS - 0.01
+    end = stop_ns - 0.01
     return ["let t_end = time[length(time) - 1]",
             f"if t_end > {end:g}e-9", f"  print {figures}", "else",
             '  echo "transient stopped early, no figure"', "end"]
@@ -101,7 +99,7 @@ def function_deck():
             expected_one = (cycle.word >> bit) & 1
             lines.append(f"meas tran {name} find v(dout{bit}) at={sample}")
             lines.append(f"let bit_errors = bit_errors + ({name} {'lt' if expected_one else 'gt'} half)")
-    lines += finished(sequence, "bit_errors") + [".endc", ".end", ""]
+    lines += finished(len(sequence) * CYCLE_NS, "bit_errors") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -119,7 +117,7 @@ def nbl_deck():
         "let level_1ns_mv = level_late * 1000",
         "let fire_minus_wl_ps = (t_fire - t_wl) * 1e12",
         "let fire_high_mv = fire_high * 1000",
-        *finished(sequence, "level_mv level_1ns_mv fire_minus_wl_ps fire_high_mv"),
+        *finished(len(sequence) * CYCLE_NS, "level_mv level_1ns_mv fire_minus_wl_ps fire_high_mv"),
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -141,7 +139,7 @@ def nbl_trim_deck():
     for k in (1, 2):
         lines += [f"if step{k} < step_min_mv", f"  let step_min_mv = step{k}", "end",
                   f"if step{k} > step_max_mv", f"  let step_max_mv = step{k}", "end"]
-    lines += finished(sequence, "level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv")
+    lines += finished(len(sequence) * CYCLE_NS, "level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -161,7 +159,7 @@ def access_deck():
             name = f"t_c{index}_b{bit}"
             lines += [f"meas tran {name} when v(dout{bit})=half cross=1 from={begin:g}n to={end:g}n",
                       f"if {name} - {begin:g}e-9 > access", f"  let access = {name} - {begin:g}e-9", "end"]
-    lines += ["let access_ns = access * 1e9"] + finished(sequence, "access_ns") + [".endc", ".end", ""]
+    lines += ["let access_ns = access * 1e9"] + finished(len(sequence) * CYCLE_NS, "access_ns") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -172,7 +170,7 @@ def energy_deck():
     lines = header("Terneg energy per write, every bit of the word flipped", sequence)
     lines += [".control", "save v(vdd) i(vsupply)", f"tran 10p {stop(sequence)}"] + supply_half()
     lines += [f"meas tran charge integ i(vsupply) from={start_of(1)} to={start_of(2)}",
-              "let write_pj = -charge * supply * 1e12"] + finished(sequence, "write_pj") + [".endc", ".end", ""]
+              "let write_pj = -charge * supply * 1e12"] + finished(len(sequence) * CYCLE_NS, "write_pj") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -295,10 +293,7 @@ def leakage_deck():
     lines += ["", ".control", "save v(vdd_cells) i(vcells) i(vprecharge)", "tran 0.1n 3n",
               "meas tran i_cells avg i(vcells) from=2n to=3n",
               "meas tran i_precharge avg i(vprecharge) from=2n to=3n",
-              "let array_na = -(i_cells + i_precharge) * 1e9",
-              "let t_end = time[length(time) - 1]",
-              "if t_end > 2.99e-9", "  print array_na", "else", '  echo "transient stopped early, no figure"', "end",
-              ".endc", ".end", ""]
+              "let array_na = -(i_cells + i_precharge) * 1e9"] + finished(3.0, "array_na") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
