@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists benches build generated-clean function signoff test clean
+.PHONY: all tables netlists benches build generated-clean function signoff crossings test layout clean
 
 all: build
 
@@ -19,16 +19,24 @@ benches:
 
 build: netlists benches
 
+# WRITE COLUMN LAYOUT, written under build/ only
+layout:
+	$(PYTHON) scripts/layout/write_column.py
+
 # The committed outputs must be what their generators write now.
 generated-clean: tables build
 	git diff --exit-code -- scripts/tables spice bench
 
 # MAIN JOB: the whole macro writes and reads the pattern at the typical corner
-function: build
+function: build layout
 	signoff sim signoff/terneg.toml function --corner tt
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# CROSSINGS, outside CI: each block's shortest bench at the pairings no corner reaches
+crossings: build layout
+	scripts/run_crossings.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

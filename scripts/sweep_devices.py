@@ -21,15 +21,14 @@ PFET = "sky130_fd_pr__pfet_01v8"
 DIFFUSION_UM = 0.29  # source and drain extension for ad/as/pd/ps
 
 # name, model section, VDD, temperature
-# The kit's sf section gives a faster nfet and a slower pfet than tt, and fs the
-# reverse, which is opposite to the corner list at the top of the library. The
-# section names are used as given, so read the sf and fs rows with that in mind.
+# Corners are named NMOS first. The kit's skewed sections are the other way round (its sf
+# section gives a faster nfet and a slower pfet than tt), so sf takes the kit's fs section.
 CORNERS = [
     ("tt", "tt", 1.80, 25.0),
     ("ss", "ss", 1.50, 0.0),
     ("ff", "ff", 1.95, 70.0),
-    ("sf", "sf", 1.50, 0.0),
-    ("fs", "fs", 1.95, 70.0),
+    ("sf", "fs", 1.50, 0.0),
+    ("fs", "sf", 1.95, 70.0),
     ("ss_hot", "ss", 1.50, 70.0),
 ]
 

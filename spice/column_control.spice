@@ -1,0 +1,166 @@
+.include gates.spice
+
+* One I/O bit's write gates: the pull-down of the side to be written low, in the
+* selected column only.
+.subckt write_gate DIN WSELB_EVEN WSELB_ODD WBL_EVEN WBLB_EVEN WBL_ODD WBLB_ODD VDD VSS
+Xdin_n DIN   din_n VDD VSS inv
+Xdin_t din_n din_t VDD VSS inv
+Xbl_even  din_t WSELB_EVEN WBL_EVEN  VDD VSS nor2 wn=0.42 wp=0.84
+Xblb_even din_n WSELB_EVEN WBLB_EVEN VDD VSS nor2 wn=0.42 wp=0.84
+Xbl_odd   din_t WSELB_ODD  WBL_ODD   VDD VSS nor2 wn=0.42 wp=0.84
+Xblb_odd  din_n WSELB_ODD  WBLB_ODD  VDD VSS nor2 wn=0.42 wp=0.84
+.ends write_gate
+
+* Logic of the column periphery, with the wire estimates of every line that it runs
+* into the drawn write column.
+.subckt column_control PCHB SAE WREN A0 NBLEN TRIM0 TRIM1 WLRF DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
++ PCHB_BUF SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
++ CLAMP_G FIRE0_B FIRE1_B FIRE2_B CHG0_B CHG1_B CHG2_B VDD VSS
+
+* PHASE BUFFERS
+* PCHB drives 30 um of precharge PMOS gate across the eight slices (about 50 fF).
+Xpchb_n PCHB    pchb_n   VDD VSS inv wn=0.84 wp=1.68
+Xpchb   pchb_n  PCHB_BUF VDD VSS inv wn=2 wp=4
+Xwren_n WREN    wren_n   VDD VSS inv wn=1.26 wp=2.52
+Xwren   wren_n  wren_buf VDD VSS inv wn=2 wp=4
+Xwren_w wren_n  wren_write VDD VSS inv wn=2 wp=4
+Xsae_n  SAE     sae_n    VDD VSS inv wn=0.84 wp=1.68
+Xa0_n   A0      a0_n     VDD VSS inv wn=0.84 wp=1.68
+Xa0     a0_n    a0_buf   VDD VSS inv wn=0.84 wp=1.68
+
+* READ SELECT
+* Decoded A0, open from PCHB rising to SAE in a read. A write holds the mux closed until
+* the next precharge is over, so that neither the write nor the bitlines it leaves low
+* discharge the data lines. WREN also closes it directly, ahead of the write gates.
+Xhold     wren_n hold_n hold   VDD VSS nand2
+Xhold_n   PCHB   hold   hold_n VDD VSS nand2
+Xblock    hold_n PCHB   block  VDD VSS nand2
+Xread_ok  WREN   block  read_ok VDD VSS nor2
+Xselb_even a0_n   sae_n read_ok SELB_EVEN VDD VSS nand3 wn=2 wp=2
+Xselb_odd  a0_buf sae_n read_ok SELB_ODD  VDD VSS nand3 wn=2 wp=2
+Xsel_even  SELB_EVEN SEL_EVEN VDD VSS inv wn=1 wp=2
+Xsel_odd   SELB_ODD  SEL_ODD  VDD VSS inv wn=1 wp=2
+
+* WRITE SELECT
+* WREN has its own buffer here, off the generator's load, so that the written bitlines
+* are low before the far wordline rises. Each line drives sixteen NOR2 inputs.
+Xwselb_even wren_write a0_n   wselb_even VDD VSS nand2 wn=3 wp=2
+Xwselb_odd  wren_write a0_buf wselb_odd  VDD VSS nand2 wn=3 wp=2
+
+* WRITE GATES
+Xgate0 DIN0 wselb_even wselb_odd WBL0 WBLB0 WBL1 WBLB1 VDD VSS write_gate
+Xgate1 DIN1 wselb_even wselb_odd WBL2 WBLB2 WBL3 WBLB3 VDD VSS write_gate
+Xgate2 DIN2 wselb_even wselb_odd WBL4 WBLB4 WBL5 WBLB5 VDD VSS write_gate
+Xgate3 DIN3 wselb_even wselb_odd WBL6 WBLB6 WBL7 WBLB7 VDD VSS write_gate
+Xgate4 DIN4 wselb_even wselb_odd WBL8 WBLB8 WBL9 WBLB9 VDD VSS write_gate
+Xgate5 DIN5 wselb_even wselb_odd WBL10 WBLB10 WBL11 WBLB11 VDD VSS write_gate
+Xgate6 DIN6 wselb_even wselb_odd WBL12 WBLB12 WBL13 WBLB13 VDD VSS write_gate
+Xgate7 DIN7 wselb_even wselb_odd WBL14 WBLB14 WBL15 WBLB15 VDD VSS write_gate
+
+* ASSIST CONFIGURATION
+* Static for the cycle, so it is decoded here and kept out of the fire path.
+Xcfg1_b NBLEN TRIM0 cfg1_b VDD VSS nand2
+Xcfg1   cfg1_b cfg1 VDD VSS inv
+Xcfg2_b NBLEN TRIM1 cfg2_b VDD VSS nand2
+Xcfg2   cfg2_b cfg2 VDD VSS inv
+
+* REPLICA WORDLINE DELAY
+* Six gates after the far end of WLR, so that the written bitlines have dumped their
+* charge through the NVSS clamp before it opens.
+Xwlr_d1 WLRF   wlr_d1 VDD VSS inv
+Xwlr_d2 wlr_d1 wlr_d2 VDD VSS inv
+Xwlr_d3 wlr_d2 wlr_d3 VDD VSS inv
+Xwlr_d4 wlr_d3 wlr_d4 VDD VSS inv
+Xwlr_d5 wlr_d4 wlr_d5 VDD VSS inv
+Xwlr_d  wlr_d5 wlr_d  VDD VSS inv wn=0.84 wp=1.68
+
+* NVSS CLAMP GATE
+* Opens one gate after the delayed replica edge, two gates before the fire node falls.
+Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=3 wp=2
+
+* FIRE TIMING
+Xwlr_b wlr_d wlr_b VDD VSS inv wn=0.84 wp=1.68
+* The last inverter drives the fire NMOS of two units (about 20 fF) up in about 50 ps at ss.
+Xfire0_s wren_buf NBLEN wlr_b fire0_s VDD VSS nand3
+Xfire1_s wren_buf cfg1  wlr_b fire1_s VDD VSS nand3
+Xfire2_s wren_buf cfg2  wlr_b fire2_s VDD VSS nand3
+Xfire0_t fire0_s fire0_t VDD VSS inv wn=0.84 wp=1.68
+Xfire1_t fire1_s fire1_t VDD VSS inv wn=0.84 wp=1.68
+Xfire2_t fire2_s fire2_t VDD VSS inv wn=0.84 wp=1.68
+Xfire0_b fire0_t FIRE0_B VDD VSS inv wn=1.68 wp=4
+Xfire1_b fire1_t FIRE1_B VDD VSS inv wn=0.84 wp=2
+Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=1.68 wp=4
+
+* CHARGE PULSE
+* Each charge device turns on two gates after its fire NMOS has turned off, to avoid a
+* crowbar through the two, and off at the end of a thirteen-gate delay from WREN.
+Xpulse1  wren_buf pulse1 VDD VSS inv
+Xpulse2  pulse1   pulse2 VDD VSS inv
+Xpulse3  pulse2   pulse3 VDD VSS inv
+Xpulse4  pulse3   pulse4 VDD VSS inv
+Xpulse5  pulse4   pulse5 VDD VSS inv
+Xpulse6  pulse5   pulse6 VDD VSS inv
+Xpulse7  pulse6   pulse7 VDD VSS inv
+Xpulse8  pulse7   pulse8 VDD VSS inv
+Xpulse9  pulse8   pulse9 VDD VSS inv
+Xpulse10 pulse9   pulse10 VDD VSS inv
+Xpulse11 pulse10  pulse11 VDD VSS inv
+Xpulse12 pulse11  pulse12 VDD VSS inv
+Xpulse13 pulse12  wren_late_n VDD VSS inv
+Xfire0_n FIRE0_B fire0_n VDD VSS inv
+Xfire1_n FIRE1_B fire1_n VDD VSS inv
+Xfire2_n FIRE2_B fire2_n VDD VSS inv
+Xchg0_b fire0_n wren_late_n CHG0_B VDD VSS nand2
+Xchg1_b fire1_n wren_late_n CHG1_B VDD VSS nand2
+Xchg2_b fire2_n wren_late_n CHG2_B VDD VSS nand2
+
+* WIRE ESTIMATES
+* Phase and select lines run 80 um of met1 across the slices, the write gates 20 um
+* each down to their slice, and the generator's gates 15 um to the generator.
+Cpchb_wire     PCHB_BUF  VSS 8f
+Csel_even_w    SEL_EVEN  VSS 8f
+Cselb_even_w   SELB_EVEN VSS 8f
+Csel_odd_w     SEL_ODD   VSS 8f
+Cselb_odd_w    SELB_ODD  VSS 8f
+Cwselb_even_w  wselb_even VSS 8f
+Cwselb_odd_w   wselb_odd  VSS 8f
+Cwbl0_wire  WBL0  VSS 2f
+Cwblb0_wire WBLB0 VSS 2f
+Cwbl1_wire  WBL1  VSS 2f
+Cwblb1_wire WBLB1 VSS 2f
+Cwbl2_wire  WBL2  VSS 2f
+Cwblb2_wire WBLB2 VSS 2f
+Cwbl3_wire  WBL3  VSS 2f
+Cwblb3_wire WBLB3 VSS 2f
+Cwbl4_wire  WBL4  VSS 2f
+Cwblb4_wire WBLB4 VSS 2f
+Cwbl5_wire  WBL5  VSS 2f
+Cwblb5_wire WBLB5 VSS 2f
+Cwbl6_wire  WBL6  VSS 2f
+Cwblb6_wire WBLB6 VSS 2f
+Cwbl7_wire  WBL7  VSS 2f
+Cwblb7_wire WBLB7 VSS 2f
+Cwbl8_wire  WBL8  VSS 2f
+Cwblb8_wire WBLB8 VSS 2f
+Cwbl9_wire  WBL9  VSS 2f
+Cwblb9_wire WBLB9 VSS 2f
+Cwbl10_wire  WBL10  VSS 2f
+Cwblb10_wire WBLB10 VSS 2f
+Cwbl11_wire  WBL11  VSS 2f
+Cwblb11_wire WBLB11 VSS 2f
+Cwbl12_wire  WBL12  VSS 2f
+Cwblb12_wire WBLB12 VSS 2f
+Cwbl13_wire  WBL13  VSS 2f
+Cwblb13_wire WBLB13 VSS 2f
+Cwbl14_wire  WBL14  VSS 2f
+Cwblb14_wire WBLB14 VSS 2f
+Cwbl15_wire  WBL15  VSS 2f
+Cwblb15_wire WBLB15 VSS 2f
+Cclamp_g_wire CLAMP_G VSS 1.5f
+Cfire0_b_wire FIRE0_B VSS 1.5f
+Cfire1_b_wire FIRE1_B VSS 1.5f
+Cfire2_b_wire FIRE2_B VSS 1.5f
+Cchg0_b_wire CHG0_B VSS 1.5f
+Cchg1_b_wire CHG1_B VSS 1.5f
+Cchg2_b_wire CHG2_B VSS 1.5f
+.ends column_control
