@@ -12,7 +12,6 @@ FIRE_NODE = "xdut.xcolumn.fire0a"
 NVSS = "xdut.xcolumn.nvss"
 FIRE_GATE = "xdut.fire0_b"
 CLAMP_GATE = "xdut.clamp_g"
-COUPLING_UNIT = "c.xdut.xcolumn.xgenerator.xunit0a.xcouple.c1"
 DRIVER = Path(__file__).resolve().parent.parent / "spice" / "write_driver.spice"
 
 
@@ -139,8 +138,12 @@ def nbl_deck():
     begin, end = CYCLE_NS, 2 * CYCLE_NS
     units = mim_units(DRIVER.read_text())
     lines = header("Terneg NBL level, fire timing and decay on the far-row cell", sequence)
-    lines += [".control", f"save v(vdd) v({NBL_LINE[1]}) v({FAR_WORDLINE}) v({FIRE_NODE}) v({NVSS}) "
-              f"v({FIRE_GATE}) v({CLAMP_GATE})",
+    lines += ["* MIM UNIT",
+              "* The unit's capacitance in farads, by the kit's cap_mim_m3_1 formula at this corner; ngspice",
+              "* finds no device for an @ query this deep in the macro.",
+              "Vunit unit 0 {sw_cap_mim_ca * (4.3 + sw_cap_mim_dw * 1e6) * (4.3 + sw_cap_mim_dw * 1e6)}", "",
+              ".control", f"save v(vdd) v({NBL_LINE[1]}) v({FAR_WORDLINE}) v({FIRE_NODE}) v({NVSS}) "
+              f"v({FIRE_GATE}) v({CLAMP_GATE}) v(unit)",
               f"tran 5p {stop(sequence)}"] + supply_half() + nbl_measures(1, NBL_LINE[1])
     lines += [
         "let t_late = t_fire + 1n",
@@ -156,7 +159,7 @@ def nbl_deck():
         "* Code 1 fires three units. The NVSS step against the fire swing over those three units'",
         "* capacitance gives C_t; the cells drain NVSS during the 50 ps edge, so it reads a few",
         f"* percent high. C_fixed is what is left after the {units} MIM units on NVSS.",
-        f"let unit = @{COUPLING_UNIT}[capacitance]",
+        "meas tran unit find v(unit) at=1n",
         "let c_total = 3 * unit * (fire_edge - fire_low) / (nvss_edge - nvss_low)",
         f"let c_total_ff = c_total * 1e15",
         f"let c_fixed_ff = (c_total - {units} * unit) * 1e15",
@@ -186,12 +189,15 @@ def nbl_trim_deck():
         lines += nbl_measures(code + 1, COLUMN_NBL_LINE[word & 1], f"_code{code}",
                               COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE)
         lines.append(f"let level_code{code}_mv = level_code{code} * 1000")
+        # the far cell's pass gate sees its wordline at VDD over a source at the NBL level
+        lines.append(f"let pg_vgs_code{code}_mv = (supply - level_code{code}) * 1000")
     lines += [f"let step{k} = level_code{k}_mv - level_code{k + 1}_mv" for k in range(3)]
     lines += ["let step_min_mv = step0", "let step_max_mv = step0"]
     for k in (1, 2):
         lines += [f"if step{k} < step_min_mv", f"  let step_min_mv = step{k}", "end",
                   f"if step{k} > step_max_mv", f"  let step_max_mv = step{k}", "end"]
-    lines += finished(len(sequence) * CYCLE_NS, "level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv")
+    lines += finished(len(sequence) * CYCLE_NS, "level_code0_mv level_code1_mv level_code2_mv level_code3_mv step_min_mv step_max_mv "
+                      "pg_vgs_code0_mv pg_vgs_code1_mv pg_vgs_code2_mv pg_vgs_code3_mv")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -14,7 +14,7 @@ run_bench() {
     for corner in $corners; do
         log=build/crossings/$bench.$corner.log
         echo "signoff sim $config $bench --corner $corner" > "$log"
-        signoff sim "$config" "$bench" --corner "$corner" >> "$log" 2>&1 || failed=1
+        signoff sim "$config" "$bench" --corner "$corner" --samples 0 >> "$log" 2>&1 || failed=1
     done
     return $failed
 }

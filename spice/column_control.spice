@@ -29,13 +29,13 @@ Xa0_n   A0      a0_n     VDD VSS inv wn=0.84 wp=1.68
 Xa0     a0_n    a0_buf   VDD VSS inv wn=0.84 wp=1.68
 
 * READ SELECT
-* Decoded A0, open from PCHB rising to SAE in a read. A write holds the mux closed until
-* the next precharge is over, so that neither the write nor the bitlines it leaves low
-* discharge the data lines. WREN also closes it directly, ahead of the write gates.
-Xhold     wren_n hold_n hold   VDD VSS nand2
-Xhold_n   PCHB   hold   hold_n VDD VSS nand2
-Xblock    hold_n PCHB   block  VDD VSS nand2
-Xread_ok  WREN   block  read_ok VDD VSS nor2
+* Decoded A0, open from the far end of WLR to SAE in a read only. A write sets the hold
+* latch, cleared by the next precharge, so the select lines do not move in a write and the
+* mux never opens onto bitlines that a write has left low.
+Xhold      wren_n hold_n hold    VDD VSS nand2
+Xhold_n    PCHB   hold   hold_n  VDD VSS nand2
+Xblock     hold_n WLRF   block   VDD VSS nand2
+Xread_ok   WREN   block  read_ok VDD VSS nor2
 Xselb_even a0_n   sae_n read_ok SELB_EVEN VDD VSS nand3 wn=2 wp=2
 Xselb_odd  a0_buf sae_n read_ok SELB_ODD  VDD VSS nand3 wn=2 wp=2
 Xsel_even  SELB_EVEN SEL_EVEN VDD VSS inv wn=1 wp=2
@@ -65,22 +65,24 @@ Xcfg2_b NBLEN TRIM1 cfg2_b VDD VSS nand2
 Xcfg2   cfg2_b cfg2 VDD VSS inv
 
 * REPLICA WORDLINE DELAY
-* Six gates after the far end of WLR, so that the written bitlines have dumped their
-* charge through the NVSS clamp before it opens.
+* Six gates after the far end of WLR (about 50 ps a gate at ss and 20 ps at ff in
+* inverter_delay.csv), so that the written bitlines have dumped their charge through the
+* NVSS clamp before it opens.
 Xwlr_d1 WLRF   wlr_d1 VDD VSS inv
 Xwlr_d2 wlr_d1 wlr_d2 VDD VSS inv
 Xwlr_d3 wlr_d2 wlr_d3 VDD VSS inv
 Xwlr_d4 wlr_d3 wlr_d4 VDD VSS inv
 Xwlr_d5 wlr_d4 wlr_d5 VDD VSS inv
 Xwlr_d  wlr_d5 wlr_d  VDD VSS inv wn=0.84 wp=1.68
+Xchg_end wlr_d4 chg_end VDD VSS inv wn=0.84 wp=1.68
 
 * NVSS CLAMP GATE
-* Opens one gate after the delayed replica edge, two gates before the fire node falls.
+* Opens one gate after the delayed replica edge, three gates before the fire.
 Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=3 wp=2
 
 * FIRE TIMING
 Xwlr_b wlr_d wlr_b VDD VSS inv wn=0.84 wp=1.68
-* The last inverter drives the fire NMOS of two units (about 20 fF) up in about 50 ps at ss.
+* The last inverter drives the fire NMOS of two units, about 20 fF.
 Xfire0_s wren_buf NBLEN wlr_b fire0_s VDD VSS nand3
 Xfire1_s wren_buf cfg1  wlr_b fire1_s VDD VSS nand3
 Xfire2_s wren_buf cfg2  wlr_b fire2_s VDD VSS nand3
@@ -93,26 +95,14 @@ Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=1.68 wp=4
 
 * CHARGE PULSE
 * Each charge device turns on two gates after its fire NMOS has turned off, to avoid a
-* crowbar through the two, and off at the end of a thirteen-gate delay from WREN.
-Xpulse1  wren_buf pulse1 VDD VSS inv
-Xpulse2  pulse1   pulse2 VDD VSS inv
-Xpulse3  pulse2   pulse3 VDD VSS inv
-Xpulse4  pulse3   pulse4 VDD VSS inv
-Xpulse5  pulse4   pulse5 VDD VSS inv
-Xpulse6  pulse5   pulse6 VDD VSS inv
-Xpulse7  pulse6   pulse7 VDD VSS inv
-Xpulse8  pulse7   pulse8 VDD VSS inv
-Xpulse9  pulse8   pulse9 VDD VSS inv
-Xpulse10 pulse9   pulse10 VDD VSS inv
-Xpulse11 pulse10  pulse11 VDD VSS inv
-Xpulse12 pulse11  pulse12 VDD VSS inv
-Xpulse13 pulse12  wren_late_n VDD VSS inv
+* crowbar through the two, and off six gates after the far end of WLR. The fire follows
+* four gates later, and in that time the clamp pulls the node down towards its knee.
 Xfire0_n FIRE0_B fire0_n VDD VSS inv
 Xfire1_n FIRE1_B fire1_n VDD VSS inv
 Xfire2_n FIRE2_B fire2_n VDD VSS inv
-Xchg0_b fire0_n wren_late_n CHG0_B VDD VSS nand2
-Xchg1_b fire1_n wren_late_n CHG1_B VDD VSS nand2
-Xchg2_b fire2_n wren_late_n CHG2_B VDD VSS nand2
+Xchg0_b fire0_n chg_end CHG0_B VDD VSS nand2 wn=2 wp=1
+Xchg1_b fire1_n chg_end CHG1_B VDD VSS nand2 wn=1 wp=0.84
+Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2 wn=2 wp=1
 
 * WIRE ESTIMATES
 * Phase and select lines run 80 um of met1 across the slices, the write gates 20 um

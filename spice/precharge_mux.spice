@@ -1,8 +1,8 @@
 .subckt precharge_mux BL_EVEN BLB_EVEN BL_ODD BLB_ODD DL DLB PCHB SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD VDD VSS
 
 * BITLINE PRECHARGE AND EQUALISER
-* A bitline is about 12 fF, so a minimum PMOS restores it from -0.25 V in about 1 ns at ss,
-* well inside the 5 ns precharge phase, and halves the load on PCHB.
+* A bitline is about 12 fF and a minimum PMOS gives 36 uA at ss (on_current.csv), so it
+* restores the line from -0.25 V in under 1 ns, well inside the 5 ns precharge phase.
 Xpre_bl_even  BL_EVEN  PCHB VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpre_blb_even BLB_EVEN PCHB VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xeq_even      BL_EVEN  PCHB BLB_EVEN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -21,8 +21,8 @@ Xfire_n1 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 Xfire_n2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CHARGE AND KEEP
-* The charge device is on only for the pulse at WREN. The keeper is long and narrow, under a
-* tenth of the clamp current at fs, so the clamp sets the high level before the fire.
+* The charge device is on only for the pulse that WREN starts. The keeper is long and
+* narrow, under a tenth of the clamp current at fs, so the clamp sets the high level.
 Xcharge FIRE CHG_B  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xkeep   FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -33,8 +33,8 @@ Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * A diode PMOS in its own well over a diode NMOS, so neither sees body effect. The knee is
 * Vtn + |Vtp| (on_current.csv): 1.62 V at ss 0 C, 1.37 V at fs and 1.24 V at ff, so the clamp
 * pulls the fire node down at 1.95 V and barely conducts at 1.5 V.
-Xclamp_p FIRE   clamp1 clamp1 FIRE sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xclamp_p FIRE   clamp1 clamp1 FIRE sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends nbl_unit
 
 * The NBL generator: the NVSS clamp, five coupling units in three trim segments, and the
@@ -42,7 +42,7 @@ Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 .subckt nbl_generator NVSS FIRE0A CLAMP_G FIRE0_B FIRE1_B FIRE2_B CHG0_B CHG1_B CHG2_B VDD VSS
 
 * NVSS CLAMP
-* Carries the charge of the eight written bitlines before the fire, about 0.1 pC.
+* Carries the charge of the eight written bitlines, about 0.2 pC, before it opens.
 Xclamp1 NVSS CLAMP_G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xclamp2 NVSS CLAMP_G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -57,8 +57,8 @@ Xunit2b fire2b  FIRE2_B CHG2_B NVSS VDD VSS nbl_unit
 
 * BALLAST
 * Same unit as the coupling capacitors, so the coupling ratio tracks the MIM corner.
-* The written bitlines, pull-down junctions and NVSS rail come to about 0.3 pF, so ten
-* units bring C_t to about 0.9 pF, for a step of about 60 mV at tt.
+* The written bitlines, pull-down junctions and NVSS rail come to about 0.3 pF, so twelve
+* units bring C_t to about 1 pF, for a step of about 60 mV at tt.
 Xballast0  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast1  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast2  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -69,4 +69,6 @@ Xballast6  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast7  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast8  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 Xballast9  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xballast10 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xballast11 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 .ends nbl_generator

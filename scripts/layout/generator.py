@@ -9,8 +9,8 @@ SIZES = {
     "fire": (3.0, 0.15),          # Xfire_n1, Xfire_n2
     "charge": (6.0, 0.15),
     "keep": (0.42, 4.0),          # above the charge PMOS; up to l = 4.6 fits the unit pitch
-    "diode_p": (4.0, 0.15),       # Xclamp_p
-    "diode_n": (4.0, 0.15),       # Xclamp_n
+    "diode_p": (5.0, 0.15),       # Xclamp_p
+    "diode_n": (5.0, 0.15),       # Xclamp_n
 }
 CLAMP_DEVICES = 2
 FIRE_DEVICES = 2
@@ -18,7 +18,7 @@ FIRE_DEVICES = 2
 # MIM ROW
 MIM_SIDE = 4.3
 MIM_PITCH = 6.0  # bottom plates of different nets need 1.2 um, capm needs 1.34 um to foreign met3
-BALLAST_UNITS = 10
+BALLAST_UNITS = 12
 COUPLING_ORDER = ["0a", "2a", "1a", "2b", "0b"]  # symmetric about the centre, so every segment has one centroid
 RAIL_GAP = 1.6
 RAIL_WIDTH = 1.0
