@@ -23,8 +23,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - Ballast MIM on NVSS for a decay time of about 0.5 ns, driver and mux at most a ninth of the
        cell path, fire fall time at most 50 ps. The measured fixed capacitance on NVSS is about
        0.8 pF, so two ballast units are enough.
-     - Now: nbl_level_slow at ss and sf; the nbl bench prints the level 1 ns after the fire
-       (level_1ns_mv). Later: the same row on the extracted write column.
+     - Now: nbl_level_slow at ss and sf on the extracted write column; the nbl bench prints the
+       level 1 ns after the fire (level_1ns_mv) and C_t (c_total_ff).
    * - R2
      - high
      - Same write with the MIM at its low corner (sf): small units lose the level.
@@ -35,14 +35,15 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - The trim step at tt is too small if the fixed capacitance on NVSS is larger than budgeted.
      - Units sized against the measured total. The nbl bench's NVSS step against the fire swing
        gave about 1.3 pF with eight ballast units, hence the cut to two.
-     - Now: nbl_step_min and nbl_step_max at tt, and the planted fault on the trim segments.
-       Later: a bench that prints C_fixed by itself.
+     - Now: nbl_step_min and nbl_step_max at tt, the column_nbl_step rows on the drawn column,
+       the planted fault on the trim segments, and c_fixed_ff from the nbl bench at every corner.
    * - R4
      - high
      - A fire timed from WREN lands within 0.1 ns of the far wordline, before or after the flips.
      - Fire timed from the far end of the replica wordline WLR.
      - Now: the nbl bench prints the fire time minus the far-wordline time (fire_minus_wl_ps) at
-       every corner. Later: a weakened cell written in transient at sf.
+       every corner, and weak_cell_flip writes a far cell by the generator's own pulse over 30
+       mismatch samples at sf.
    * - R5
      - high
      - Write margin at sf with a pass-gate threshold sigma of about 55 mV: a pull-up as strong as
@@ -64,7 +65,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - Rows that differ only in A4 held the same data, so an A4 fault read back clean.
      - Checkerboard inverted in rows 7 and 8, written and read in both polarities.
      - Now: function_typical at tt and function at every corner; the pattern has its own pytest
-       (rows 0 and 8, 7 and 15 hold opposite words). Later: a planted decoder fault.
+       (rows 0 and 8, 7 and 15 hold opposite words); the planted decoder fault (A4's complement on
+       the A3 predecoder input) is caught by function_typical.
    * - R9
      - medium
      - The latch fought the bitlines during a read, and the data lines had no precharge.
@@ -74,10 +76,11 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
    * - R10
      - medium
      - Code 3 at 1.95 V on a slow die reaches about -350 mV and overstresses the pass gate.
-     - Clamp knee on the fire node. The first cut has the clamp, but its fire PMOS holds the fire
-       node within 70 mV of VDD at every corner (fire_high_mv), so the knee does not act yet.
-     - Later: crossing runs of code 3 at ss 1.95 V 0 C and at fs, and a knee that meets 1.65 V at
-       ss 0 C. Listed as open.
+     - Clamp knee on the fire node, which is charged by a pulse and held by a weak keeper, so the
+       knee sets the high level (C2, C3).
+     - Now: fire_high_slow at ss and fire_high_fast at ff and fs. The crossing runs
+       (doc/crossings.md) give code 3 at ss 1.95 V 0 C at -326 mV; the datasheet will carry every
+       code's level and pass-gate voltage.
    * - R11
      - medium
      - CI run time over budget.
@@ -93,7 +96,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - low
      - Energy per write budget left out the half-selected bitlines and the precharge buffer.
      - Budget of 2.5 pJ, itemised.
-     - Now: write_energy at tt, which is missed (4.64 pJ) and listed with its breakdown.
+     - Now: write_energy at tt, which is still missed after three recorded attempts and listed
+       with its breakdown (doc/energy.md).
    * - M1
      - high
      - The model is only the NBL equation. Asked for a write-fail probability at tt, 1.6 V,
@@ -104,13 +108,96 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
        at that corner. The extra runs are budgeted in doc/benches.md.
      - Later: the model and its bench (not built, listed).
 
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist with its sign-off run, and the revised plan was read once more
+against it. Each case below was checked against those files, and the plan and the design were
+changed as the fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The kit's sf section is fast NMOS with slow PMOS, so write_margin and nbl_level_slow at
+       "sf" ran the easiest write and the slow-NMOS, fast-PMOS write at 1.5 V 0 C ran nowhere.
+     - Corners named NMOS first; sf takes the kit's fs section and fs the kit's sf section. The
+       device tables were swept again with the same naming.
+     - Now: write_margin and nbl_level_slow at sf, read_snm_half_selected and nbl_level_fast at fs.
+   * - C2
+     - high
+     - A 4 um fire PMOS held the fire node within 70 mV of VDD, so the coupling-reduction clamp
+       never acted.
+     - Fire node charged by a pulse and held by a 0.42/4 keeper (0.04 of the clamp current at
+       fs); the clamp is a diode PMOS over a diode NMOS, knee Vtn + abs(Vtp).
+     - Now: fire_high_slow (at least 1450 mV at ss) and fire_high_fast (at most 1700 mV at ff and
+       fs), both on the nbl bench at the fire instant.
+   * - C3
+     - high
+     - A static weak pull-up cannot both hold 1.70 V at fs and reach VDD - 50 mV at ss in time,
+       and it burns about 0.65 pJ a write.
+     - Charge pulse ended from the replica wordline, keeper at most a tenth of the clamp current,
+       the clamp's charge counted in the energy split.
+     - Now: the same fire_high rows; write_energy at tt with the generator's line in
+       doc/energy.md.
+   * - C4
+     - high
+     - Code 3 at 1.95 V 0 C on a slow die puts about 2.3 V across the pass gate.
+     - Code 1 held within 2.2 V everywhere; codes 2 and 3 measured at the crossings and given in
+       the datasheet; a supply-aware code limit is later work.
+     - Now: the nbl_trim bench prints each code's pass-gate voltage; the crossing at ss 1.95 V 0 C
+       (doc/crossings.md) gives 2.15 V at code 1, 2.21 V at code 2 and 2.28 V at code 3.
+   * - C5
+     - high
+     - Write energy 4.64 pJ against 3 pJ, with the driver and mux already at the k_div floor.
+     - Route (b): write pull-downs on the bitlines, gated by the column select, and the read mux
+       open on reads only, so the data lines do not swing in a write.
+     - Now: write_energy at tt, still missed after three recorded attempts (doc/energy.md), and
+       listed with its best figure.
+   * - C6
+     - medium
+     - The NVSS clamp could open while the written lines still dump charge into NVSS.
+     - Clamp and fire six gates after WLRF; the margin is printed and held.
+     - Now: clamp_after_bitline (at least 50 ps at every corner), from the written bitline at
+       10 % of VDD to the clamp gate at half supply. The line is the bitline, since the data
+       lines no longer take part in a write.
+   * - C7
+     - medium
+     - The kit's binned library stops at once on an 8 um two-finger driver NMOS.
+     - Every device is a single finger (nf=1); wide devices are repeated instances.
+     - Now: tests/test_binned_library.py runs the top netlist with the binned library.
+   * - C8
+     - high
+     - The margin row applies the peak NBL level, but the level decays within 1 ns of the fire.
+     - A transient write of a far cell by the generator's own pulse over mismatch at sf.
+     - Now: weak_cell_flip, mean plus 3 sigma of the flip time after the far wordline, 30 samples
+       at sf, at most 3.5 ns against a wordline of about 3.7 ns.
+   * - C9
+     - high
+     - The model's write-fail probability took its parameters from a recorded target, had a
+       sigma about 1.7 times too small and no answer away from the corner's supply.
+     - The model's bench runs its own block simulations at the corner over a supply grid.
+     - Later: the model (not built, listed).
+   * - C10
+     - low
+     - CI time with the extracted column and the new benches.
+     - Column benches stay on the column; every fault runs one short row.
+     - Now: the CPU time of each bench is in doc/benches.md, and CI's log gives the whole run.
+
 Findings from simulation
 ------------------------
 
-- The kit's ``sf`` model section gives a fast NMOS and a slow PMOS, and ``fs`` the reverse (the
-  device tables in scripts/tables show it in pu_over_pg). The corners are named by section, so the
-  weak-pass-gate, strong-pull-up pairing is run only at 1.95 V 70 C (fs). The same pairing at
-  1.5 V 0 C is a crossing that the write margin and NBL benches must visit outside CI. Listed.
+- The kit's ``sf`` model section gives a fast NMOS and a slow PMOS, and ``fs`` the reverse. The
+  corners are now named NMOS first (C1), and the slow-NMOS, fast-PMOS pairing at 1.5 V 70 C is a
+  crossing run.
 - The NVSS clamp opens on the replica wordline while the data-line charge dumped at WREN is still
   draining. In the macro the decoder's six gates leave enough time, but a two-gate wordline path
-  lost the whole level (doc/failures.md). The margin between the two edges is not yet a row.
+  lost the whole level (doc/failures.md). The margin between the two edges is now the
+  clamp_after_bitline row (C6).

@@ -51,9 +51,65 @@ margin's measure and the run was void. The values are carried over in control-la
 
 ## Energy per write over its limit (open)
 
-The write energy at tt is 4.64 pJ against 3 pJ. Splitting the supply in a copy of the energy deck
-gave: bitline and data-line restore 1.49 pJ, bit drivers and generator control 1.33 pJ, coupling
-units and clamp 0.51 pJ, column phase buffers 0.64 pJ, decoder 0.45 pJ, sense amplifiers 0.17 pJ,
-array 0.07 pJ. Each data line carries about 33 fF of mux, driver, precharge and latch junctions,
-against about 12 fF on a bitline, and the 8 um pull-downs of the bit drivers are the largest gate
-load. No fix has been tried yet. The row is on the pending list with this figure.
+The first cut drew 4.64 pJ a write at tt against 3 pJ. The restore of eight data lines and
+bitlines took 1.49 pJ and the bit drivers and generator control 1.33 pJ, because every write
+swung a data line of about 33 fF through an 8 um driver and a 4 um mux. We moved the write
+pull-downs onto the bitlines, one a column side, and opened the read mux on reads only, so a
+write no longer swings the data lines. The schematic then drew 3.73 pJ, and three recorded
+attempts brought it to 3.37 pJ (doc/energy.md). The row stays on the pending list.
+
+## NVSS clamp opened before the written bitlines had settled
+
+With the pull-downs on the bitlines, the write gates rose 0.45 ns after WREN, behind the far
+wordline, and the NVSS clamp opened two gates after WLRF. The eight written bitlines were still
+dumping about 0.2 pC into NVSS, which sat at +0.17 V when the clamp let go, and the level at tt
+was -4 mV at every code. We gave the write select its own WREN buffer, widened the NVSS clamp
+from 8 to 12 um and moved the clamp and the fire six gates after WLRF. NVSS is now within 15 mV
+of ground when the clamp opens, and the nbl bench prints the margin (clamp_after_bitline_ps).
+
+## Fire node never reached its high level
+
+The first charge pulse was five gate delays long and drove a 2 um PMOS, so the fire node reached
+only 1.2 V at tt. The three-device diode stack (two NMOS over a PMOS, with body effect on the
+upper NMOS) had a knee above 2 V and never limited the node either. The charge device is now
+6 um, its pulse ends from the replica wordline, and the clamp is a diode PMOS in its own well
+over a diode NMOS, whose knee is Vtn + |Vtp|.
+
+## Crowbar between the charge device and the fire NMOS
+
+Both gates came from WREN through NAND3s, and CHG_B fell about 70 ps before FIRE_B, so the
+charge PMOS fought the fire NMOS of every enabled unit and the generator drew 0.60 pJ a write at
+tt instead of about 0.3 pJ. Each charge gate is now a NAND2 of the inverted FIRE_B and a replica
+tap, so it turns on only after its own fire NMOS has turned off.
+
+## Data lines discharged by a write
+
+The read select was the NAND3 of the decoded A0, SAE and WREN, so it was open in the idle phase,
+closed only about 0.3 ns after WREN, and reopened when WREN fell onto bitlines still near 0 V.
+DLB fell to 0.27 V in every write, which undid most of the energy saved. A latch set by WREN and
+cleared by the precharge now holds the mux closed through a write and the next precharge, and
+in a read the mux opens only at the far end of WLR.
+
+## Layout: gate pads and landing pads
+
+The first transistor primitive put a 0.33 um poly pad across the gate, which left 0.198 um to the
+next gate's end cap at a 0.43 um gate pitch (poly.2 in Magic and KLayout). The pad is now 0.27 um
+across the gate, and pads of neighbouring gates go on opposite sides or are dropped apart. Lone
+li and met1 landing pads under a single contact were below minimum area (li.6, met1.6) and an
+n-well around a 0.42 um device was under 0.84 um wide (nwell.1); the primitives now draw the
+minimum sizes.
+
+## Layout: MIM row pitch and the coupling-unit gates
+
+The 4.3 um MIM units need a 6.0 um pitch, set by capm.2b in the KLayout deck (1.2 um between
+bottom plates of different nets) and Magic's capm.11 (1.34 um from capm to foreign met3). In the
+coupling units the via stacks on the charge and keeper gate pads were first drawn long in y, so
+their li came within 0.17 um of the source column (li.3, twenty places); they are now drawn long
+in x on top of the gate pad's own li.
+
+## Layout behind the schematic
+
+Twice the drawing fell behind a change of the schematic: the precharge PMOS went from 0.84 to
+0.42 um, and the fire-node clamp went from a three-device stack to a diode PMOS over a diode
+NMOS of 5 um with twelve ballast units. LVS reported the sizes and the device count each time,
+and one edit of the size table at the top of the slice or generator script fixed it.
