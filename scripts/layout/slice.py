@@ -45,6 +45,17 @@ def bar_via(cell, x, y):
     via_stack(cell, x, y, "met1", "met2")
 
 
+def tap_row(cell, kind, top):
+    """A tap strip across the slice, tied up to its met2 rail at both columns and between them."""
+    bottom = top - 0.41
+    strip = tap(cell, kind, 0, bottom, WIDTH, top)
+    box(cell, "li", 0, strip[1], WIDTH, strip[3])
+    y = (bottom + top) / 2
+    for x in (CENTRES["even"], CENTRES["odd"], COLUMN_PITCH):
+        via_stack(cell, x, y, "li", "met2")
+    return bottom, y, strip
+
+
 def centre(strip):
     return (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2
 
@@ -62,13 +73,8 @@ def draw_slice():
 
     # N-TAP ROW
     top = 0.0
-    tap_bottom = top - 0.41
-    tap_li = tap(cell, "n", 0, tap_bottom, WIDTH, top)
-    box(cell, "li", 0, tap_li[1], WIDTH, tap_li[3])
-    tap_y = (tap_bottom + top) / 2
+    tap_bottom, tap_y, tap_li = tap_row(cell, "n", top)
     rails["VDD"] = (tap_y - 0.2, tap_y + 0.2)
-    for x in (CENTRES["even"], CENTRES["odd"], middle):
-        via_stack(cell, x, tap_y, "li", "met2")
     p_top = tap_bottom - 0.4
 
     # BITLINE PRECHARGE AND EQUALISER
@@ -153,13 +159,8 @@ def draw_slice():
 
     # P-TAP ROW
     ptap_top = mux_n_bottom - 0.75
-    ptap_bottom = ptap_top - 0.41
-    ptap_li = tap(cell, "p", 0, ptap_bottom, WIDTH, ptap_top)
-    box(cell, "li", 0, ptap_li[1], WIDTH, ptap_li[3])
-    ptap_y = (ptap_bottom + ptap_top) / 2
+    ptap_bottom, ptap_y, _ = tap_row(cell, "p", ptap_top)
     rails["VSS"] = (ptap_y - 0.2, ptap_y + 0.2)
-    for x in (CENTRES["even"], CENTRES["odd"], middle):
-        via_stack(cell, x, ptap_y, "li", "met2")
 
     # BIT PULL-DOWNS
     # The two gate pads sit 0.43 apart, so the BLB pad is dropped below the BL pad.

@@ -3,42 +3,70 @@
 Terneg is a 32-word by 8-bit single-port 6T SRAM macro for SKY130 (sky130A, 1.8 V devices) with a
 reduced-coupling negative-bitline (RCS-NBL) write assist. It writes and reads at every corner from
 1.5 to 1.95 V and from 0 to 70 C, for a wearable monitor whose battery rail droops. Every block is
-a hand-written ngspice subcircuit under spice/; the array netlists and the benches are typed out by
-short scripts under scripts/.
+an ngspice subcircuit under spice/, written by hand but for the array netlists and the benches,
+which short scripts under scripts/ type out. The write column (precharge, 2:1 read mux, write
+pull-downs and the NBL generator) is drawn by a gdstk script (scripts/layout/), and the macro's
+benches simulate its extraction.
 
 ```
              A[4:1] WLEN
                  |
            +-------------+  WL[15:0]  +----------------+  BL/BLB[15:0]  +----------------------+  DL/DLB[7:0]  +-----------+
-           | row_decoder |----------->| array 16 x 16  |--------------->| write_column         |-------------->| sense_amp |--> DOUT[7:0]
-           |  + WLR      |--- WLR --->|  + replica row |--- WLRF ------>|  precharge, 2:1 mux, |               |  x 8      |
-           +-------------+            +----------------+                |  bit drivers, NBL    |               +-----------+
-                                                                        +----------------------+                     ^
-                                              PCHB SAE WREN A0 NBLEN TRIM[1:0] DIN[7:0] ---^                         SAE
+           | row_decoder |----------->| array 16 x 16  |--------------->| write_column (drawn) |-------------->| sense_amp |--> DOUT[7:0]
+           |  + WLR      |--- WLR --->|  + replica row |--- WLRF --+    |  precharge, read mux,|               |  x 8      |
+           +-------------+            +----------------+           |    |  pull-downs, NBL gen.|               +-----------+
+                                                                   |    +----------------------+                     ^
+                                                                   |               ^ gates, selects                  SAE
+                                                                   |    +----------------------+
+                                                                   +--->| column_control       |<-- PCHB SAE WREN A0 NBLEN TRIM[1:0] DIN[7:0]
+                                                                        +----------------------+
 ```
+
+A write pulls one bitline of the selected column onto the shared NVSS rail through its own
+pull-down, so the data lines stay at their precharge. When the far end of the replica wordline
+arrives, the NVSS clamp opens and the fire nodes of the enabled coupling units fall, taking NVSS
+and the written bitlines below ground through cap_mim_m3_1 units. Each fire node is charged by a
+short pulse and held by a weak keeper, so a diode clamp (Vtn + |Vtp|) limits its swing at high
+supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns the assist off.
 
 ## Results
 
-All figures are from the schematic, from the full sign-off run (`signoff run signoff/terneg.toml`)
-of commit c85f0ae, which wrote build/signoff/terneg/spec/table.md. Mismatch rows give mean minus
-3 sigma over 30 fixed-seed samples.
+The figures come from the full sign-off run of commit 44c195c (`make signoff`, which runs
+`signoff run` on signoff/terneg.toml and signoff/write_column.toml) on 2026-12-24, 03:58 to 04:45
+UTC, which wrote build/signoff/terneg/spec/table.md and build/signoff/write_column/spec/table.md.
+In every macro row the write column is its Magic extraction (capacitance only) and the other
+blocks are schematics; "schematic" marks a row that involves no drawn block. Mismatch rows give
+mean minus 3 sigma (or plus, for a maximum) over 30 fixed-seed samples. The margin is the distance
+from the worst figure to the limit.
 
-| Row | Limit | tt | ss | sf | ff | fs | Status |
-|---|---|---|---|---|---|---|---|
-| function bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met, write column not yet extracted |
-| NBL level, code 1 (mV) | at most -120 at 1.5 V | | -163.4 | -136.6 | | | met, schematic |
-| NBL level, code 1 (mV) | at least -250 at 1.95 V | | | | -173.3 | -201.7 | met, schematic |
-| NBL step, codes 0 to 3 (mV) | 40 to 80 | 52.0 to 63.5 | | | | | met |
-| write margin, mean - 3 sigma (mV) | at least 150 | | 608 | 774 | | | met |
-| read SNM, half-selected, mean - 3 sigma (mV) | at least 80 | | | | 240 | 336 | met |
-| access time (ns), 0 and 70 C | at most 6 | | 3.03, 3.02 | | | | met, schematic |
-| energy per write (pJ) | at most 3 | 4.64 | | | | | missed, pending |
-| write Vmin (V), stretch | at most 1.35 | | 1.03 | | | | met |
-| array leakage (nA), stretch | at most 300 | | | | 8.6 | | met |
-| model NBL agreement, sequencer, flow | | | | | | | not built, pending |
+| Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical, bit errors | 0 | tt | 0 | 0 | extracted column | met |
+| function, bit errors | 0 | all five | 0 | 0 | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -149.8 mV | 29.8 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -178.4 mV | 71.6 mV | extracted column | met |
+| nbl_step_min | at least 40 mV | tt | 55.9 mV | 15.9 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 57.4 mV | 22.6 mV | extracted column | met |
+| write_margin, mean - 3 sigma | at least 150 mV | sf | 510.6 mV | 360.6 mV | extracted column | met |
+| read_snm_half_selected, mean - 3 sigma | at least 80 mV | fs | 210.9 mV | 130.9 mV | schematic | met |
+| access_time, 0 and 70 C | at most 6 ns | ss, 0 C | 3.03 ns | 2.97 ns | extracted column | met |
+| write_energy | at most 3 pJ | tt | 3.85 pJ | -0.85 pJ | extracted column | missed, pending |
+| column_nbl_level_slow (write column alone) | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
+| column_nbl_level_fast (write column alone) | at least -250 mV | fs | -178.0 mV | 72.0 mV | extracted | met |
+| column_nbl_step_min, column_nbl_step_max | 40 to 80 mV | tt | 55.9, 57.4 mV | 15.9, 22.6 mV | extracted | met |
+| write_vmin (stretch) | at most 1.35 V | ss | 1.01 V | 0.34 V | extracted column | met |
+| array_leakage (stretch) | at most 300 nA | ff | 8.6 nA | 291 nA | schematic | met |
+| fire_high_slow (project) | at least 1450 mV | ss | 1570.5 mV | 120.5 mV | extracted column | met |
+| fire_high_fast (project) | at most 1700 mV | fs | 1633.2 mV | 66.8 mV | extracted column | met |
+| clamp_after_bitline (project) | at least 50 ps | ff | 214 ps | 164 ps | extracted column | met |
+| weak_cell_flip, mean + 3 sigma (project) | at most 3.5 ns | sf | 0.197 ns | 3.30 ns | extracted column | met |
+| model_nbl_agreement, sequencer, flow | | | | | | not built, pending |
 
-The nbl bench also prints the level 1 ns after the fire (ss -35.5, sf -10.7, ff -9.9, fs -34.1 mV)
-and the fire time minus the far-wordline time (ss 696, sf 586, ff 307, fs 360 ps), from the same run.
+The write column is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in
+netgen (signoff/write_column.toml, SIGNOFF PASS in the same run), with 5760 um2 of area. The
+write energy is 3.37 pJ with the schematic column; the extraction adds about 0.48 pJ of wiring
+(doc/energy.md). The three planted faults (trim segments swapped, a decoder input slip, a mux gate
+bar cut short in the layout) are each caught. The crossing runs are in doc/crossings.md.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.
@@ -49,12 +77,24 @@ The main job writes and reads the pattern with the whole macro at the typical co
 
     make function
 
-The tests of the project's own scripts:
+The write column's layout, written to build/layout/write_column.gds (never committed), and its
+picture in doc/write_column_layout.png (with KLayout's Python module, `$PYTHON_EXE`):
+
+    make layout
+    $PYTHON_EXE scripts/layout/plot_layout.py
+
+The crossing runs of doc/crossings.md, outside CI (about 25 minutes on 8 cores):
+
+    make crossings
+
+The tests of the project's own scripts, among them a run of the top netlist with the kit's binned
+model library:
 
     make test
 
 `signoff` is a required tool: `make signoff` runs `signoff run` on each configuration in signoff/,
-and `.ci/run` builds everything from source, runs the sign-off and then the tests. Only a last line
+and `.ci/run` builds everything from source (tables, netlists, benches and the layout), runs the
+sign-off and then the tests. Magic, netgen and KLayout are needed for the drawn column. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints. ngspice, the sky130A PDK under $PDK_ROOT, Python 3 with numpy,
 scipy, gdstk, cocotb and pytest, GNU make and patch are needed as well.
@@ -63,9 +103,10 @@ scipy, gdstk, cocotb and pytest, GNU make and patch are needed as well.
 
 | Path | Contents |
 |---|---|
-| spice/ | bitcell, row_decoder, write_column (with precharge_mux and write_driver), sense_amp, terneg; array, array_full and column_load are generated by scripts/gen_array.py |
+| spice/ | bitcell, row_decoder, column_control, write_column (with precharge_mux and write_driver), sense_amp, terneg; array, array_full and column_load are generated by scripts/gen_array.py |
 | bench/ | one ngspice deck per figure, generated by scripts/gen_benches.py from the phase table in scripts/cycles.py |
-| scripts/ | device sweeps (sweep_devices.py, tables in scripts/tables), netlist and bench generators, the SNM measurement |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, and planted faults under tests/faults |
-| doc/ | design review, design failures, bench run times, the model's definition |
+| scripts/ | device sweeps (sweep_devices.py, tables in scripts/tables), netlist and bench generators, the SNM measurement, the crossing runs |
+| scripts/layout/ | the gdstk drawing of the write column: primitives, I/O slice, NBL generator and MIM row, top cell, picture |
+| signoff/ | the sign-off configurations (terneg, write_column), the locked limits, the pending list, and the crossing corners under signoff/crossings |
+| tests/ | pytest cases, their inputs under tests/cases, and planted faults under tests/faults |
+| doc/ | design review, design failures, write energy, crossing runs, bench run times, the model's definition, the layout picture |

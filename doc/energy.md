@@ -12,7 +12,7 @@ generator, and the column control by the groups under its section comments. The 
 draw nothing from VDD. The groups add up to the bench's own figure, and for the untuned netlist
 both gave 3.733 pJ.
 
-Every figure below is from the schematic.
+Every figure in the table is from the schematic.
 
 ## Breakdown
 
@@ -75,3 +75,14 @@ by the cycle rather than by the column's sizes:
 A smaller MIM unit with fewer ballast units keeps the coupling ratio and cuts the generator and
 its drivers roughly in proportion (about 0.15 pJ for a 3.6 um square), and a shorter write
 wordline would cut the half-selected restore. Neither fits in the remaining budget of attempts.
+
+## Extracted write column
+
+With the drawn write column extracted (capacitance only) and the rest of the macro on the
+schematic, the same bench gives 3.848 pJ at tt (extracted write column, energy bench at tt,
+2026-12-24 03:38 UTC, `signoff sim signoff/terneg.toml energy --corner tt`), about 0.48 pJ above the
+schematic. Magic extracts 393 fF of wiring on the column. The lines that switch in a write are the
+PCHB rails (29 fF), the fire and charge gate buses that run along the 100 um MIM row (13, 8, 9 and
+6 fF on the enabled segments' lines), the fire nodes with the n-wells of their clamp PMOS (about
+20 fF each), and the bitline tracks of the slices. A shorter MIM row, with the units in two rows
+under the devices, would cut the bus lengths, but it was not tried.
