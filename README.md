@@ -68,6 +68,11 @@ write energy is 3.37 pJ with the schematic column; the extraction adds about 0.4
 (doc/energy.md). The three planted faults (trim segments swapped, a decoder input slip, a mux gate
 bar cut short in the layout) are each caught. The crossing runs are in doc/crossings.md.
 
+`.ci/run` on a fresh clone of commit 27adf48, with an empty HOME, gave the same figures except
+write_margin, 511.8 mV after the margin deck's sweeps were shortened (doc/benches.md), ended with
+SIGNOFF OPEN for terneg and SIGNOFF PASS for write_column, passed 50 tests and took 43 minutes on
+8 cores.
+
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.
 

@@ -32,7 +32,8 @@ After that run the write margin's DC sweeps were cut from 132 to about 57 points
 sweep up to the supply, then 4 mV steps over 100 mV around the flip). One sample at sf then took
 86 s alone instead of 114 s and gave 713.5 mV against 712.8 mV, which saves about a quarter of the
 write margin's time. The largest items left are write_margin, weak_cell and function, which
-together are three quarters of the run.
+together are three quarters of the run. The whole of `.ci/run` on a fresh clone of commit 27adf48
+took 43 minutes on 8 cores, still above the 30 minutes aimed at.
 
 The crossing runs (`make crossings`, doc/crossings.md) are outside CI: 25 runs of nbl_trim,
 read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores.
