@@ -19,7 +19,6 @@ DRIVER = Path(__file__).resolve().parent.parent / "spice" / "write_driver.spice"
 COLUMN_NBL_LINE = {1: "xload.blb14_s3", 0: "xload.bl14_s3"}
 COLUMN_FAR_WORDLINE = "xload.wl15_s3"
 COLUMN_FIRE_NODE = "xcolumn.fire0a"
-COLUMN_NVSS = "xcolumn.nvss"
 GENERATOR_GATES = "clamp_g fire0_b fire1_b fire2_b chg0_b chg1_b chg2_b"
 
 
