@@ -34,9 +34,6 @@ BUSES = ["FIRE0_B", "FIRE1_B", "FIRE2_B", "CHG0_B", "CHG1_B", "CHG2_B"]
 STUB_WIDTH = 0.3
 RAIL = 0.5              # met1 supply rail height
 
-PORTS = {}
-
-
 def mim_order():
     left = BALLAST_UNITS // 2
     return ["dummy"] + ["ballast"] * left + COUPLING_ORDER + ["ballast"] * (BALLAST_UNITS - left) + ["dummy"]
@@ -161,7 +158,7 @@ def nvss_clamp(cell, x, y):
 
 def nbl_generator():
     cell = gdstk.Cell("nbl_generator")
-    PORTS.clear()
+    ports = {}
     order = mim_order()
     row_right = MIM_X + (len(order) - 1) * MIM_PITCH + MIM_SIDE
     right = row_right + 3.0
@@ -183,7 +180,7 @@ def nbl_generator():
         fire_x, fire_y = unit["fire"]
         box(cell, "met3", fire_x - 0.5, fire_y - 0.245, fire_x + 0.5, mim_y)
         if name == "0a":
-            PORTS["FIRE0A"] = ("met3", (fire_x - 0.5, fire_y, fire_x + 0.5, fire_y + 1.0))
+            ports["FIRE0A"] = ("met3", (fire_x - 0.5, fire_y, fire_x + 0.5, fire_y + 1.0))
         drops.setdefault("FIRE%s_B" % name[0], []).append(unit["fire_b"])
         drops.setdefault("CHG%s_B" % name[0], []).append(unit["chg_b"])
 
@@ -192,7 +189,7 @@ def nbl_generator():
     box(cell, "li", 0.5, tap_y - 0.29, right - 0.5, tap_y - 0.12)
     cut_array(cell, "mcon", 0.6, tap_y - 0.29, right - 0.6, tap_y - 0.12)
     vss = box(cell, "met1", 0, tap_y - 0.205 - RAIL / 2, right, tap_y - 0.205 + RAIL / 2)
-    PORTS["VSS"] = ("met1", (0, vss[1], 1.0, vss[3]))
+    ports["VSS"] = ("met1", (0, vss[1], 1.0, vss[3]))
 
     # Join the VSS rail above the MIM row to the substrate rail past the row's right end.
     link = row_right + 1.9
@@ -209,7 +206,7 @@ def nbl_generator():
     box(cell, "li", first + 0.3, ntap_y + 0.12, well_right - 0.2, ntap_y + 0.29)
     cut_array(cell, "mcon", first + 0.4, ntap_y + 0.12, well_right - 0.3, ntap_y + 0.29)
     vdd = box(cell, "met1", 0, ntap_y + 0.205 - RAIL / 2, well_right, ntap_y + 0.205 + RAIL / 2)
-    PORTS["VDD"] = ("met1", (0, vdd[1], 1.0, vdd[3]))
+    ports["VDD"] = ("met1", (0, vdd[1], 1.0, vdd[3]))
 
     # CONTROL BUSES AND STUBS
     for index, net in enumerate(BUSES):
@@ -219,7 +216,7 @@ def nbl_generator():
         box(cell, "met3", stub - 0.25, yc - BUS_WIDTH / 2, max(x for x, _ in points) + 0.25, yc + BUS_WIDTH / 2)
         via_stack(cell, stub, yc, "met2", "met3")
         box(cell, "met2", stub - STUB_WIDTH / 2, 0, stub + STUB_WIDTH / 2, yc)
-        PORTS[net] = ("met2", (stub - STUB_WIDTH / 2, 0, stub + STUB_WIDTH / 2, 0.5))
+        ports[net] = ("met2", (stub - STUB_WIDTH / 2, 0, stub + STUB_WIDTH / 2, 0.5))
         for x, top in points:
             via_stack(cell, x, yc, "met2", "met3")
             box(cell, "met2", x - STUB_WIDTH / 2, yc, x + STUB_WIDTH / 2, top)
@@ -231,7 +228,7 @@ def nbl_generator():
     box(cell, "li", gate_x - 0.165, gate[1], gate[2], gate[3])
     via_stack(cell, gate_x, (gate[1] + gate[3]) / 2, "li", "met2")
     box(cell, "met2", gate_x - STUB_WIDTH / 2, 0, gate_x + STUB_WIDTH / 2, (gate[1] + gate[3]) / 2)
-    PORTS["CLAMP_G"] = ("met2", (gate_x - STUB_WIDTH / 2, 0, gate_x + STUB_WIDTH / 2, 0.5))
+    ports["CLAMP_G"] = ("met2", (gate_x - STUB_WIDTH / 2, 0, gate_x + STUB_WIDTH / 2, 0.5))
 
     # NVSS: clamp drains, entry bar on met3 and the met4 plate
     nvss_y = DEVICE_Y + SIZES["clamp"][0] / SIZES["clamp"][2] / 2
@@ -239,8 +236,8 @@ def nbl_generator():
         via_stack(cell, (drain[0] + drain[2]) / 2, nvss_y, "li", "met3")
     bar_right = (drains[-1][0] + drains[-1][2]) / 2 + 0.5
     box(cell, "met3", 0, nvss_y - 1.0, bar_right, nvss_y + 1.0)
-    PORTS["NVSS"] = ("met3", (0, nvss_y - 1.0, 1.0, nvss_y + 1.0))
+    ports["NVSS"] = ("met3", (0, nvss_y - 1.0, 1.0, nvss_y + 1.0))
     plate_left = MIM_X + MIM_PITCH
     box(cell, "met4", plate_left, nvss_y - 1.0, bar_right, mim_y + 1.0)
     cut_array(cell, "via3", plate_left + 0.1, nvss_y - 0.9, bar_right - 0.1, nvss_y + 0.9)
-    return cell
+    return cell, ports

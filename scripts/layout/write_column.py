@@ -6,7 +6,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from devices import box, cut_array, label, pin, via_stack
-from generator import PORTS, nbl_generator
+from generator import nbl_generator
 from slice import WIDTH, draw_slice
 
 OUTPUT = "build/layout/write_column.gds"
@@ -35,7 +35,7 @@ def strap_via(cell, x, y0, y1, lower, upper):
 def write_column():
     library = gdstk.Library("write_column", unit=1e-6, precision=1e-9)
     slice_cell, rails, ports, height = draw_slice()
-    generator = nbl_generator()
+    generator, entries = nbl_generator()
     library.add(slice_cell, generator)
     top = library.new_cell("write_column")
 
@@ -46,14 +46,14 @@ def write_column():
 
     # GENERATOR
     # Placed so that its NVSS entry lines up with the strap over the bit pull-downs.
-    nvss_layer, nvss_entry = PORTS["NVSS"]
+    nvss_layer, nvss_entry = entries["NVSS"]
     strap_middle = sum(rails["NVSS"]) / 2
     generator_x = row_end + GAP + 3 * STRAP_PITCH
     generator_y = round(strap_middle - (nvss_entry[1] + nvss_entry[3]) / 2, 3)
     top.add(gdstk.Reference(generator, (generator_x, generator_y)))
 
     def placed(net):
-        layer, (x0, y0, x1, y1) = PORTS[net]
+        layer, (x0, y0, x1, y1) = entries[net]
         return layer, (x0 + generator_x, y0 + generator_y, x1 + generator_x, y1 + generator_y)
 
     # CONTROL AND SUPPLY RAILS
