@@ -143,7 +143,7 @@ def nbl_deck():
               "Vunit unit 0 {sw_cap_mim_ca * (4.3 + sw_cap_mim_dw * 1e6) * (4.3 + sw_cap_mim_dw * 1e6)}", "",
               ".control", f"save v(vdd) v({NBL_LINE[1]}) v({FAR_WORDLINE}) v({FIRE_NODE}) v({NVSS}) "
               f"v({FIRE_GATE}) v({CLAMP_GATE}) v(unit)",
-              f"tran 5p {stop(sequence)}"] + supply_half() + nbl_measures(1, NBL_LINE[1])
+              f"tran 10p {stop(sequence)}"] + supply_half() + nbl_measures(1, NBL_LINE[1])
     lines += [
         "let t_late = t_fire + 1n",
         f"meas tran level_late find v({NBL_LINE[1]}) at=$&t_late",
@@ -333,7 +333,7 @@ def weak_cell_deck():
                 Cycle(True, FAR_ROW_EVEN, 0x00)]
     lines = column_header("Terneg far cell written by the NBL pulse, flip time, column bench", sequence)
     lines += [".control", f"save v(vdd) v({COLUMN_FAR_WORDLINE}) v({WEAK_CELL}.q) v({WEAK_CELL}.qb)",
-              f"tran 10p {WEAK_CELL_STOP_NS:g}n"] + supply_half()
+              f"tran 20p {WEAK_CELL_STOP_NS:g}n"] + supply_half()
     lines.append(f"let split = v({WEAK_CELL}.q) - v({WEAK_CELL}.qb)")
     for index, edge in ((1, "rise"), (2, "fall")):
         begin, end = index * CYCLE_NS, index * CYCLE_NS + 4.5
