@@ -209,7 +209,7 @@ def access_deck():
                 Cycle(False, far, 0xFF), Cycle(False, near, 0x00), Cycle(False, far, 0xFF)]
     lines = header("Terneg read access time, clock to the slowest DOUT", sequence)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{k})" for k in range(8)),
-              f"tran 10p {stop(sequence)}"] + supply_half() + ["let access = 0"]
+              f"tran 20p {stop(sequence)}"] + supply_half() + ["let access = 0"]
     for index in (3, 4):
         begin, end = index * CYCLE_NS, (index + 1) * CYCLE_NS
         for bit in range(8):
