@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists benches build generated-clean function signoff crossings test layout clean
+.PHONY: all tables netlists benches build generated-clean function signoff crossings datasheet test layout clean
 
 all: build
 
@@ -37,6 +37,10 @@ signoff: build layout
 # CROSSINGS, outside CI: each block's shortest bench at the pairings no corner reaches
 crossings: build layout
 	scripts/run_crossings.sh
+
+# DATASHEET PLOTS, outside CI: the runs behind doc/*.png (build/datasheet)
+datasheet: build layout
+	scripts/run_datasheet.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,116 @@
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGS = {
+    "terneg": ["signoff/terneg.limits.toml", "signoff/terneg.toml"],
+    "write_column": ["signoff/write_column.limits.toml", "signoff/write_column.toml"],
+}
+
+# What each bench simulates, for the datasheet's netlist column.
+SOURCES = {
+    "function": "extracted column", "nbl": "extracted column", "nbl_trim": "extracted column",
+    "access": "extracted column", "energy": "extracted column", "write_margin": "extracted column",
+    "vmin": "extracted column", "weak_cell": "extracted column", "read_snm": "schematic",
+    "leakage": "schematic", "model": "model on extracted column", "sequencer": "RTL",
+    "sequencer_reset": "RTL", "flow": "routed sequencer",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(paths):
+    rows = []
+    for path in paths:
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+    return rows
+
+
+def read_signoff_table(path):
+    """{about: {column: text}} from a signoff spec/table.md."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise TableError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for column in ("Row", "Worst", "Where", "Status"):
+        if column not in header:
+            raise TableError(f"{path}: no {column} column")
+    table = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise TableError(f"{path}: cannot read {line!r}")
+        table[cells[0]] = dict(zip(header, cells))
+    return table
+
+
+def margin(row, worst):
+    """Distance from the worst figure to the limit, positive when the row holds."""
+    if "min" in row and "max" in row:
+        return min(worst - row["min"], row["max"] - worst)
+    if "min" in row:
+        return worst - row["min"]
+    if "max" in row:
+        return row["max"] - worst
+    raise TableError(f"row {row['name']} has no limit")
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def status(entry):
+    """Signoff's verdict without its netlist note, which this table gives in its own column."""
+    return entry["Status"].split(" on the ")[0].split(" (")[0]
+
+
+def source(config, row):
+    if config == "write_column":
+        return "extracted"
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise TableError(f"no source known for bench {bench}")
+    return SOURCES[bench]
+
+
+def table_lines(config, rows, signoff_table):
+    lines = []
+    for row in rows:
+        entry = signoff_table.get(row["about"])
+        if entry is None:
+            raise TableError(f"row {row['name']} is not in the sign-off table")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if entry["Worst"] == "":
+            lines.append(f"| {name} | {limit_text(row)} | | | | {source(config, row)} | {status(entry)} |")
+            continue
+        try:
+            worst = float(entry["Worst"])
+        except ValueError as error:
+            raise TableError(f"row {row['name']}: cannot read {entry['Worst']!r}") from error
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        lines.append(f"| {name} | {limit_text(row)} | {entry['Where']} | {worst:.4g}{unit} | "
+                     f"{margin(row, worst):.4g}{unit} | {source(config, row)} | {status(entry)} |")
+    return lines
+
+
+def main():
+    print("| Row | Limit | Worst corner | Figure | Margin | Netlist | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for config, paths in CONFIGS.items():
+        signoff_table = read_signoff_table(f"build/signoff/{config}/spec/table.md")
+        for line in table_lines(config, read_rows(paths), signoff_table):
+            print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TableError, OSError) as error:
+        sys.exit(f"datasheet_table: {error}")

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# The runs behind the datasheet's plots, outside CI: logs, copied model tables and the waveform in
+# build/datasheet. Each bench's run folder is shared by its corners, so the runs go one at a time.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+config=signoff/terneg.toml
+out=build/datasheet
+mkdir -p "$out"
+
+# NBL LEVEL AGAINST SUPPLY
+signoff sim "$config" nbl_trim --corner tt --samples 0 --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 > "$out/nbl_trim_tt.log" 2>&1
+
+# MODEL TABLES
+for corner in tt ss sf; do
+    signoff sim "$config" model --corner "$corner" --samples 0 > "$out/model_$corner.log" 2>&1
+    cp "build/signoff/terneg.sim.model/spec/model/$corner/table.json" "$out/model_$corner.json"
+done
+
+# WRITE WAVEFORM AT SS
+signoff sim "$config" nbl_trim --corner ss --samples 0 > "$out/nbl_trim_ss.log" 2>&1
+python3 scripts/datasheet_plots.py waveform-run
+
+python3 scripts/datasheet_plots.py plots

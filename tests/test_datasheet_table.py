@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet_table as table  # noqa: E402
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def test_margin_of_a_maximum_is_limit_minus_figure():
+    row = {"name": "nbl_level_slow", "max": -120}
+    assert table.margin(row, -149.8) == pytest.approx(29.8)
+    assert table.margin(row, -100.0) == pytest.approx(-20.0)
+
+
+def test_margin_of_a_minimum_is_figure_minus_limit():
+    row = {"name": "write_margin", "min": 150}
+    assert table.margin(row, 510.6) == pytest.approx(360.6)
+    assert table.margin(row, 75.0) == pytest.approx(-75.0)
+
+
+def test_row_with_both_limits_takes_the_nearer_one():
+    row = {"name": "step", "min": 40, "max": 80}
+    assert table.margin(row, 70.0) == pytest.approx(10.0)
+    assert table.margin(row, 45.0) == pytest.approx(5.0)
+
+
+def test_line_from_the_signoff_table(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| energy per write | at most 3 | 3.8479 | pJ | tt | 3.8479 | 3.8479 | missed on the schematic |\n")
+    rows = [{"name": "write_energy", "figure": "energy.charge_pj", "max": 3, "unit": "pJ", "about": "energy per write"}]
+    [line] = table.table_lines("terneg", rows, table.read_signoff_table(path))
+    assert line == "| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |"
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| energy per write | at most 3 | 3.8479 |\n")
+    with pytest.raises(table.TableError):
+        table.read_signoff_table(path)
+
+
+def test_missing_row_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| something else | at most 3 | 1 | pJ | tt | 1 | 1 | met |\n")
+    rows = [{"name": "write_energy", "figure": "energy.charge_pj", "max": 3, "about": "energy per write"}]
+    with pytest.raises(table.TableError):
+        table.table_lines("terneg", rows, table.read_signoff_table(path))
+
+
+def test_unreadable_figure_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| energy per write | at most 3 | n/a | pJ | tt | | | met |\n")
+    rows = [{"name": "write_energy", "figure": "energy.charge_pj", "max": 3, "about": "energy per write"}]
+    with pytest.raises(table.TableError):
+        table.table_lines("terneg", rows, table.read_signoff_table(path))

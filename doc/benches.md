@@ -38,6 +38,22 @@ took 43 minutes on 8 cores, still above the 30 minutes aimed at.
 The crossing runs (`make crossings`, doc/crossings.md) are outside CI: 25 runs of nbl_trim,
 read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores.
 
+## Time steps
+
+Each run spends about 37 s reading and expanding the netlist, and the rest stepping at the
+transient's print step, which ngspice also takes as its largest step. Three benches were moved to
+a coarser step after a run of each at both steps on the decks of commit 50379da (extracted column,
+one nominal sample, four runs at a time):
+
+| Bench | Corner | Step | Figures at the old step | At the new step | Wall time |
+|---|---|---|---|---|---|
+| nbl | ss | 5 to 10 ps | level -161.04 mV, C_fixed 311.2 fF, fire high 1570.3 mV, clamp after bitline 486.3 ps | -161.14 mV, 312.4 fF, 1569.5 mV, 486.4 ps | 197 to 140 s |
+| weak_cell | sf, sample 15 | 10 to 20 ps | flips 0.2029 and 0.2155 ns | 0.2035 and 0.2154 ns | 93 to 54 s |
+| access | ss, 0 C | 10 to 20 ps | 3.0258 ns | 3.0269 ns | 222 to 158 s |
+
+nbl_trim at tt was tried at 20 ps too, but its code-3 level moved by 3.8 mV (-288.0 to -291.8 mV),
+so it stays at 10 ps, as does energy, whose row is still missed.
+
 ## Runs budgeted for the model
 
 The write-fail probability of doc/model.md needs runs that are not in CI yet:
