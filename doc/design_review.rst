@@ -54,12 +54,16 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - high
      - Sequencer on a die with one weak cell: one pattern at every step tests each cell once.
      - Precondition at code 3, then inverse and checkerboard at every setting.
-     - Later: cocotb cases in the sequencer bench (sequencer not built).
+     - Now: sequencer_bench, whose cocotb cases include a weak cell in each write direction on
+       each pattern bit and weak cells whose power-up state already matches the pattern. The
+       planted logic fault (tests/faults/sequencer_inverse_unchecked.patch, the inverse pass's
+       read-back left unchecked) is caught by sequencer_bench.
    * - R7
      - medium
      - A die that passes with the assist off gets no code.
      - Assist-off pass is a flag and the steps go on.
-     - Later: cocotb cases (sequencer not built).
+     - Now: sequencer_bench cases for a die that passes with the assist off and for dies that
+       fail at every code.
    * - R8
      - medium
      - Rows that differ only in A4 held the same data, so an A4 fault read back clean.
@@ -79,8 +83,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - Clamp knee on the fire node, which is charged by a pulse and held by a weak keeper, so the
        knee sets the high level (C2, C3).
      - Now: fire_high_slow at ss and fire_high_fast at ff and fs. The crossing runs
-       (doc/crossings.md) give code 3 at ss 1.95 V 0 C at -326 mV; the datasheet will carry every
-       code's level and pass-gate voltage.
+       (doc/crossings.md) give code 3 at ss 1.95 V 0 C at -326 mV; the datasheet gives every
+       code's level and pass-gate voltage at 1.95 V.
    * - R11
      - medium
      - CI run time over budget.
@@ -106,7 +110,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - The probability is defined from write-margin statistics (doc/model.md): the mean against
        supply and NBL level from nominal sweeps at each corner, and sigma from a short mismatch run
        at that corner. The extra runs are budgeted in doc/benches.md.
-     - Later: the model and its bench (not built, listed).
+     - Now: the model bench prints P_fail at 1.5 V for assist off and codes 0 to 3 at every
+       corner, and writes its table against supply (doc/model.md).
 
 Review of the first cut
 -----------------------
@@ -184,7 +189,12 @@ changed as the fix says.
      - The model's write-fail probability took its parameters from a recorded target, had a
        sigma about 1.7 times too small and no answer away from the corner's supply.
      - The model's bench runs its own block simulations at the corner over a supply grid.
-     - Later: the model (not built, listed).
+     - Now: model_nbl_agreement at every corner; the model's pytest cases; the sequencer's
+       cocotb cases, drawn where P is about 1/256 a cell at sf. The planted trim fault
+       (tests/faults/trim_segments_swapped.patch) moves the model's figure too: its second fault
+       entry fails model_nbl_agreement, with nbl_error_mv at 64.3 mV at tt in the run of
+       doc/model.md, because the model keeps the designed units while the column fires the
+       swapped ones.
    * - C10
      - low
      - CI time with the extracted column and the new benches.
@@ -201,3 +211,14 @@ Findings from simulation
   draining. In the macro the decoder's six gates leave enough time, but a two-gate wordline path
   lost the whole level (doc/failures.md). The margin between the two edges is now the
   clamp_after_bitline row (C6).
+- In the continuous models that sign-off loads, the mismatch of nfet_01v8 and pfet_01v8 is a
+  threshold shift alone, scaled by geometry factors for the NMOS. The model's one-device runs give
+  an effective sigma of about 61 mV at the pass gate (0.42/0.15), 26.5 mV at the pull-down and
+  13 mV at the pull-up, so the pass gate sits near the 55 mV of the first plan, not the 23 mV that
+  C9 expected. The model's margin sigma (57 mV at 1.5 V) is within 12 % of the write_margin row's
+  30-sample sigma (52 mV at ss and sf).
+- The write-fail probability is far below the plan's estimate: at 1.5 V, 2e-18 a cell at sf with
+  the assist off and 2e-31 at code 1. A cell write reaches about 1/256 only near 0.93 V at sf,
+  where, with the fixed phase table, the fire comes after the wordline has closed (it is in time
+  from about 1.25 V at every corner but ff). The sequencer's drawn dies therefore pass or fail at
+  every setting alike, and its constructed dies exercise the codes.

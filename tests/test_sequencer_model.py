@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "sequencer"))
 import die_model  # noqa: E402
 from die_model import Macro, ModelError, Result, constructed_die, expected_result  # noqa: E402
 
-PLACEHOLDER_TABLE = Path(__file__).resolve().parent / "cases" / "model_table_sf.json"
+MODEL_TABLE = Path(__file__).resolve().parent / "cases" / "model_table_sf.json"
 
 
 def write_table(path, supply, p_fail, **extra):
@@ -173,8 +173,8 @@ def test_underflowed_p_fail_is_accepted(tmp_path):
     assert die_model.p_fail_at(table, 1.2)[0] < 1e-299
 
 
-def test_placeholder_table_gives_one_weak_write_a_die():
-    table = die_model.load_table(PLACEHOLDER_TABLE)
+def test_model_table_gives_one_weak_write_a_die():
+    table = die_model.load_table(MODEL_TABLE)
     supply = die_model.pick_supply(table)
     assert table["supply_v"][0] <= supply <= table["supply_v"][-1]
     assert die_model.p_fail_at(table, supply)[1] == pytest.approx(1 / 256, rel=1e-6)

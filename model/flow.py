@@ -1,0 +1,270 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, equations, measure
+from .ngspice import SimulationError, read_figures, read_table, run_deck, write_spiceinit
+
+# SUPPLY GRIDS
+# Block runs of the generator at these supplies, plus the corner's own. The clamp knee sits
+# between 1.24 V (ff) and 1.62 V (ss), so 1.65 V brackets it from above.
+BLOCK_SUPPLIES = (1.0, 1.25, 1.5, 1.65, 1.8, 1.95)
+# The table reaches below the block supplies, with the assist taken as absent there, because at
+# sf a cell write starts to fail at about 1/256 near 0.95 V.
+TABLE_SUPPLIES = tuple(round(0.9 + 0.05 * k, 2) for k in range(22))
+MU_SUPPLIES = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 1.95)
+MU_LEVELS = tuple(round(-0.45 + 0.05 * k, 2) for k in range(10))
+SIGMA_SUPPLY = 1.5
+LOW_SUPPLY = 1.0
+
+# Runs at or above this supply stop at 3 ns; the others run to the wordline's fall at 4 ns.
+FAST_SUPPLY = 1.4
+NVSS_SWEEP = tuple(round(-0.4 + 0.1 * k, 2) for k in range(5))
+
+COLUMN_STOP_NS = 3.5
+LEVEL_SETTLED_NS = 0.5                          # the minimum must lie this far before the end
+
+MARGIN_STEP = 0.005
+SENSITIVITY_STEP = 0.002
+SENSITIVITY_SHIFT = 0.025
+MISMATCH_COUNT = 200
+MISMATCH_SWEEP = 0.3
+MISMATCH_STEP = 0.01
+# A device that carries almost no current at the flip is biased at this drain-source
+# voltage instead, so that its current and its log can be read.
+MIN_VDS = 0.05
+
+
+@dataclass
+class Environment:
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def environment(variables=None):
+    variables = os.environ if variables is None else variables
+    names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not variables.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}; the model runs under signoff")
+    try:
+        vdd, temp = float(variables["SIGNOFF_VDD"]), float(variables["SIGNOFF_TEMP"])
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
+    paths = [Path(variables[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    for path in paths[:2]:
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file")
+    if not paths[2].is_dir():
+        raise SimulationError(f"{paths[2]}: no such folder")
+    return Environment(variables["SIGNOFF_CORNER"], variables["SIGNOFF_PROCESS"], vdd, temp, *paths)
+
+
+# BLOCK RUNS OF THE WRITE COLUMN
+
+def nvss_runs(env, supplies):
+    text = decks.nvss_deck(env.header, env.netlist, supplies, NVSS_SWEEP)
+    output = run_deck(env.folder, "nvss", text)
+    names = [f"{kind}_{index}" for index in range(len(supplies)) for kind in ("c_total", "c_unit")]
+    figures = read_figures(output, names, "nvss")
+    runs = {}
+    for index, supply in enumerate(supplies):
+        level, columns = read_table(env.folder / f"nvss_{index}.txt", 2)
+        if not np.allclose(np.sort(level), np.sort(NVSS_SWEEP), atol=1e-6):
+            raise SimulationError(f"nvss_{index}.txt: the NVSS sweep is not the one asked for")
+        runs[supply] = {"c_total": figures[f"c_total_{index}"], "c_unit": figures[f"c_unit_{index}"],
+                        "nvss": level, "current": columns[:, 0], "bitline": columns[:, 1]}
+        if runs[supply]["c_total"] <= 0 or runs[supply]["c_unit"] <= 0:
+            raise SimulationError(f"nvss: a capacitance that is not positive at {supply:g} V")
+    return runs
+
+
+def fire_runs(env, supplies):
+    stops = [3.0 if supply >= FAST_SUPPLY else 4.0 for supply in supplies]
+    run_deck(env.folder, "fire", decks.fire_deck(env.header, env.netlist, supplies, stops))
+    runs = {}
+    for index, supply in enumerate(supplies):
+        time, waves = read_table(env.folder / f"fire_{index}.txt", 4)
+        if time[-1] < stops[index] * 1e-9 * 0.999:
+            raise SimulationError(f"fire: the run at {supply:g} V stopped at {time[-1] * 1e9:.3g} ns")
+        runs[supply] = measure.fire_edge(time, waves[:, 0], waves[:, 1], waves[:, 2], supply)
+    return runs
+
+
+def nbl_parameters(nvss, fire, units_on_nvss, code):
+    """The equation's parameters at one supply and code. R and k_div are read from the NVSS
+    sweep at the NVSS level that the equation itself gives, found by a few substitutions."""
+    c_total, c_unit = nvss["c_total"], nvss["c_unit"]
+    c_couple = equations.coupling_units(code) * c_unit
+    t_f = equations.ramp_time(fire["fall"])
+    v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
+    for _ in range(4):
+        current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
+        bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
+        r_nvss = equations.r_nvss(v_nvss, current)
+        k_div = equations.k_div(bitline, v_nvss)
+        tau = equations.tau(c_total, r_nvss)
+        k_decay = equations.k_decay(tau, t_f)
+        level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, fire["v_start"])
+        v_nvss = level / k_div
+    if r_nvss <= 0 or not 0 < k_div <= 1:
+        raise measure.MeasureError(f"R = {r_nvss:g} ohm, k_div = {k_div:g}: not a divider")
+    return {"level": level, "c_total": c_total, "c_unit": c_unit,
+            "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f, "r_nvss": r_nvss,
+            "r_cells": equations.r_cells(bitline, current), "k_div": k_div, "tau": tau, "k_decay": k_decay,
+            "v_fh": fire["v_fh"], "v_start": fire["v_start"]}
+
+
+def column_levels(env):
+    output = run_deck(env.folder, "column", decks.column_deck(env.header, env.netlist, env.vdd, COLUMN_STOP_NS))
+    names = [f"column_code{code}_{kind}" for code in equations.CODES for kind in ("mv", "at_ns", "end_ns")]
+    figures = read_figures(output, names, "column")
+    levels = {}
+    for code in equations.CODES:
+        end, at = figures[f"column_code{code}_end_ns"], figures[f"column_code{code}_at_ns"]
+        if end < COLUMN_STOP_NS - 0.01:
+            raise SimulationError(f"column: the write at code {code} stopped at {end:g} ns")
+        if at > end - LEVEL_SETTLED_NS:
+            raise SimulationError(f"column: the level at code {code} is still falling at {at:g} ns")
+        levels[code] = figures[f"column_code{code}_mv"] / 1000
+    return levels
+
+
+# WRITE MARGIN AND ITS SIGMA
+
+def margin_grid(env):
+    points = [(supply, level) for supply in MU_SUPPLIES for level in MU_LEVELS]
+    run_deck(env.folder, "margin", decks.margin_deck(env.header, points, [{}], MARGIN_STEP, "margin"))
+    mu = np.zeros((len(MU_SUPPLIES), len(MU_LEVELS)))
+    for index, (supply, level) in enumerate(points):
+        wordline, nodes = read_table(env.folder / f"margin_{index}_0.txt", 2)
+        mu[index // len(MU_LEVELS), index % len(MU_LEVELS)] = equations.write_margin(
+            supply, measure.flip_point(wordline, nodes[:, 0], supply))
+    return mu
+
+
+def sensitivities(env, points):
+    """Margin per volt of each device's threshold, by central differences, at each point;
+    and the nominal cell's node voltages just before its flip at the first point."""
+    _, knobs = decks.shifted_cell(decks.BITCELL.read_text())
+    devices = list(knobs)
+    shifts = [{}] + [{device: sign * SENSITIVITY_SHIFT} for device in devices for sign in (1, -1)]
+    run_deck(env.folder, "sensitivity", decks.margin_deck(env.header, points, shifts, SENSITIVITY_STEP, "sensitivity"))
+    results, flip_nodes = [], None
+    for index, (supply, level) in enumerate(points):
+        margins = []
+        for variant in range(len(shifts)):
+            wordline, nodes = read_table(env.folder / f"sensitivity_{index}_{variant}.txt", 2)
+            flip = measure.flip_point(wordline, nodes[:, 0], supply)
+            margins.append(equations.write_margin(supply, flip))
+            if index == 0 and variant == 0:
+                before = int(np.searchsorted(wordline, flip)) - 1
+                flip_nodes = {"bl": level, "blb": supply, "wl": wordline[before], "q": nodes[before, 0],
+                              "qb": nodes[before, 1], "vdd": supply, "vss": 0.0}
+        results.append({device: (margins[1 + 2 * k] - margins[2 + 2 * k]) / (2 * SENSITIVITY_SHIFT)
+                        for k, device in enumerate(devices)})
+    return results, flip_nodes
+
+
+def device_biases(nodes):
+    """One bias per device geometry: the terminal voltages, at the flip, of whichever device
+    of that geometry has the most gate drive there. A device that is off at the flip draws
+    leakage that its gate barely moves, and it barely moves the margin either."""
+    devices = decks.cell_devices(decks.BITCELL.read_text())
+    ports = decks.subckt_body(decks.BITCELL.read_text(), "half_cell")[0].split()[2:]
+    wiring = {"left": dict(zip(ports, ["bl", "wl", "qb", "q", "vdd", "vss"])),
+              "right": dict(zip(ports, ["blb", "wl", "q", "qb", "vdd", "vss"]))}
+    groups = []
+    for name, drain, gate, source, body, model, parameters in devices:
+        candidates = []
+        for side in decks.SIDES:
+            volts = [nodes[wiring[side][terminal]] for terminal in (drain, gate, source, body)]
+            if "nfet" in model:
+                drive = volts[1] - min(volts[0], volts[2])
+            else:
+                drive = max(volts[0], volts[2]) - volts[1]
+            candidates.append((drive, volts))
+        volts = max(candidates)[1]
+        if abs(volts[0] - volts[2]) < MIN_VDS:
+            volts[0] = volts[2] + (MIN_VDS if "nfet" in model else -MIN_VDS)
+        groups.append((name, model, parameters, *volts))
+    return groups
+
+
+def device_sigmas(env, groups):
+    text = decks.mismatch_deck(env.header, groups, MISMATCH_COUNT, MISMATCH_SWEEP, MISMATCH_STEP)
+    run_deck(env.folder, "mismatch", text)
+    sigmas = {}
+    for name, *_ in groups:
+        shift, currents = read_table(env.folder / f"mismatch_{name}.txt", MISMATCH_COUNT)
+        sigmas[name] = measure.effective_sigma(measure.gate_offsets(shift, currents))
+    return sigmas
+
+
+# THE MODEL AT ONE CORNER
+
+def table_levels(levels_at, fired_supplies, supplies):
+    """NBL level at each table supply: linear between block supplies, and 0 below the lowest
+    supply at which the fire came before the wordline closed."""
+    lowest = min(fired_supplies)
+    block = sorted(fired_supplies)
+    out = []
+    for supply in supplies:
+        if supply < lowest - 1e-9:
+            out.append(0.0)
+        else:
+            out.append(float(np.interp(supply, block, [levels_at[s] for s in block])))
+    return out
+
+
+def run(env):
+    write_spiceinit(env.folder)
+    units = measure.units_on_nvss(env.netlist.read_text())
+    supplies = sorted(set(BLOCK_SUPPLIES) | {round(env.vdd, 3)})
+
+    nvss = nvss_runs(env, supplies)
+    fire = fire_runs(env, supplies)
+    if fire.get(round(env.vdd, 3)) is None:
+        raise SimulationError(f"fire: no fire within the write at the corner's own {env.vdd:g} V")
+    fired = [supply for supply in supplies if fire[supply] is not None]
+
+    parameters = {(supply, code): nbl_parameters(nvss[supply], fire[supply], units, code)
+                  for supply in fired for code in equations.CODES}
+    corner = {code: parameters[(round(env.vdd, 3), code)] for code in equations.CODES}
+    model_levels = {code: corner[code]["level"] for code in equations.CODES}
+    transistor = column_levels(env)
+    error, worst_code = equations.worst_error(model_levels, transistor)
+
+    nbl_mv = {}
+    for code in equations.CODES:
+        at = {supply: parameters[(supply, code)]["level"] for supply in fired}
+        nbl_mv[f"code{code}"] = [1000 * level for level in table_levels(at, fired, TABLE_SUPPLIES)]
+    nbl_mv["off"] = [0.0] * len(TABLE_SUPPLIES)
+
+    mu_grid = margin_grid(env)
+    reference = nbl_mv["code1"][TABLE_SUPPLIES.index(SIGMA_SUPPLY)] / 1000
+    (sensitive, sensitive_low), flip_nodes = sensitivities(env, [(SIGMA_SUPPLY, reference), (LOW_SUPPLY, 0.0)])
+    device_sigma = device_sigmas(env, device_biases(flip_nodes))
+    per_device = {device: device_sigma[device.split("_", 1)[1]] for device in sensitive}
+    sigma = equations.sigma_margin(sensitive, per_device)
+    sigma_low = equations.sigma_margin(sensitive_low, per_device)
+
+    mu_mv, p_fail, log_p = {}, {}, {}
+    for setting in ("off", "code0", "code1", "code2", "code3"):
+        mu_mv[setting] = [1000 * equations.interpolate_grid(MU_SUPPLIES, MU_LEVELS, mu_grid, supply, level / 1000)
+                          for supply, level in zip(TABLE_SUPPLIES, nbl_mv[setting])]
+        p_fail[setting] = [equations.p_fail(mu / 1000, sigma) for mu in mu_mv[setting]]
+        log_p[setting] = [equations.log10_p_fail(mu / 1000, sigma) for mu in mu_mv[setting]]
+
+    return {"units": units, "supplies": supplies, "fired": fired, "corner": corner, "model": model_levels,
+            "transistor": transistor, "error": error, "worst_code": worst_code, "nbl_mv": nbl_mv,
+            "mu_mv": mu_mv, "p_fail": p_fail, "log_p": log_p, "sigma": sigma, "sigma_low": sigma_low,
+            "sensitive": sensitive, "device_sigma": device_sigma, "fire": fire}

@@ -1,0 +1,155 @@
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def flip_point(wordline, node, supply):
+    """Wordline voltage at which a DC sweep flips the storage node from high to low,
+    interpolated between the two points around the fall through half the supply.
+
+    The flip is the last such fall, after which the node stays low. An earlier fall that
+    comes back up is the solver stepping into the other state while the first still
+    holds, not a write.
+    """
+    wordline, node = np.asarray(wordline, float), np.asarray(node, float)
+    if wordline.shape != node.shape or wordline.size < 2:
+        raise MeasureError("the sweep and the node differ in length, or hold one point")
+    if np.any(np.diff(wordline) <= 0):
+        raise MeasureError("the wordline sweep does not rise")
+    half = supply / 2
+    if node[0] <= half:
+        raise MeasureError(f"the node starts at {node[0]:.3f} V, not high")
+    if node[-1] >= half:
+        raise MeasureError(f"the node does not flip up to {wordline[-1]:.3f} V on the wordline")
+    k = int(np.nonzero(node >= half)[0][-1]) + 1
+    share = (node[k - 1] - half) / (node[k - 1] - node[k])
+    return float(wordline[k - 1] + share * (wordline[k] - wordline[k - 1]))
+
+
+def gate_offsets(shift, currents):
+    """Each instance's gate offset against the median instance: the shift of the common
+    gate sweep at which the instance draws the current that the median draws at zero.
+
+    SHIFT is the sweep (rising, through zero) and CURRENTS one column per instance. The
+    log of the current is interpolated, so the offset holds from weak to strong inversion.
+    """
+    shift, currents = np.asarray(shift, float), np.abs(np.asarray(currents, float))
+    if currents.ndim != 2 or currents.shape[0] != shift.size:
+        raise MeasureError("one current column per instance, one row per sweep point")
+    if currents.shape[1] < 10:
+        raise MeasureError(f"{currents.shape[1]} instances, too few for a sigma")
+    if np.any(np.diff(shift) <= 0) or not shift[0] < 0 < shift[-1]:
+        raise MeasureError("the gate sweep must rise through zero")
+    if np.any(currents <= 0):
+        raise MeasureError("an instance draws no current")
+    logs = np.log(currents)
+    centre = int(np.argmin(np.abs(shift)))
+    target = np.median(logs[centre])
+    offsets = []
+    for column in logs.T:
+        steps = np.diff(column)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise MeasureError("an instance's current is not monotonic in its gate")
+        if not min(column[0], column[-1]) <= target <= max(column[0], column[-1]):
+            raise MeasureError("an instance does not reach the median current within the sweep")
+        order = np.argsort(column)
+        offsets.append(np.interp(target, column[order], shift[order]))
+    return np.array(offsets)
+
+
+def effective_sigma(offsets):
+    offsets = np.asarray(offsets, float)
+    if offsets.size < 10:
+        raise MeasureError(f"{offsets.size} offsets, too few for a sigma")
+    return float(np.std(offsets, ddof=1))
+
+
+def crossing(time, values, level, rising, start=0):
+    """First time from index START that the waveform crosses LEVEL in the given direction,
+    interpolated, with the index of the point after it; None if it never does."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    before, after = values[start:-1], values[start + 1:]
+    hits = (before < level) & (after >= level) if rising else (before >= level) & (after < level)
+    found = np.nonzero(hits)[0]
+    if found.size == 0:
+        return None
+    k = start + int(found[0])
+    share = (level - values[k]) / (values[k + 1] - values[k])
+    return float(time[k] + share * (time[k + 1] - time[k])), k + 1
+
+
+def fire_edge(time, gate, fire, nvss, supply):
+    """The fire: its driver's gate rising through half the supply after the charge pulse,
+    the fire node's top at the start of its fall, NVSS at that top, and the 90 % to 10 %
+    fall time. None if the fire does not come, or does not finish falling, in the run.
+
+    The top is the last local maximum before the fall. The clamp pulls the node down after
+    the charge pulse and the driver's gate kicks it up again just before the fall, so
+    neither the highest point of the run nor the value at the gate's crossing is the top.
+    """
+    time, gate, fire, nvss = (np.asarray(array, float) for array in (time, gate, fire, nvss))
+    if not time.size == gate.size == fire.size == nvss.size or time.size < 3:
+        raise MeasureError("the fire waveforms differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time does not rise")
+    half = supply / 2
+    low = np.nonzero(gate < half)[0]
+    if low.size == 0:
+        raise MeasureError("the fire driver's gate never falls, so no charge pulse started")
+    rise = crossing(time, gate, half, rising=True, start=int(low[0]))
+    if rise is None:
+        return None
+    t_gate, k = rise
+    middle = crossing(time, fire, 0.5 * fire[k], rising=False, start=k)
+    if middle is None:
+        return None
+    top = middle[1] - 1
+    while top > 0 and fire[top - 1] >= fire[top]:
+        top -= 1
+    v_top = fire[top]
+    t_90 = crossing(time, fire, 0.9 * v_top, rising=False, start=top)
+    t_10 = crossing(time, fire, 0.1 * v_top, rising=False, start=top)
+    if t_90 is None or t_10 is None:
+        return None
+    return {"v_fh": float(v_top), "v_start": float(nvss[top]), "fall": t_10[0] - t_90[0], "fire": t_gate}
+
+
+def at_level(sweep, values, level):
+    """VALUES at LEVEL of a sweep that may run either way, interpolated, never extrapolated."""
+    sweep, values = np.asarray(sweep, float), np.asarray(values, float)
+    order = np.argsort(sweep)
+    sweep, values = sweep[order], values[order]
+    if not sweep[0] - 1e-12 <= level <= sweep[-1] + 1e-12:
+        raise MeasureError(f"{level:g} V is outside the sweep from {sweep[0]:g} to {sweep[-1]:g} V")
+    return float(np.interp(level, sweep, values))
+
+
+MIM_ON_NVSS = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b", re.IGNORECASE)
+
+
+def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
+    """MIM units of CELL with a plate on NVSS, counted in the netlist that is simulated."""
+    inside, count, seen = False, 0, False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, seen = True, True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        match = MIM_ON_NVSS.match(line) if inside else None
+        if match and node in (match.group(1).lower(), match.group(2).lower()):
+            count += 1
+    if not seen:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    if count == 0:
+        raise MeasureError(f"{cell} has no MIM unit on {node}")
+    return count

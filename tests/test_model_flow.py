@@ -1,0 +1,137 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import __main__ as entry  # noqa: E402
+from model import decks, flow  # noqa: E402
+from model.decks import DeckError  # noqa: E402
+from model.ngspice import SimulationError  # noqa: E402
+
+
+# STIMULUS FROM THE NBL_TRIM BENCH
+
+def test_window_pwl_shifts_one_cycle():
+    points = [(0.0, "0"), (1e-9, "0"), (1.1e-9, "{vdd}"), (3e-9, "{vdd}"), (3.1e-9, "0")]
+    window = decks.window_pwl(points, 1e-9, 2.5e-9)
+    assert window == [(0.0, "0"), (pytest.approx(0.1e-9), "{vdd}")]
+
+
+def test_window_pwl_refuses_to_start_inside_an_edge():
+    with pytest.raises(DeckError):
+        decks.window_pwl([(0.0, "0"), (1e-9, "{vdd}")], 0.5e-9, 2e-9)
+
+
+def test_trim_bench_sources_and_circuit():
+    sources, circuit = decks.split_trim_bench(decks.TRIM_BENCH.read_text())
+    names = [name for name, _, _ in sources]
+    assert {"Vpchb", "Vwren", "Vtrim0", "Vtrim1", "Vdin0"} <= set(names)
+    assert any(line.startswith("Xcolumn ") for line in circuit)
+    with pytest.raises(DeckError):
+        decks.split_trim_bench("title\nV1 a 0 1\n.end\n")
+
+
+def test_cycle_sources_put_numbers_for_the_supply():
+    sources, _ = decks.split_trim_bench(decks.TRIM_BENCH.read_text())
+    cycle = {name: points for name, _, points in decks.cycle_sources(sources, 2, 3.5, 1.5)}
+    assert cycle["Vtrim0"][-1][1] == pytest.approx(1.5)       # code 1 sets TRIM0
+    assert cycle["Vtrim1"][-1][1] == pytest.approx(0.0)
+    assert cycle["Vdin0"][-1][1] == pytest.approx(0.0)        # and writes DIN = 0
+
+
+def test_trim_cycles_match_the_bench_stimulus():
+    sources, _ = decks.split_trim_bench(decks.TRIM_BENCH.read_text())
+    for code, (cycle, din) in decks.TRIM_CYCLES.items():
+        levels = {name: points[-1][1] for name, _, points in decks.cycle_sources(sources, cycle, 3.5, 1.8)}
+        assert (levels["Vtrim0"] > 0.9, levels["Vtrim1"] > 0.9) == (bool(code & 1), bool(code & 2))
+        assert (levels["Vdin0"] > 0.9) == bool(din)
+
+
+def test_column_deck_runs_each_code_on_its_written_line():
+    deck = decks.column_deck("/h.spice", "/n.spice", 1.8)
+    assert deck.count("tran 10p 3.5n") == 4
+    assert ".include /h.spice" in deck and ".include /n.spice" in deck
+    assert "min v(xload.blb14_s3)" in deck and "min v(xload.bl14_s3)" in deck
+    assert "Xsense0 " in deck
+
+
+def test_fire_deck_has_no_sense_amplifiers():
+    deck = decks.fire_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 4.0])
+    assert "Xsense0 " not in deck and "Xcolumn " in deck
+    assert "alter vsupply dc=1" in deck
+
+
+def test_shifted_cell_weakens_each_device_type_its_own_way():
+    lines, knobs = decks.shifted_cell(decks.BITCELL.read_text())
+    assert set(knobs) == {f"{side}_{name}" for side in ("left", "right") for name in ("pass", "down", "up")}
+    assert knobs["left_pass"] == ("xleft.vshift_pass", -1.0)
+    assert knobs["right_up"] == ("xright.vshift_up", 1.0)
+    assert ".ends bitcell_shifted" in lines
+
+
+# FLOW
+
+def test_environment_fails_outside_signoff(tmp_path):
+    with pytest.raises(SimulationError):
+        flow.environment({"SIGNOFF_CORNER": "tt"})
+    variables = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+                 "SIGNOFF_HEADER": str(tmp_path / "none.spice"), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+                 "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(SimulationError):
+        flow.environment(variables)
+
+
+def test_table_levels_drop_to_zero_below_the_lowest_fire():
+    levels = flow.table_levels({1.25: -0.12, 1.5: -0.16}, [1.25, 1.5], [1.0, 1.25, 1.375, 1.5])
+    assert levels == pytest.approx([0.0, -0.12, -0.14, -0.16])
+
+
+NODES = {"bl": -0.15, "blb": 1.5, "wl": 0.7, "q": 0.8, "qb": 0.01, "vdd": 1.5, "vss": 0.0}
+
+
+def test_device_biases_take_the_side_with_more_drive():
+    groups = {name: volts for name, _, _, *volts in flow.device_biases(NODES)}
+    assert groups["pass"] == pytest.approx([-0.15, 0.7, 0.8, 0.0])     # left: source at BL
+    assert groups["down"] == pytest.approx([0.05, 0.8, 0.0, 0.0])      # right: gate at Q, V_DS floored
+    swapped = dict(NODES, q=0.01, qb=0.8, bl=1.5, blb=-0.15)
+    groups = {name: volts for name, _, _, *volts in flow.device_biases(swapped)}
+    assert groups["pass"] == pytest.approx([-0.15, 0.7, 0.8, 0.0])     # now the right one
+    assert groups["down"] == pytest.approx([0.05, 0.8, 0.0, 0.0])
+
+
+def test_main_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert entry.main([]) == 1
+    assert "model:" in capsys.readouterr().err
+
+
+def test_table_has_the_shape_the_die_model_reads():
+    supplies = len(flow.TABLE_SUPPLIES)
+    settings = ("off", "code0", "code1", "code2", "code3")
+    result = {"p_fail": {key: [1e-3] * supplies for key in settings},
+              "nbl_mv": {key: [-100.0] * supplies for key in settings},
+              "mu_mv": {key: [300.0] * supplies for key in settings}, "sigma": 0.06}
+    table = json.loads(json.dumps(entry.table(result, "sf", "python3 -m model")))
+    assert set(table) == {"corner", "made_by", "supply_v", "p_fail", "nbl_mv", "mu_mv", "sigma_mv"}
+    assert set(table["p_fail"]) == set(settings) and set(table["mu_mv"]) == set(settings)
+    assert set(table["nbl_mv"]) == set(settings[1:])
+    assert table["supply_v"][0] == 0.9 and table["supply_v"][-1] == 1.95
+    assert table["sigma_mv"] == pytest.approx(60.0)
+    assert np.all(np.diff(table["supply_v"]) > 0)
+
+
+def test_recorded_sf_table_agrees_with_its_own_mu_and_sigma():
+    from scipy.stats import norm
+    table = json.loads((Path(__file__).resolve().parent / "cases" / "model_table_sf.json").read_text())
+    assert table["corner"] == "sf"
+    assert len(table["supply_v"]) == len(flow.TABLE_SUPPLIES)
+    for setting, probabilities in table["p_fail"].items():
+        expected = norm.cdf(-np.array(table["mu_mv"][setting]) / table["sigma_mv"])
+        assert np.allclose(probabilities, expected, rtol=1e-6, atol=0)
+    # more assist, more margin, at every supply where the fire comes
+    for lower, higher in (("code0", "code1"), ("code1", "code2"), ("code2", "code3")):
+        assert all(a <= b for a, b in zip(table["mu_mv"][lower], table["mu_mv"][higher]))

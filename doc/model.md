@@ -1,33 +1,205 @@
 # NBL and write-fail model
 
-The model is not built yet. It is listed on the pending list, and this note fixes what it must
-compute so that its bench and the runs that feed it can be budgeted now.
+The model gives the NBL level on the written bitline and the probability that a cell write fails,
+against supply and trim code, at the corner it is run at. It is the `model` command bench of the
+sign-off configuration (`python3 -m model`, package model/). At each corner it simulates short
+block runs of the extracted write column and of the bitcell through the sign-off header, takes the
+parameters of its equations from them, and runs the column bench of nbl_trim to compare its levels
+with the transistors. It reads no other bench's results and writes only in its run folder.
+
+The decks include $SIGNOFF_HEADER (the kit's continuous models at the corner, the temperature and
+`vdd`) and $SIGNOFF_NETLIST, which for this bench holds only the write column, as Magic extracts it
+(capacitance only). The column control, row decoder, far-row load, sense amplifiers and bitcell are
+the schematics under spice/, as in the macro's own benches. Every run is one ngspice thread.
 
 ## NBL level
 
-The level on the selected bitline follows the coupling of the fire swing onto NVSS, the divider
-of driver and mux against the written cells, and the decay of NVSS into those cells during the
-fire edge:
+The fire swing V_FH of the enabled units couples onto NVSS against its total capacitance C_t, NVSS
+drains into the eight written cells through their drivers while the fire node falls, and the
+drivers and cells divide the NVSS level onto the bitline:
 
-    V_NBL = -V_FH * (C0 + code * Cu) / C_t * k_div * k_decay
-    k_decay = (tau / t_f) * (1 - exp(-t_f / tau)),   tau = C_t * R_cells
+    V_NBL   = k_div * (V_start - V_FH * (C0 + code * Cu) / C_t * k_decay)
+    k_decay = (tau / t_f) * (1 - exp(-t_f / tau)),   tau = C_t * R_nvss,   R_nvss = R_cells / k_div
 
-V_FH, C_t, R_cells, t_f and k_div are taken from block benches of the write column at the same
-corner and supply. The model's row compares V_NBL at code 1 with the nbl bench.
+C0 is 2 units and Cu is 1 unit, as designed, so a trim slip in the netlist shows up as a model
+error. Assist off is V_NBL = 0. The equation of the Terneg architecture note ("NBL generator")
+is changed in three places, because the block runs showed that the circuit needs it:
+
+- V_start is NVSS when the fire node starts to fall, -5.5 to 18 mV over the corners at their own
+  supply. The written bitlines are still emptying through the NVSS clamp as it opens, and the fire
+  driver's gate kicks the fire node, and NVSS with it, just before the fall. At ff NVSS is already
+  a few millivolts below ground at that instant.
+- NVSS drains through the drivers as well as the cells, so tau takes R_nvss, which is
+  R_cells / k_div (about 8 % above R_cells), not R_cells.
+- V_FH is the fire node's top at the start of its fall. The nbl bench reads fire_high_mv where the
+  driver's gate crosses half the supply, which can be after the fall has begun at a fast corner.
+
+| Parameter | Block run | Measurement |
+|---|---|---|
+| V_FH, V_start, t_f | fire run: the nbl_trim column without sense amplifiers, one write at code 1, at each block supply | fire node (`xcolumn.fire0a`) at the last local maximum before its fall; NVSS at that instant; t_f = (t10 - t90) / 0.8, the fall of a linear ramp with the same 10 to 90 % time |
+| C_t | NVSS run: write column and far-row load held in the written state after the fire (DIN = 0, A0 = 0, wordline high, fire drivers on, NVSS clamp off) | 1 V AC at 10 MHz on NVSS, C_t = Im(Y) / omega |
+| C_unit | one cap_mim_m3_1 of 4.3 x 4.3 um in the same deck | the same AC reading |
+| C_fixed | none | C_t minus the MIM units on NVSS, counted in the extracted netlist (17) |
+| R_nvss, R_cells, k_div | NVSS run, DC sweep of NVSS from 0 to -0.4 V in 0.1 V steps | current and far-row bitline (`xload.bl14_s3`) read at the NVSS level the equation gives, found by four substitutions |
+
+The block supplies are 1.0, 1.25, 1.5, 1.65, 1.8 and 1.95 V, so the corner's own supply is always
+one of them. The fire run stops at 3 ns at 1.4 V and above, and at 4 ns (where the wordline falls)
+below. When the fire does not finish inside that window, the assist comes after the wordline has
+closed, and the model gives V_NBL = 0 at that supply and at every table supply below it. Between
+block supplies the level is interpolated linearly in supply. The table reaches down to 0.9 V, below
+the lowest block supply, with the assist taken as absent there, because that is where a cell write
+at sf starts to fail at about 1/256.
+
+The transistor levels come from the column bench of nbl_trim (decoder, column control, extracted
+write column, far-row load, sense amplifiers) at the same corner. To keep the bench to about one
+CPU minute, each code's 10 ns cycle of the nbl_trim stimulus is run alone for 3.5 ns from the
+operating point, with the far-row cells preset to the data of the cycle before (1 mA into one
+storage node for 50 ps, released long before the wordline). The level is the minimum of the written
+bitline at the far-row cell, as in nbl_trim, and the run fails if that minimum falls in the last
+0.5 ns. At tt this gives -118.15, -175.23, -232.68 and -289.80 mV for codes 0 to 3, against -117.35,
+-174.72, -232.10 and -288.02 mV from the whole nbl_trim deck (`signoff sim signoff/terneg.toml
+nbl_trim --corner tt --samples 0`, 2026-12-24 at 06:50 UTC, extracted write column), within
+1.8 mV.
 
 ## Write-fail probability
 
-A write fails when the wordline-sweep write margin of the written cell is below zero. At each
-corner the margin is taken as normal, with a mean that depends on supply and NBL level and a
-sigma that depends on the corner only:
+A write fails when the written cell's wordline-sweep write margin is below zero. The margin is
+taken as normal at each corner:
 
-    P_fail(corner, VDD, code) = Phi(-mu(corner, VDD, V_NBL(corner, VDD, code)) / sigma(corner))
+    P_fail(VDD, code) = Phi(-mu(VDD, V_NBL(VDD, code)) / sigma)
 
-- mu comes from nominal (no mismatch) runs of the write_margin deck over a grid of supply (1.5,
-  1.6, 1.7, 1.8, 1.95 V) and bitline level (0 to -300 mV in 50 mV steps), with the bitline held at
-  the grid value instead of the generator's level. It is interpolated bilinearly.
-- sigma comes from 30 mismatch samples of the write_margin deck at that corner, at 1.5 V and code 1.
-- Assist off is V_NBL = 0.
+P_fail is per cell write in one direction. The cell is symmetric, so the other direction is taken
+as equal.
 
-The answer at tt, 1.6 V, code 0 is therefore Phi(-mu / sigma) with mu read at 1.6 V and the model's
-own code-0 level at tt.
+- mu is the margin of the nominal bitcell alone, swept as the write_margin bench sweeps its margin
+  cell: BL held at the level and BLB at the supply through 100 ohm, the cell starting with Q high,
+  the wordline swept in 5 mV steps, margin = VDD minus the wordline at which Q falls through
+  VDD / 2. The grid is 1.0 to 1.9 V in 0.1 V steps and 1.95 V, by 0 to -0.45 V in 50 mV steps,
+  interpolated bilinearly. The sweep runs from -0.4 V to 0.5 V above the supply, so a cell that
+  will not write gives a negative margin, and a cell that a fast, hot pass gate writes with its
+  wordline grounded (fs, 1.0 V, -0.45 V) still gives a flip point.
+- sigma comes from each device's threshold sensitivity and each geometry's effective threshold
+  sigma, combined in quadrature over the six devices. A sensitivity is the central difference of
+  the margin for a 25 mV shift from a 0 V source in series with that device's gate (2 mV sweep
+  steps), at 1.5 V with the model's code 1 level on the bitline. The same sigma is used at every
+  supply and code.
+- The effective threshold sigma is the spread of equivalent gate offsets over 200 instances of each
+  geometry in one DC run, every instance its own mismatch draw. A common source in series with all
+  gates is swept over +/-0.3 V, and each instance's offset is the shift at which its current equals
+  the median instance's at zero, interpolated in log current. Each geometry is biased at the
+  terminal voltages that its device with the most gate drive has just before the nominal cell
+  flips (pass gate on the BL side, pull-down on the BLB side, pull-up on the BL side).
+
+The header holds the kit's mismatch off (`MC_MM_SWITCH=0`). The mismatch deck switches it on with
+`.param MC_MM_SWITCH=1` after the header, since ngspice takes the last definition of a parameter.
+ngspice takes the first `.option seed`, which is the header's, so the draws follow signoff's fixed
+seed (1 in a run without samples) and a second seed line in the deck would be ignored.
+
+In these continuous models the mismatch of nfet_01v8 and pfet_01v8 is a delvto alone: the tox line
+is commented out and there is no voff term. For the NMOS the draw, the matching coefficient over
+sqrt(W L), is scaled by geometry factors as well. At 0.42/0.15 the coefficient alone gives 13.4 mV
+and the factors (1.42 x 1.55 x 1.89) bring delvto to about 55 mV, and the run measures about 61 mV
+as an equivalent gate offset at the pass gate's bias. The PMOS draw is not scaled, and the pull-up
+(0.42/0.5) measures 13 mV against 12.8 mV from its coefficient. So the pass gate's effective sigma
+in this kit is well above the 23 mV that the design review expected (case C9), and close to the
+55 mV that the architecture note first assumed.
+
+### Export for the die model
+
+Every run writes p_fail_table.json in its run folder. `python3 -m model --table FILE` also writes it
+to FILE, but the bench's command under signoff has no such argument, and the run folder is the only
+place a bench may write there. The table holds the corner, the command and date that made it, the
+supply grid (0.9 to 1.95 V in 50 mV steps), P_fail, mu and the NBL level for assist off and codes 0
+to 3 at each supply, and sigma. The recorded table in tests/cases/model_table_sf.json was made by
+`signoff sim signoff/terneg.toml model --corner sf --samples 0` on 2026-12-24 at 07:13 UTC and
+copied by hand from the run folder (build/signoff/terneg.sim.model/spec/model/sf/). It must be made again in the same way
+whenever the write column, the bitcell or the model changes.
+
+## Results
+
+Each corner was run with `signoff sim signoff/terneg.toml model --corner CORNER --samples 0` on
+2026-12-24 between 06:56 and 07:06 UTC, one corner after another, with the write column extracted
+and the other blocks on the schematic. All figures are the model's, except the column levels,
+which are the transistors' (column bench). The CPU time is that of the ngspice runs, about 2 s
+more for Python.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| nbl_error_mv (limit 25) | 4.8 | 7.3 | 0.8 | 6.2 | 8.1 |
+| worst code | 0 | 0 | 2 | 0 | 3 |
+| model, codes 0 to 3 (mV) | -113.3, -172.7, -232.1, -291.5 | -101.3, -157.7, -213.9, -270.1 | -118.0, -174.5, -231.2, -287.8 | -95.6, -145.8, -196.1, -246.2 | -112.4, -177.0, -241.7, -306.0 |
+| column, codes 0 to 3 (mV) | -118.2, -175.2, -232.7, -289.8 | -108.6, -161.1, -213.9, -266.0 | -117.8, -174.4, -232.0, -287.1 | -101.8, -149.8, -198.5, -246.3 | -118.8, -178.5, -237.6, -297.9 |
+| V_FH (mV) | 1718 | 1570 | 1725 | 1566 | 1762 |
+| V_start (mV) | 5.5 | 12.4 | -5.5 | 5.6 | 18.0 |
+| C_t, C_fixed, C_unit (fF) | 965, 292, 39.6 | 1086, 303, 46.1 | 856, 282, 33.8 | 884, 310, 33.8 | 1059, 275, 46.1 |
+| R_cells, R_nvss (ohm) | 404, 435 | 538, 575 | 370, 401 | 504, 539 | 398, 431 |
+| k_div | 0.927 | 0.936 | 0.922 | 0.935 | 0.923 |
+| t_f, tau (ps) | 84, 420 | 126, 624 | 74, 343 | 102, 476 | 86, 456 |
+| k_decay | 0.907 | 0.905 | 0.900 | 0.900 | 0.911 |
+| lowest block supply that fires (V) | 1.25 | 1.25 | 1 | 1.25 | 1.25 |
+| effective sigma: pass, down, up (mV) | 61.4, 26.5, 13.4 | 61.2, 26.5, 13.3 | 61.5, 26.5, 13.5 | 62.1, 26.5, 13.0 | 60.7, 26.5, 13.8 |
+| margin per volt: pass, BL-side up | -0.92, 0.32 | -0.92, 0.32 | -0.92, 0.28 | -0.92, 0.28 | -0.94, 0.30 |
+| sigma at 1.5 V code 1; at 1.0 V off (mV) | 57.0; 57.3 | 56.9; 57.2 | 56.9; 55.1 | 57.6; 55.7 | 57.4; 56.7 |
+| mu at 1.5 V: off, code 1 (mV) | 639, 813 | 569, 759 | 704, 864 | 499, 669 | 784, 927 |
+| log10 P_fail at 1.5 V: off, 0, 1, 2, 3 | -28.7, -39.1, -45.7, -53.1, -61.4 | -23.1, -33.5, -40.2, -47.6, -56.4 | -34.7, -45.6, -51.6, -58.5, -66.1 | -17.6, -25.7, -30.8, -36.4, -42.9 | -42.0, -50.5, -58.2, -66.6, -76.1 |
+| CPU time of the simulations (s) | 127 | 109 | 120 | 118 | 121 |
+
+The model is within 8.1 mV of the transistors at every corner and code. Its step per code is 0.4 to
+8 % larger than the column's (59.4 against 57.2 mV at tt, 64.5 against 59.7 mV at fs), and it reads
+5 to 7 mV less negative than the column at code 0 except at ff. We have not traced the step
+difference to a part of the circuit. It stays well inside the limit, so the equation has no further
+term.
+
+At sf the write fails with probability 7.5e-4 a cell at 1.0 V with the assist off, and the fire
+comes only from about 1.25 V (the fire run at 1.0 V does not finish before the wordline falls). So
+where P_fail is about 1/256 a cell (0.93 V in the recorded table), the codes give no assist at all,
+and at 1.25 V and above even assist off fails less than 5e-9 a cell. The sequencer's drawn dies
+therefore either pass at every setting or fail at every setting, and its constructed dies cover the
+dies that need a code (tests/sequencer).
+
+## Sigma against the write_margin row
+
+The write_margin row of the last full sign-off (commit 44c195c, extracted write column, 30 fixed
+seeds at each corner) gives, from its 30 per-sample margins:
+
+| Corner | Row mean | Row sigma | Row mean - 3 sigma | Model mu, 1.5 V code 1 | Model sigma |
+|---|---|---|---|---|---|
+| ss | 753.8 mV | 51.9 mV | 598.2 mV | 758.6 mV | 56.9 mV |
+| sf | 664.9 mV | 51.4 mV | 510.6 mV | 669.1 mV | 57.6 mV |
+
+The sign-off table of that run lists 909.5 mV at ss and 819.2 mV at sf beside 598.2 and 510.6 mV;
+those are the mean plus 3 sigma, not the mean, so the row's sigma is about 52 mV, not 103 mV.
+
+The means agree within 5 mV, well inside the standard error of a 30-sample mean (about 9.5 mV).
+The bitline levels are not the reason: each sample applies its own transistor level (-161 mV at
+ss, -150 mV at sf), a few millivolts more negative than the model's code 1 level, which would
+raise the model's mu by about 4 mV rather than lower it.
+
+The model's sigma is 10 to 12 % above the row's. The sensitivities are slopes at the nominal cell,
+while the pass gate's effective sigma is about 60 mV, so a linear sum is only an estimate where the
+margin bends over that range. The effective sigma is read at one bias, the flip point, while a
+device sees a range of biases during the sweep. And 30 samples pin a sigma only to about 13 % (one
+standard error), so the difference is within what the row itself can tell. The row also varies the
+generator's devices, but its NBL level moves by only 1.3 mV (sf) and 2.0 mV (ss) sigma over the
+samples, which adds nothing visible to the margin's sigma.
+
+## Trim fault
+
+With tests/faults/trim_segments_swapped.patch applied to a scratch copy of the project (the one-unit
+and two-unit segments swap their enables), `signoff sim signoff/terneg.toml model --corner tt
+--samples 0` gives nbl_error_mv = 64.3 (limit 25), at code 1. The run was made on 2026-12-24 at
+06:45 UTC, before the margin sweeps were made to start below ground, which does not touch the NBL
+figures. The column reads -118.2, -232.1,
+-175.7 and -289.8 mV for codes 0 to 3, while the model keeps its designed units and reads -108.2,
+-167.8, -227.5 and -287.2 mV, so the model row fails on the slip. The model's own levels move by
+about 5 mV too, because its fire run at code 1 now fires four units and starts from 11.7 mV on
+NVSS instead of 5.5 mV.
+
+## What is not covered
+
+- Sigma is taken at 1.5 V and code 1 and used at every supply and code. At 1.0 V with the assist
+  off it differs by less than 4 % at every corner run.
+- The generator's own mismatch is not in P_fail, and neither is the decay of the level during the
+  write; the margin is static, with the bitline held at the peak level.
+- Below 1.0 V the table has no block run and takes the assist as absent. With the fixed phase
+  table the fire already misses the wordline at 1.0 V at every corner but ff.
