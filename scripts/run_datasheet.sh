@@ -13,7 +13,7 @@ signoff sim "$config" nbl_trim --corner tt --samples 0 --at vdd=1.2,1.35,1.5,1.6
 # MODEL TABLES
 for corner in tt ss sf; do
     signoff sim "$config" model --corner "$corner" --samples 0 > "$out/model_$corner.log" 2>&1
-    cp "build/signoff/terneg.sim.model/spec/model/$corner/table.json" "$out/model_$corner.json"
+    cp "build/signoff/terneg.sim.model/spec/model/$corner/p_fail_table.json" "$out/model_$corner.json"
 done
 
 # WRITE WAVEFORM AT SS
