@@ -22,6 +22,7 @@ WAVEFORM_NODES = {
     "cell QB": "xload.xcell_r15_c14.qb",
 }
 WAVEFORM_WINDOW_NS = (20.0, 25.5)
+LEVEL_SUPPLIES = (1.2, 1.35, 1.5, 1.65, 1.8, 1.95)
 
 
 class DataError(Exception):
@@ -63,6 +64,9 @@ def levels_against_supply(runs):
             if name not in figures:
                 raise DataError(f"run {label!r} has no {name}")
             levels[code].append(figures[name])
+    missing = sorted(set(LEVEL_SUPPLIES) - set(supplies))
+    if missing:
+        raise DataError(f"no nbl_trim levels at {missing} V")
     order = np.argsort(supplies)
     return np.array(supplies)[order], {code: np.array(values)[order] for code, values in levels.items()}
 

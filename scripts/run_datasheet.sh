@@ -8,7 +8,9 @@ out=build/datasheet
 mkdir -p "$out"
 
 # NBL LEVEL AGAINST SUPPLY
-signoff sim "$config" nbl_trim --corner tt --samples 0 --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 > "$out/nbl_trim_tt.log" 2>&1
+# The step rows hold at 1.8 V and miss below 1.35 V, so this run's exit status is not used. The plot
+# script fails unless every supply printed its levels.
+signoff sim "$config" nbl_trim --corner tt --samples 0 --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 > "$out/nbl_trim_tt.log" 2>&1 || true
 
 # MODEL TABLES
 for corner in tt ss sf; do

@@ -113,3 +113,25 @@ Twice the drawing fell behind a change of the schematic: the precharge PMOS went
 0.42 um, and the fire-node clamp went from a three-device stack to a diode PMOS over a diode
 NMOS of 5 um with twelve ballast units. LVS reported the sizes and the device count each time,
 and one edit of the size table at the top of the slice or generator script fixed it.
+
+## Model: margin sweep with no starting state at fs
+
+At fs, 1.0 to 1.1 V, with the bitline held at -0.45 V, the fast and hot pass gate wrote the
+nominal cell with its wordline grounded, so the margin sweep never saw the starting state and the
+model's run failed. The wordline sweeps now start at -0.4 V, which puts the flip back inside every
+sweep and gives such a cell a margin larger than the supply.
+
+## Model: no supply where dies need a code
+
+The plan drew the sequencer's test dies where the model's write-fail probability is about 1/256 a
+cell, expected near 1 V with the codes still apart. At sf the probability only reaches 1/256 near
+0.93 V, and the fire, timed from the replica wordline in the fixed phase table, misses the
+wordline below about 1.25 V at every corner but ff. There every setting fails alike. The model's
+table now reaches down to 0.9 V with the assist taken as absent below its lowest block run, the
+drawn dies pass or fail at every setting, and constructed dies exercise the codes.
+
+## Flow: clock period read as picoseconds
+
+The stock flow takes ABC's clock period from the SDC and reads the 10 in "-period 10.0" as 10 ps,
+so synthesis sized for a 100 GHz clock. The flow configuration sets ABC_CLOCK_PERIOD_IN_PS to
+10000.
