@@ -192,9 +192,10 @@ changed as the fix says.
      - Now: model_nbl_agreement at every corner; the model's pytest cases; the sequencer's
        cocotb cases, drawn where P is about 1/256 a cell at sf. The planted trim fault
        (tests/faults/trim_segments_swapped.patch) moves the model's figure too: its second fault
-       entry fails model_nbl_agreement, with nbl_error_mv at 64.3 mV at tt in the run of
-       doc/model.md, because the model keeps the designed units while the column fires the
-       swapped ones.
+       entry fails model_nbl_agreement at every corner (nbl_error_mv from 57.1 mV at sf to
+       70.0 mV at fs, 64.3 mV at tt, in the fault's run within the full sign-off of commit
+       1a8f8de), because the model keeps the designed units while the column fires the swapped
+       ones.
    * - C10
      - low
      - CI time with the extracted column and the new benches.
@@ -215,8 +216,8 @@ Findings from simulation
   threshold shift alone, scaled by geometry factors for the NMOS. The model's one-device runs give
   an effective sigma of about 61 mV at the pass gate (0.42/0.15), 26.5 mV at the pull-down and
   13 mV at the pull-up, so the pass gate sits near the 55 mV of the first plan, not the 23 mV that
-  C9 expected. The model's margin sigma (57 mV at 1.5 V) is within 12 % of the write_margin row's
-  30-sample sigma (52 mV at ss and sf).
+  C9 expected. The model's margin sigma (57 mV at 1.5 V) is within 13 % of the write_margin row's
+  30-sample sigma (51 to 52 mV at ss and sf).
 - The write-fail probability is far below the plan's estimate: at 1.5 V, 2e-18 a cell at sf with
   the assist off and 2e-31 at code 1. A cell write reaches about 1/256 only near 0.93 V at sf,
   where, with the fixed phase table, the fire comes after the wordline has closed (it is in time

@@ -145,9 +145,9 @@ def plot_fail_probability(tables, image):
     styles = ("-", "--", ":")
     for style, path in zip(styles, tables):
         table = read_table(path)
-        for setting in SETTINGS:
+        for number, setting in enumerate(SETTINGS):
             probability = np.maximum(np.array(table["p_fail"][setting], dtype=float), 1e-30)
-            axes.semilogy(table["supply_v"], probability, style,
+            axes.semilogy(table["supply_v"], probability, style, color=f"C{number}",
                           label=f"{setting}, {table['corner']}")
     axes.axhline(1 / 256, color="grey", linewidth=0.8)
     axes.set_ylim(1e-20, 1)

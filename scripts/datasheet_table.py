@@ -28,6 +28,15 @@ def read_rows(paths):
     return rows
 
 
+def benches_without_corners(paths):
+    names = set()
+    for path in paths:
+        for bench in tomllib.loads(Path(path).read_text()).get("bench", []):
+            if "no_corners" in bench:
+                names.add(bench["name"])
+    return names
+
+
 def read_signoff_table(path):
     """{about: {column: text}} from a signoff spec/table.md."""
     lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
@@ -80,7 +89,7 @@ def source(config, row):
     return SOURCES[bench]
 
 
-def table_lines(config, rows, signoff_table):
+def table_lines(config, rows, signoff_table, cornerless=frozenset()):
     lines = []
     for row in rows:
         entry = signoff_table.get(row["about"])
@@ -95,7 +104,8 @@ def table_lines(config, rows, signoff_table):
         except ValueError as error:
             raise TableError(f"row {row['name']}: cannot read {entry['Worst']!r}") from error
         unit = f" {row['unit']}" if row.get("unit") else ""
-        lines.append(f"| {name} | {limit_text(row)} | {entry['Where']} | {worst:.4g}{unit} | "
+        where = "no corner" if row["figure"].split(".")[0] in cornerless else entry["Where"]
+        lines.append(f"| {name} | {limit_text(row)} | {where} | {worst:.4g}{unit} | "
                      f"{margin(row, worst):.4g}{unit} | {source(config, row)} | {status(entry)} |")
     return lines
 
@@ -105,7 +115,7 @@ def main():
     print("|---|---|---|---|---|---|---|")
     for config, paths in CONFIGS.items():
         signoff_table = read_signoff_table(f"build/signoff/{config}/spec/table.md")
-        for line in table_lines(config, read_rows(paths), signoff_table):
+        for line in table_lines(config, read_rows(paths), signoff_table, benches_without_corners(paths)):
             print(line)
 
 

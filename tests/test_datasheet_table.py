@@ -56,3 +56,11 @@ def test_unreadable_figure_fails(tmp_path):
     rows = [{"name": "write_energy", "figure": "energy.charge_pj", "max": 3, "about": "energy per write"}]
     with pytest.raises(table.TableError):
         table.table_lines("terneg", rows, table.read_signoff_table(path))
+
+
+def test_a_bench_without_corners_shows_no_corner(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |\n")
+    rows = [{"name": "sequencer_bench", "figure": "sequencer.failures", "max": 0, "about": "failed checks"}]
+    [line] = table.table_lines("terneg", rows, table.read_signoff_table(path), {"sequencer"})
+    assert line == "| sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |"

@@ -31,47 +31,57 @@ supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns the assist of
 
 ## Results
 
-The figures come from the full sign-off run of commit 44c195c (`make signoff`, which runs
-`signoff run` on signoff/terneg.toml and signoff/write_column.toml) on 2026-12-24, 03:58 to 04:45
-UTC, which wrote build/signoff/terneg/spec/table.md and build/signoff/write_column/spec/table.md.
-In every macro row the write column is its Magic extraction (capacitance only) and the other
-blocks are schematics; "schematic" marks a row that involves no drawn block. Mismatch rows give
-mean minus 3 sigma (or plus, for a maximum) over 30 fixed-seed samples. The margin is the distance
-from the worst figure to the limit.
+The figures come from the full sign-off run of commit 1a8f8de, made by `.ci/run` on a fresh clone
+with an empty HOME on 2026-12-24 (07:37 to 08:04 UTC), which runs `signoff run` on
+signoff/terneg.toml and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg (only
+write_energy fails, and it is on the pending list) and SIGNOFF PASS for write_column, caught all
+five planted faults, passed 193 tests and took 26.6 minutes on 8 cores. Later commits change only
+documents, plots and the datasheet's scripts and their tests.
+
+In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
+and the other blocks are schematics. Mismatch rows give mean minus 3 sigma (or plus, for a
+maximum) over 30 fixed-seed samples. The margin is the distance from the worst figure to the
+limit. The table is typed out by scripts/datasheet_table.py from the run's spec/table.md files.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical, bit errors | 0 | tt | 0 | 0 | extracted column | met |
-| function, bit errors | 0 | all five | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -149.8 mV | 29.8 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -178.4 mV | 71.6 mV | extracted column | met |
-| nbl_step_min | at least 40 mV | tt | 55.9 mV | 15.9 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 57.4 mV | 22.6 mV | extracted column | met |
-| write_margin, mean - 3 sigma | at least 150 mV | sf | 510.6 mV | 360.6 mV | extracted column | met |
-| read_snm_half_selected, mean - 3 sigma | at least 80 mV | fs | 210.9 mV | 130.9 mV | schematic | met |
-| access_time, 0 and 70 C | at most 6 ns | ss, 0 C | 3.03 ns | 2.97 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 3.85 pJ | -0.85 pJ | extracted column | missed, pending |
-| column_nbl_level_slow (write column alone) | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
-| column_nbl_level_fast (write column alone) | at least -250 mV | fs | -178.0 mV | 72.0 mV | extracted | met |
-| column_nbl_step_min, column_nbl_step_max | 40 to 80 mV | tt | 55.9, 57.4 mV | 15.9, 22.6 mV | extracted | met |
-| write_vmin (stretch) | at most 1.35 V | ss | 1.01 V | 0.34 V | extracted column | met |
-| array_leakage (stretch) | at most 300 nA | ff | 8.6 nA | 291 nA | schematic | met |
-| fire_high_slow (project) | at least 1450 mV | ss | 1570.5 mV | 120.5 mV | extracted column | met |
-| fire_high_fast (project) | at most 1700 mV | fs | 1633.2 mV | 66.8 mV | extracted column | met |
-| clamp_after_bitline (project) | at least 50 ps | ff | 214 ps | 164 ps | extracted column | met |
-| weak_cell_flip, mean + 3 sigma (project) | at most 3.5 ns | sf | 0.197 ns | 3.30 ns | extracted column | met |
-| model_nbl_agreement, sequencer, flow | | | | | | not built, pending |
+| function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
+| function | at most 0 | tt | 0 | 0 | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -149.9 mV | 29.89 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -178.6 mV | 71.39 mV | extracted column | met |
+| nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 511.8 mV | 361.8 mV | extracted column | met |
+| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
+| access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
+| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |
+| model_nbl_agreement | at most 25 mV | fs | 8.149 mV | 16.85 mV | model on extracted column | met |
+| sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
+| sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
+| flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
+| flow_derate | at least 5 % | no corner | 5 % | 0 % | routed sequencer | met |
+| flow_setup_slow | at least 0 ns | no corner | 0.2629 ns | 0.2629 ns | routed sequencer | met |
+| flow_hold_slow | at least 0 ns | no corner | 0.903 ns | 0.903 ns | routed sequencer | met |
+| flow_setup_fast | at least 0 ns | no corner | 2.682 ns | 2.682 ns | routed sequencer | met |
+| flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
+| write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
+| array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
+| fire_high_slow | at least 1450 mV | ss | 1570 mV | 119.7 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1629 mV | 71.2 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 216.2 ps | 166.2 ps | extracted column | met |
+| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.196 ns | 3.304 ns | extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -178 mV | 71.98 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted | met |
 
-The write column is DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in
-netgen (signoff/write_column.toml, SIGNOFF PASS in the same run), with 5760 um2 of area. The
-write energy is 3.37 pJ with the schematic column; the extraction adds about 0.48 pJ of wiring
-(doc/energy.md). The three planted faults (trim segments swapped, a decoder input slip, a mux gate
-bar cut short in the layout) are each caught. The crossing runs are in doc/crossings.md.
-
-`.ci/run` on a fresh clone of commit 27adf48, with an empty HOME, gave the same figures except
-write_margin, 511.8 mV after the margin deck's sweeps were shortened (doc/benches.md), ended with
-SIGNOFF OPEN for terneg and SIGNOFF PASS for write_column, passed 50 tests and took 43 minutes on
-8 cores.
+The write energy is 3.37 pJ with the schematic column, and the extraction adds about 0.48 pJ of
+wiring (doc/energy.md). The write column is DRC-clean in Magic and in the kit's KLayout deck and
+matches its schematic in netgen, with 5760 um2 of area. The planted faults are a trim-segment slip
+(caught by nbl_step_min and by the model row), a decoder input slip (function_typical), a mux gate
+bar cut short in the layout (LVS) and the sequencer's inverse pass left unchecked
+(sequencer_bench). The datasheet is doc/datasheet.md, the model doc/model.md and the crossing runs
+doc/crossings.md.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.

@@ -8,35 +8,39 @@ eight sense amplifiers, and drops the other rows' decoder outputs.
 
 | Bench | Circuit | Runs in CI | Wall time each | Run time total |
 |---|---|---|---|---|
-| function | macro, 32 cycles | 5 corners | 354 to 406 s | 32 min |
-| nbl | macro, 2 cycles | 5 corners | 214 to 271 s | 20 min |
-| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 187 s | 3 min + 16 min |
-| access | macro, 5 cycles | ss at 0 and 70 C | 318 to 356 s | 11 min |
-| energy | macro, 3 cycles | tt | 231 s | 4 min |
-| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 86 to 188 s | 122 min |
-| weak_cell | column, 3 cycles | sf, 30 samples | 89 to 133 s | 55 min |
+| function | macro, 32 cycles | 5 corners | 266 to 295 s | 23 min |
+| nbl | macro, 2 cycles | 5 corners | 110 to 130 s | 10 min |
+| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 105 to 114 s | 2 min + 9 min |
+| access | macro, 5 cycles | ss at 0 and 70 C | 135 s | 4.5 min |
+| energy | macro, 3 cycles | tt | 146 s | 2.4 min |
+| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 48 to 77 s | 62 min |
+| weak_cell | column, 3 cycles | sf, 30 samples | 47 to 59 s | 26 min |
 | read_snm | two half cells, DC | ff and fs, 30 samples each | under 1 s | 0.4 min |
-| vmin | column, 6 supplies of 3 cycles | ss | 177 s | 3 min |
-| leakage | array_full, 3 ns | ff | 14 s | 0.2 min |
-| write column DRC, LVS, extraction | Magic, KLayout, netgen | once | 10 s | 0.2 min |
-| faults: trim segments (nbl_trim at tt), decoder slip (function at tt), mux gate bar (LVS) | | one run each | 3 s to 6 min | 10 min |
+| vmin | column, 6 supplies of 3 cycles | ss | 114 s | 1.9 min |
+| leakage | array_full, 3 ns | ff | 6 s | 0.1 min |
+| model | block runs of the column and the bitcell, the column bench's four writes | 5 corners | 101 to 108 s (100 to 106 s of ngspice CPU) | 8.7 min |
+| sequencer | cocotb on Icarus, 32 cases | once | 4 s | 0.1 min |
+| sequencer_reset | Icarus | once | under 1 s | 0 min |
+| flow | OpenROAD flow on the sequencer, two timing sessions | once, 2 threads | 96 s | 1.6 min |
+| write column DRC, LVS, extraction | Magic, KLayout, netgen | once | 6 s | 0.1 min |
+| faults: trim segments (nbl_trim at tt, and the model at 5 corners), decoder slip (function at tt), sequencer (sequencer bench), mux gate bar (LVS) | | one row each | | 281 s of wall time for the group |
 
-The times are the wall time of each run folder in the full sign-off run of commit 44c195c
-(2026-12-24, 03:58 to 04:45 UTC), with each run one ngspice thread and eight at a time on 8 cores, so
-a run is slower than alone: one write_margin sample takes 114 s alone against 86 to 188 s in the
-run. The macro benches now simulate the extracted write column, which has about 870 parasitic
-capacitors, and take 1.5 to 2 times as long as on the schematic. The whole sign-off took about 47
-minutes of wall time, above the 30 minutes aimed at.
+The times are the wall time of each run folder in the full sign-off run of commit 1a8f8de, made
+by `.ci/run` on a fresh clone with an empty HOME (2026-12-24, 07:37 to 08:04 UTC), with each
+ngspice run one thread and eight at a time on 8 cores, so a run is slower than alone. The macro
+benches simulate the extracted write column, which has about 870 parasitic capacitors. The whole of
+`.ci/run` took 1598 s (26.6 minutes), within the 30 minutes aimed at: the spec group took 1102 s
+and the faults 281 s. The largest items are write_margin, weak_cell and function, which together
+are about three quarters of the simulation time.
 
-After that run the write margin's DC sweeps were cut from 132 to about 57 points (a 50 mV coarse
-sweep up to the supply, then 4 mV steps over 100 mV around the flip). One sample at sf then took
-86 s alone instead of 114 s and gave 713.5 mV against 712.8 mV, which saves about a quarter of the
-write margin's time. The largest items left are write_margin, weak_cell and function, which
-together are three quarters of the run. The whole of `.ci/run` on a fresh clone of commit 27adf48
-took 43 minutes on 8 cores, still above the 30 minutes aimed at.
+The previous full run (commit 44c195c) took about 47 minutes. Since then the write margin's DC
+sweeps were cut from 132 to about 57 points (a 50 mV coarse sweep up to the supply, then 4 mV
+steps over 100 mV around the flip; one sample at sf gave 713.5 mV against 712.8 mV), and three
+benches moved to a coarser time step (below).
 
 The crossing runs (`make crossings`, doc/crossings.md) are outside CI: 25 runs of nbl_trim,
-read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores.
+read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores. The datasheet's runs
+(`make datasheet`) are outside CI too, about 15 minutes.
 
 ## Time steps
 
@@ -53,15 +57,3 @@ one nominal sample, four runs at a time):
 
 nbl_trim at tt was tried at 20 ps too, but its code-3 level moved by 3.8 mV (-288.0 to -291.8 mV),
 so it stays at 10 ps, as does energy, whose row is still missed.
-
-## Runs budgeted for the model
-
-The write-fail probability of doc/model.md needs runs that are not in CI yet:
-
-| Run | Count | CPU each | CPU total |
-|---|---|---|---|
-| write_margin, 30 samples at tt, ff and fs | 90 | 48 s | 72 min |
-| nominal margin grid, 5 supplies x 7 bitline levels x 5 corners, DC only | 175 | about 10 s | 30 min |
-
-With the CI load above, these would take CI past 30 minutes on 8 cores, so they will run as a make
-target whose results are recorded, and CI will run the model against those records.

@@ -159,23 +159,25 @@ dies that need a code (tests/sequencer).
 
 ## Sigma against the write_margin row
 
-The write_margin row of the last full sign-off (commit 44c195c, extracted write column, 30 fixed
-seeds at each corner) gives, from its 30 per-sample margins:
+The write_margin row and the model bench of the full sign-off run of commit 1a8f8de (`.ci/run` on
+a fresh clone, 2026-12-24, extracted write column, 30 fixed seeds at each corner) give, from the
+row's 30 per-sample margins:
 
 | Corner | Row mean | Row sigma | Row mean - 3 sigma | Model mu, 1.5 V code 1 | Model sigma |
 |---|---|---|---|---|---|
-| ss | 753.8 mV | 51.9 mV | 598.2 mV | 758.6 mV | 56.9 mV |
-| sf | 664.9 mV | 51.4 mV | 510.6 mV | 669.1 mV | 57.6 mV |
+| ss | 754.5 mV | 51.8 mV | 599.1 mV | 758.6 mV | 56.9 mV |
+| sf | 665.5 mV | 51.2 mV | 511.8 mV | 669.1 mV | 57.6 mV |
 
-The sign-off table of that run lists 909.5 mV at ss and 819.2 mV at sf beside 598.2 and 510.6 mV;
-those are the mean plus 3 sigma, not the mean, so the row's sigma is about 52 mV, not 103 mV.
+The run before it (commit 44c195c) gave 753.8 and 664.9 mV with sigmas of 51.9 and 51.4 mV. The
+sign-off table lists the mean plus 3 sigma beside the mean minus 3 sigma (909.8 and 599.1 mV at
+ss), not the mean.
 
 The means agree within 5 mV, well inside the standard error of a 30-sample mean (about 9.5 mV).
 The bitline levels are not the reason: each sample applies its own transistor level (-161 mV at
 ss, -150 mV at sf), a few millivolts more negative than the model's code 1 level, which would
 raise the model's mu by about 4 mV rather than lower it.
 
-The model's sigma is 10 to 12 % above the row's. The sensitivities are slopes at the nominal cell,
+The model's sigma is 10 to 13 % above the row's. The sensitivities are slopes at the nominal cell,
 while the pass gate's effective sigma is about 60 mV, so a linear sum is only an estimate where the
 margin bends over that range. The effective sigma is read at one bias, the flip point, while a
 device sees a range of biases during the sweep. And 30 samples pin a sigma only to about 13 % (one

@@ -1,0 +1,260 @@
+# Terneg datasheet
+
+Terneg is a 32-word by 8-bit single-port 6T SRAM macro for SKY130 (sky130A, 1.8 V devices). It
+writes and reads from 1.5 to 1.95 V and from 0 to 70 C, for a sensor buffer on a battery rail that
+droops. A reduced-coupling negative-bitline (RCS-NBL) write assist takes the written bitline below
+ground during a write, and a two-bit trim sets its depth. A test-mode sequencer finds the lowest
+trim code at which every cell of a die writes both ways.
+
+Every figure below names its source: the extracted write column with the other blocks on their
+schematics (as the macro's benches simulate it), a schematic alone, the Python model, the RTL, or
+the routed sequencer.
+
+## Block diagram
+
+```
+             A[4:1] WLEN
+                 |
+           +-------------+  WL[15:0]  +----------------+  BL/BLB[15:0]  +----------------------+  DL/DLB[7:0]  +-----------+
+           | row_decoder |----------->| array 16 x 16  |--------------->| write_column (drawn) |-------------->| sense_amp |--> DOUT[7:0]
+           |  + WLR      |--- WLR --->|  + replica row |--- WLRF --+    |  precharge, read mux,|               |  x 8      |
+           +-------------+            +----------------+           |    |  pull-downs, NBL gen.|               +-----------+
+                                                                   |    +----------------------+                     ^
+                                                                   |               ^ gates, selects                  SAE
+                                                                   |    +----------------------+
+                                                                   +--->| column_control       |<-- PCHB SAE WREN A0 NBLEN TRIM[1:0] DIN[7:0]
+                                                                        +----------------------+
+```
+
+The array has 16 rows and 16 columns. Bit i of a word sits in column 2i + A0 of row A[4:1]. A
+write pulls one bitline of the selected column onto the shared NVSS rail through its own
+pull-down. When the far end of the replica wordline arrives, the NVSS clamp opens and the fire
+nodes of the enabled coupling units fall, which takes NVSS and the written bitlines below ground
+through cap_mim_m3_1 units. A diode clamp on each fire node limits its swing at high supply, so
+the level grows less than the supply does.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| A[4:0] | in | word address; A0 selects the column of each bit, A[4:1] the row |
+| DIN[7:0] | in | write data |
+| DOUT[7:0] | out | read data, held by an output latch until the next SAE |
+| WLEN | in | wordline enable |
+| PCHB | in | precharge off while high |
+| SAE | in | sense enable, reads only |
+| WREN | in | write enable, writes only |
+| NBLEN | in | write assist on while high |
+| TRIM[1:0] | in | assist code 0 to 3; code 1 is the default |
+| VDD, VSS | supply | 1.5 to 1.95 V |
+
+The macro has no input registers. Address, data, NBLEN and TRIM must be held for the whole cycle,
+and the four phase inputs come from the tester's phase generator. Each phase input is buffered
+inside the block that uses it.
+
+## Cycle
+
+One cycle is 10 ns. The phase table is the same at every corner and was set at ss. Times are from
+the cycle's start, and every edge takes 0.1 ns.
+
+| Phase | Read | Write |
+|---|---|---|
+| PCHB high (precharge off) | 0 to 5 ns | 0 to 5 ns |
+| WLEN | 0.3 to 2.5 ns | 0.3 to 4.0 ns |
+| SAE | 2.5 to 4.5 ns | low |
+| WREN | low | 0.3 to 4.5 ns |
+
+The benches drive the phase inputs through 200 ohm and the address and data through 500 ohm, and
+load each DOUT with 20 fF. SAE falls before PCHB, so the data lines are restored by their own
+precharge, and the wordline falls before the write drivers release.
+
+## Electrical characteristics
+
+Every row of the limits, from the full sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone
+with an empty HOME, 2026-12-24, 07:37 to 08:04 UTC). The table is typed out by
+scripts/datasheet_table.py from that run's spec/table.md files. "Extracted column" means the
+extracted write column with every other block on its schematic; "extracted" rows are the write
+column alone (signoff/write_column.toml). Mismatch rows give mean minus 3 sigma (plus, for a
+maximum) over 30 fixed-seed samples, and the margin is the distance from the worst figure to the
+limit. The logic rows run at no corner, and the flow times its own slow and fast corners.
+
+| Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
+| function | at most 0 | tt | 0 | 0 | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -149.9 mV | 29.89 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -178.6 mV | 71.39 mV | extracted column | met |
+| nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 511.8 mV | 361.8 mV | extracted column | met |
+| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
+| access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
+| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |
+| model_nbl_agreement | at most 25 mV | fs | 8.149 mV | 16.85 mV | model on extracted column | met |
+| sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
+| sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
+| flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
+| flow_derate | at least 5 % | no corner | 5 % | 0 % | routed sequencer | met |
+| flow_setup_slow | at least 0 ns | no corner | 0.2629 ns | 0.2629 ns | routed sequencer | met |
+| flow_hold_slow | at least 0 ns | no corner | 0.903 ns | 0.903 ns | routed sequencer | met |
+| flow_setup_fast | at least 0 ns | no corner | 2.682 ns | 2.682 ns | routed sequencer | met |
+| flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
+| write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
+| array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
+| fire_high_slow | at least 1450 mV | ss | 1570 mV | 119.7 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1629 mV | 71.2 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 216.2 ps | 166.2 ps | extracted column | met |
+| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.196 ns | 3.304 ns | extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -178 mV | 71.98 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted | met |
+
+The write energy is over its limit after three recorded attempts (3.37 pJ with the schematic
+column, doc/energy.md) and stays on the pending list. The access time is from the clock to the
+slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
+
+## Write assist
+
+The assist fires two coupling units at code 0 and one more unit for each code step. NVSS also
+carries twelve ballast units, so the total capacitance on NVSS sets the step, and both follow the
+MIM corner together.
+
+The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
+extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
+commit 1a8f8de:
+
+| VDD | Code 0 | Code 1 | Code 2 | Code 3 | Steps |
+|---|---|---|---|---|---|
+| 1.2 V | -82.7 mV | -122.8 mV | -163.1 mV | -202.7 mV | 39.7 to 40.3 mV |
+| 1.35 V | -92.8 mV | -138.0 mV | -183.2 mV | -227.8 mV | 44.6 to 45.2 mV |
+| 1.5 V | -102.0 mV | -151.6 mV | -201.3 mV | -250.1 mV | 48.8 to 49.7 mV |
+| 1.65 V | -110.1 mV | -163.8 mV | -217.4 mV | -270.0 mV | 52.6 to 53.7 mV |
+| 1.8 V | -117.3 mV | -174.7 mV | -232.1 mV | -288.0 mV | 55.9 to 57.4 mV |
+| 1.95 V | -124.6 mV | -184.3 mV | -245.0 mV | -306.1 mV | 59.8 to 61.0 mV |
+
+The step limits (40 to 80 mV) apply at 1.8 V, and the step falls to about 40 mV at 1.2 V.
+
+Every code's level and the pass gate's gate-to-source voltage (VDD minus the level) at 1.95 V,
+from the column bench (nbl_trim, extracted write column, one nominal sample). The ff and fs rows
+are from the write column's configuration in the full sign-off run of commit 1a8f8de, tt from the
+datasheet runs, and the two crossings from `signoff sim signoff/crossings/crossings.toml nbl_trim
+--corner CORNER --samples 0` on commit 1a8f8de (2026-12-24), which gave the same figures as the
+crossing runs of doc/crossings.md.
+
+| Corner | Temp | Code 0 | Code 1 | Code 2 | Code 3 | Pass gate, codes 0 to 3 |
+|---|---|---|---|---|---|---|
+| tt | 25 C | -124.6 mV | -184.3 mV | -245.0 mV | -306.1 mV | 2.075, 2.134, 2.195, 2.256 V |
+| ff | 70 C | -117.7 mV | -173.7 mV | -231.2 mV | -285.6 mV | 2.068, 2.124, 2.181, 2.236 V |
+| fs | 70 C | -118.8 mV | -178.0 mV | -236.6 mV | -297.4 mV | 2.069, 2.128, 2.187, 2.247 V |
+| ss, MIM high (crossing ss_high_cold) | 0 C | -132.4 mV | -196.3 mV | -260.7 mV | -325.7 mV | 2.082, 2.146, 2.211, 2.276 V |
+| ff, MIM high (crossing ff_mim_high) | 70 C | -117.0 mV | -175.2 mV | -232.7 mV | -291.1 mV | 2.067, 2.125, 2.183, 2.241 V |
+
+Code 1 keeps the pass gate within 2.2 V everywhere (2.146 V at most, on a slow die at 0 C). Codes 2
+and 3 reach 2.18 to 2.28 V at 1.95 V (design review, case C4). They are meant for dies that fail
+code 1 at the low end of the supply, and a system that runs such a die at 1.95 V must take that
+stress into account.
+
+## Trim procedure
+
+The screen runs at 1.5 V on the tester, with the sequencer of rtl/trim_sequencer.sv driving the
+macro through the cycle interface, one macro cycle a clock. It first writes the checkerboard at
+code 3. Then at each setting, assist off and codes 0 to 3 in turn, it writes the inverse of the
+checkerboard to all 32 words and reads it back, then writes the checkerboard and reads it back, so
+every cell flips both ways at that setting. The first code that passes ends the screen. An
+assist-off pass only sets a flag. A die that fails every code keeps the default code 1 and is
+reported with found low. The result must be stored by the system (for example in its own
+non-volatile memory) and applied on TRIM at every power-up.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk, rst_n | in | 1 | tester clock, one macro cycle a clock; asynchronous reset, active low |
+| start | in | 1 | begins a screen; ignored while busy |
+| addr, din | out | 5, 8 | macro address and write data |
+| write, read | out | 1 | the cycle's operation, from which the tester's phase generator makes the phases |
+| nblen, trim | out | 1, 2 | setting under test; between screens, the result (or code 1) |
+| dout | in | 8 | macro read data, sampled at the end of a read cycle |
+| busy, done | out | 1 | screen in progress; result valid |
+| code, found | out | 2, 1 | lowest passing code, and whether any code passed |
+| assist_off_pass | out | 1 | the die also passed with the assist off |
+
+A screen takes 32 cycles for the preset and 128 cycles for each setting, 288 cycles for a die that
+passes at code 0 and 672 for one that fails every code. The sequencer's outputs are decoded from
+its registers and settle up to about 3.9 ns after the clock at the slow corner (routed flow), so the tester
+must retime them into its phase generator. The flow gives them a 2 ns output budget and dout a
+6 ns input budget from the clock.
+
+In the full sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone, 2026-12-24), the cocotb
+testbench (tests/sequencer, 32 cases with 895 checks against the model's expected result) found no
+failed check, and the Icarus reset test found no unknown output after reset. Ten of the cases are
+dies drawn from the model's table at sf at 0.933 V, where a cell write fails at about 1/256. The
+flow (OpenROAD-flow-scripts, sky130hd, slow corner ss 100 C 1.60 V, fast corner ff -40 C 1.95 V,
+10 ns clock, 5 % derate on both edges) placed and routed the sequencer in 1653 um2 of cells at 55 %
+utilization with no routing violation:
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow | 0.263 ns | 0.903 ns |
+| fast | 2.682 ns | 0.248 ns |
+
+The slow corner's setup path runs from dout, budgeted at 6 ns after the clock, through the compare
+into the result registers.
+
+## Write-fail probability
+
+The model takes the write margin of the written cell as normal, with its mean from nominal DC
+wordline sweeps of the bitcell against supply and bitline level, and its sigma from each device's
+threshold sensitivity and measured mismatch (doc/model.md). The NBL level against supply comes from
+block runs of the extracted write column.
+
+The model's write-fail probability a cell at 1.5 V, as log10, from the model bench of the full
+sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone, 2026-12-24, extracted write column):
+
+| Corner | Assist off | Code 0 | Code 1 | Code 2 | Code 3 | Margin sigma |
+|---|---|---|---|---|---|---|
+| tt | -28.7 | -39.1 | -45.7 | -53.1 | -61.4 | 57.0 mV |
+| ss | -23.1 | -33.5 | -40.2 | -47.6 | -56.4 | 56.9 mV |
+| ff | -34.7 | -45.6 | -51.6 | -58.5 | -66.1 | 56.9 mV |
+| sf | -17.6 | -25.7 | -30.8 | -36.4 | -42.9 | 57.6 mV |
+| fs | -42.0 | -50.5 | -58.2 | -66.6 | -76.1 | 57.4 mV |
+
+At sf, the write corner, a cell write fails at about 1/256 near 0.93 V, where every setting is alike
+because the fire comes too late. The probability against supply is in doc/write_fail_probability.png.
+
+The cell has a large write margin even with the assist off, so by the model a write at 1.5 V
+practically never fails. The screen and the codes are there for cells that defects make weaker
+than the kit's mismatch statistics, which the model does not cover. With
+the fixed phase table the fire comes in time from about 1.25 V at every corner but ff, and below
+that the codes give no assist.
+
+## Layout
+
+The write column is drawn and extracted: eight 5.16 um I/O slices and the NBL generator with 19
+MIM units in one row (a dummy at each end, the trim units interleaved), 5760 um2 in all. It is
+clean in Magic's and the kit's KLayout DRC and matches its schematic in netgen. The row decoder,
+array, column control and sense amplifiers are schematics with estimated wire loads.
+
+![Write column layout](write_column_layout.png)
+
+## Plots
+
+The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on commit
+1a8f8de (build/datasheet), and the layout picture by scripts/layout/plot_layout.py.
+
+- doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
+  bench (points) and from the model (lines). The model takes the assist as absent below its lowest
+  block run that fires (1.25 V at tt), while the column bench still fires in time at 1.2 V, so the
+  model's step at 1.2 V is its own limit, not the circuit's.
+- doc/write_fail_probability.png: the model's write-fail probability a cell against supply, for
+  assist off and codes 0 to 3, at sf and ss. The grey line is 1/256.
+- doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C, with the extracted write column
+  (the nbl_trim deck's code-1 cycle). The far cell flips before the fire, and the NBL pulse takes
+  the written bitline to -160.8 mV. After the wordline has closed, the bitline dips once more to
+  about -95 mV for 0.2 ns as the write pull-down turns off, before the precharge restores it.
+- doc/write_column_layout.png: the drawn write column.
+
+![NBL level against supply](nbl_level_supply.png)
+
+![Write-fail probability](write_fail_probability.png)
+
+![Write at ss](write_waveform_ss.png)
