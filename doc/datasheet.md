@@ -239,7 +239,9 @@ array, column control and sense amplifiers are schematics with estimated wire lo
 ## Plots
 
 The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on commit
-1a8f8de (build/datasheet), and the layout picture by scripts/layout/plot_layout.py.
+1a8f8de (build/datasheet), and the layout picture by scripts/layout/plot_layout.py. The
+probability plot was drawn again from the same runs with one colour a setting, as the script now
+draws it.
 
 - doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
   bench (points) and from the model (lines). The model takes the assist as absent below its lowest
