@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists benches build generated-clean function signoff crossings datasheet test layout clean
+.PHONY: all tables netlists benches build generated-clean function energy-split signoff crossings datasheet test layout clean
 
 all: build
 
@@ -30,6 +30,11 @@ generated-clean: tables build
 # MAIN JOB: the whole macro writes and reads the pattern at the typical corner
 function: build layout
 	signoff sim signoff/terneg.toml function --corner tt
+
+# ENERGY SPLIT: the energy bench at tt with one supply per block and column control group
+ENERGY_CONFIG ?= signoff/terneg.toml
+energy-split: build layout
+	$(PYTHON) scripts/energy_split.py --config $(ENERGY_CONFIG) --run
 
 signoff: build layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -36,6 +36,9 @@ def figures(result):
         "k_decay": code1["k_decay"],
         "units_on_nvss": result["units"],
         "fire_lowest_v": min(result["fired"]),
+        "fire_lowest_in_time_v": min(result["timely"]),
+        "nbl_error_grid_mv": 1000 * result["grid_error"],
+        "nbl_error_grid_v": result["grid_worst"],
         "sigma_mv": 1000 * result["sigma"],
         "sigma_low_mv": 1000 * result["sigma_low"],
         "sigma_vt_pass_mv": 1000 * result["device_sigma"]["pass"],
@@ -59,6 +62,7 @@ def table(result, corner, made_by):
         "supply_v": list(flow.TABLE_SUPPLIES),
         "p_fail": {key: result["p_fail"][key] for key in settings},
         "nbl_mv": {key: result["nbl_mv"][key] for key in settings[1:]},
+        "assist_mv": {key: result["assist_mv"][key] for key in settings[1:]},
         "mu_mv": {key: result["mu_mv"][key] for key in settings},
         "sigma_mv": 1000 * result["sigma"],
     }
@@ -79,6 +83,9 @@ def main(argv=None):
 
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
+    grid = "".join(f"{supply:g} {1000 * result['grid_model'][supply]:.2f} {1000 * level:.2f}\n"
+                   for supply, level in sorted(result["grid_transistor"].items()))
+    (env.folder / "grid.txt").write_text("supply_v model_mv transistor_mv\n" + grid)
     record = "".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_SECONDS.items())
     (env.folder / "cpu_seconds.txt").write_text(record + f"total {sum(CPU_SECONDS.values()):.1f}\n")
 

@@ -9,8 +9,9 @@ from .ngspice import SimulationError, read_figures, read_table, run_deck, write_
 
 # SUPPLY GRIDS
 # Block runs of the generator at these supplies, plus the corner's own. The clamp knee sits
-# between 1.24 V (ff) and 1.62 V (ss), so 1.65 V brackets it from above.
-BLOCK_SUPPLIES = (1.0, 1.25, 1.5, 1.65, 1.8, 1.95)
+# between 1.24 V (ff) and 1.62 V (ss), so 1.65 V brackets it from above. The 50 mV steps at
+# the bottom find the lowest supply at which the column still fires within the write.
+BLOCK_SUPPLIES = (1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.35, 1.5, 1.65, 1.8, 1.95)
 # The table reaches below the block supplies, with the assist taken as absent there, because at
 # sf a cell write starts to fail at about 1/256 near 0.95 V.
 TABLE_SUPPLIES = tuple(round(0.9 + 0.05 * k, 2) for k in range(22))
@@ -19,9 +20,16 @@ MU_LEVELS = tuple(round(-0.45 + 0.05 * k, 2) for k in range(10))
 SIGMA_SUPPLY = 1.5
 LOW_SUPPLY = 1.0
 
-# Runs at or above this supply stop at 3 ns; the others run to the wordline's fall at 4 ns.
+# Runs at or above this supply stop at 3 ns. The others run to 5 ns, so that a fire started
+# before WREN falls at 4.5 ns finishes in the run. A fire whose driver switches after WLEN
+# falls at 4 ns no longer helps the write, and the write-fail table takes the assist as absent
+# there, but the bitline still goes below ground and the level table follows it.
 FAST_SUPPLY = 1.4
-NVSS_SWEEP = tuple(round(-0.4 + 0.1 * k, 2) for k in range(5))
+SLOW_STOP_NS = 5.0
+WRITE_END_NS = 4.5
+WORDLINE_END_NS = 4.0
+FIRE_SETTLED_NS = 0.2
+NVSS_SWEEP = tuple(round(-0.6 + 0.1 * k, 2) for k in range(7))   # code 3 at 1.95 V takes NVSS past -0.4 V
 
 COLUMN_STOP_NS = 3.5
 LEVEL_SETTLED_NS = 0.5                          # the minimum must lie this far before the end
@@ -88,15 +96,26 @@ def nvss_runs(env, supplies):
 
 
 def fire_runs(env, supplies):
-    stops = [3.0 if supply >= FAST_SUPPLY else 4.0 for supply in supplies]
+    """The fire at each supply (None where it does not come within the write) and the written
+    bitline's lowest level in the same run, which is the transistors' level there."""
+    stops = [3.0 if supply >= FAST_SUPPLY else SLOW_STOP_NS for supply in supplies]
     run_deck(env.folder, "fire", decks.fire_deck(env.header, env.netlist, supplies, stops))
-    runs = {}
+    runs, bitline = {}, {}
     for index, supply in enumerate(supplies):
         time, waves = read_table(env.folder / f"fire_{index}.txt", 4)
         if time[-1] < stops[index] * 1e-9 * 0.999:
             raise SimulationError(f"fire: the run at {supply:g} V stopped at {time[-1] * 1e9:.3g} ns")
-        runs[supply] = measure.fire_edge(time, waves[:, 0], waves[:, 1], waves[:, 2], supply)
-    return runs
+        edge = measure.fire_edge(time, waves[:, 0], waves[:, 1], waves[:, 2], supply)
+        runs[supply] = edge if edge is not None and edge["fire"] <= WRITE_END_NS * 1e-9 else None
+        lowest = int(np.argmin(waves[:, 3]))
+        if runs[supply] is not None and time[lowest] > time[-1] - FIRE_SETTLED_NS * 1e-9:
+            raise SimulationError(f"fire: the bitline at {supply:g} V is still falling at the end of the run")
+        bitline[supply] = float(waves[lowest, 3])
+    return runs, bitline
+
+
+def in_time(fire):
+    return fire is not None and fire["fire"] <= WORDLINE_END_NS * 1e-9
 
 
 def nbl_parameters(nvss, fire, units_on_nvss, code):
@@ -213,7 +232,7 @@ def device_sigmas(env, groups):
 
 def table_levels(levels_at, fired_supplies, supplies):
     """NBL level at each table supply: linear between block supplies, and 0 below the lowest
-    supply at which the fire came before the wordline closed."""
+    of FIRED_SUPPLIES."""
     lowest = min(fired_supplies)
     block = sorted(fired_supplies)
     out = []
@@ -231,10 +250,11 @@ def run(env):
     supplies = sorted(set(BLOCK_SUPPLIES) | {round(env.vdd, 3)})
 
     nvss = nvss_runs(env, supplies)
-    fire = fire_runs(env, supplies)
-    if fire.get(round(env.vdd, 3)) is None:
-        raise SimulationError(f"fire: no fire within the write at the corner's own {env.vdd:g} V")
+    fire, bitline = fire_runs(env, supplies)
+    if not in_time(fire.get(round(env.vdd, 3))):
+        raise SimulationError(f"fire: no fire within the wordline at the corner's own {env.vdd:g} V")
     fired = [supply for supply in supplies if fire[supply] is not None]
+    timely = [supply for supply in supplies if in_time(fire[supply])]
 
     parameters = {(supply, code): nbl_parameters(nvss[supply], fire[supply], units, code)
                   for supply in fired for code in equations.CODES}
@@ -243,14 +263,23 @@ def run(env):
     transistor = column_levels(env)
     error, worst_code = equations.worst_error(model_levels, transistor)
 
-    nbl_mv = {}
+    # Over the supply grid the model's default-code level, zero where its block run saw no
+    # fire, is held against the written bitline of the same run.
+    grid_model = {supply: parameters[(supply, 1)]["level"] if supply in fired else 0.0 for supply in supplies}
+    grid_error, grid_worst = equations.worst_error(grid_model, bitline)
+
+    # The level table follows the bitline wherever the column fires; the write-fail table
+    # counts the assist only where the fire comes within the wordline.
+    nbl_mv, assist_mv = {}, {}
     for code in equations.CODES:
         at = {supply: parameters[(supply, code)]["level"] for supply in fired}
         nbl_mv[f"code{code}"] = [1000 * level for level in table_levels(at, fired, TABLE_SUPPLIES)]
+        assist_mv[f"code{code}"] = [1000 * level for level in table_levels(at, timely, TABLE_SUPPLIES)]
     nbl_mv["off"] = [0.0] * len(TABLE_SUPPLIES)
+    assist_mv["off"] = nbl_mv["off"]
 
     mu_grid = margin_grid(env)
-    reference = nbl_mv["code1"][TABLE_SUPPLIES.index(SIGMA_SUPPLY)] / 1000
+    reference = assist_mv["code1"][TABLE_SUPPLIES.index(SIGMA_SUPPLY)] / 1000
     (sensitive, sensitive_low), flip_nodes = sensitivities(env, [(SIGMA_SUPPLY, reference), (LOW_SUPPLY, 0.0)])
     device_sigma = device_sigmas(env, device_biases(flip_nodes))
     per_device = {device: device_sigma[device.split("_", 1)[1]] for device in sensitive}
@@ -260,11 +289,14 @@ def run(env):
     mu_mv, p_fail, log_p = {}, {}, {}
     for setting in ("off", "code0", "code1", "code2", "code3"):
         mu_mv[setting] = [1000 * equations.interpolate_grid(MU_SUPPLIES, MU_LEVELS, mu_grid, supply, level / 1000)
-                          for supply, level in zip(TABLE_SUPPLIES, nbl_mv[setting])]
+                          for supply, level in zip(TABLE_SUPPLIES, assist_mv[setting])]
         p_fail[setting] = [equations.p_fail(mu / 1000, sigma) for mu in mu_mv[setting]]
         log_p[setting] = [equations.log10_p_fail(mu / 1000, sigma) for mu in mu_mv[setting]]
 
-    return {"units": units, "supplies": supplies, "fired": fired, "corner": corner, "model": model_levels,
+    return {"units": units, "supplies": supplies, "fired": fired, "timely": timely, "corner": corner,
+            "model": model_levels, "grid_model": grid_model, "grid_transistor": bitline,
+            "grid_error": grid_error, "grid_worst": grid_worst,
             "transistor": transistor, "error": error, "worst_code": worst_code, "nbl_mv": nbl_mv,
+            "assist_mv": assist_mv,
             "mu_mv": mu_mv, "p_fail": p_fail, "log_p": log_p, "sigma": sigma, "sigma_low": sigma_low,
             "sensitive": sensitive, "device_sigma": device_sigma, "fire": fire}

@@ -131,25 +131,54 @@ def at_level(sweep, values, level):
 MIM_ON_NVSS = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b", re.IGNORECASE)
 
 
-def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
-    """MIM units of CELL with a plate on NVSS, counted in the netlist that is simulated."""
-    inside, count, seen = False, 0, False
-    for line in netlist_text.splitlines():
+def subcircuits(netlist_text):
+    """Each subcircuit's ports and body lines, continuation lines joined."""
+    lines, found, name = [], {}, None
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside, seen = True, True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        match = MIM_ON_NVSS.match(line) if inside else None
-        if match and node in (match.group(1).lower(), match.group(2).lower()):
-            count += 1
-    if not seen:
+        if head == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
+    """MIM units of CELL with a plate on NVSS, counted in the netlist that is simulated: a flat
+    extraction, or the schematic's hierarchy followed down through each instance's ports."""
+    cells = subcircuits(netlist_text)
+    if cell not in cells:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
-    if count == 0:
+
+    def count(name, net, depth):
+        if depth > 20:
+            raise MeasureError(f"{name}: the hierarchy is too deep")
+        total = 0
+        for line in cells[name][1]:
+            match = MIM_ON_NVSS.match(line)
+            if match:
+                total += net in (match.group(1).lower(), match.group(2).lower())
+                continue
+            words = [word.lower() for word in line.split() if "=" not in word]
+            if len(words) > 2 and words[0].startswith("x") and words[-1] in cells:
+                ports = cells[words[-1]][0]
+                for inner, outer in zip(ports, words[1:-1]):
+                    if outer == net:
+                        total += count(words[-1], inner, depth + 1)
+        return total
+
+    units = count(cell, node, 0)
+    if units == 0:
         raise MeasureError(f"{cell} has no MIM unit on {node}")
-    return count
+    return units

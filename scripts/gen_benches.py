@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -132,15 +133,38 @@ def mim_units(netlist):
     return units
 
 
+def mim_unit_size(netlist):
+    """Width and length in um of the coupling unit's capacitor in nbl_unit. The ballast must use
+    the same square, because the bench counts every MIM unit on NVSS at one capacitance."""
+    sizes, inside = {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            inside = words[1]
+        elif words[:1] == [".ends"]:
+            inside = None
+        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and "NVSS" in words[1:3]:
+            size = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            sizes.setdefault(inside, set()).add((float(size["w"]), float(size["l"])))
+    if len(sizes.get("nbl_unit", ())) != 1:
+        raise ValueError("nbl_unit needs exactly one MIM size on NVSS")
+    unit = next(iter(sizes["nbl_unit"]))
+    if sizes.get("nbl_generator", {unit}) != {unit}:
+        raise ValueError("ballast units differ from the coupling unit")
+    return unit
+
+
 def nbl_deck():
     sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF)]
     begin, end = CYCLE_NS, 2 * CYCLE_NS
-    units = mim_units(DRIVER.read_text())
+    netlist = DRIVER.read_text()
+    units = mim_units(netlist)
+    width, length = mim_unit_size(netlist)
     lines = header("Terneg NBL level, fire timing and decay on the far-row cell", sequence)
     lines += ["* MIM UNIT",
               "* The unit's capacitance in farads, by the kit's cap_mim_m3_1 formula at this corner; ngspice",
               "* finds no device for an @ query this deep in the macro.",
-              "Vunit unit 0 {sw_cap_mim_ca * (4.3 + sw_cap_mim_dw * 1e6) * (4.3 + sw_cap_mim_dw * 1e6)}", "",
+              f"Vunit unit 0 {{sw_cap_mim_ca * ({width:g} + sw_cap_mim_dw * 1e6) * ({length:g} + sw_cap_mim_dw * 1e6)}}", "",
               ".control", f"save v(vdd) v({NBL_LINE[1]}) v({FAR_WORDLINE}) v({FIRE_NODE}) v({NVSS}) "
               f"v({FIRE_GATE}) v({CLAMP_GATE}) v(unit)",
               f"tran 10p {stop(sequence)}"] + supply_half() + nbl_measures(1, NBL_LINE[1])
@@ -223,11 +247,17 @@ def access_deck():
 # ENERGY
 
 def energy_deck():
-    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF), Cycle(False, 0, 0)]
-    lines = header("Terneg energy per write, every bit of the word flipped", sequence)
+    """Two writes that flip every bit of the word, the first at the default code and the
+    second with the assist off, each with its own restore."""
+    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF),
+                Cycle(True, FAR_ROW_EVEN, 0x00, assist=False), Cycle(False, 0, 0)]
+    lines = header("Terneg energy per write, every bit of the word flipped, assist on and off", sequence)
     lines += [".control", "save v(vdd) i(vsupply)", f"tran 10p {stop(sequence)}"] + supply_half()
     lines += [f"meas tran charge integ i(vsupply) from={start_of(1)} to={start_of(2)}",
-              "let write_pj = -charge * supply * 1e12"] + finished(len(sequence) * CYCLE_NS, "write_pj") + [".endc", ".end", ""]
+              f"meas tran charge_off integ i(vsupply) from={start_of(2)} to={start_of(3)}",
+              "let write_pj = -charge * supply * 1e12",
+              "let write_off_pj = -charge_off * supply * 1e12"]
+    lines += finished(len(sequence) * CYCLE_NS, "write_pj write_off_pj") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -236,9 +266,12 @@ def energy_deck():
 MARGIN_STOP_NS = 15.0
 
 
-def write_margin_deck():
-    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF)]
-    lines = column_header("Terneg wordline-sweep write margin with this sample's NBL level, column bench", sequence)
+def write_margin_deck(assist=True):
+    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00, assist=assist), Cycle(True, FAR_ROW_EVEN, 0xFF, assist=assist)]
+    title = "Terneg wordline-sweep write margin with this sample's NBL level, column bench"
+    if not assist:
+        title = "Terneg wordline-sweep write margin with the assist off, column bench"
+    lines = column_header(title, sequence)
     lines += [
         "* MARGIN CELL",
         "* A second far-row cell, its bitline held at the level that this sample's generator",
@@ -386,16 +419,28 @@ DECKS = {"function": function_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
          "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck}
 
+# Decks for the datasheet's runs only, never committed under bench/
+DATASHEET_DECKS = {"write_margin_off": lambda: write_margin_deck(assist=False)}
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+
+def relocated(text, out):
+    """A deck's includes made relative to the folder it is written to."""
+    return text.replace(".include ../spice/", f".include {os.path.relpath(SPICE, out.resolve())}/")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the macro-level benches from the phase table.")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "bench"))
+    parser.add_argument("--datasheet", action="store_true", help="write the datasheet's own decks instead")
     args = parser.parse_args(argv)
     out = Path(args.out)
     if not out.is_dir():
         sys.exit(f"gen_benches: no folder {out}")
-    for name, build in DECKS.items():
-        (out / f"{name}.sp").write_text(build())
+    decks = DATASHEET_DECKS if args.datasheet else DECKS
+    for name, build in decks.items():
+        (out / f"{name}.sp").write_text(relocated(build(), out))
 
 
 if __name__ == "__main__":

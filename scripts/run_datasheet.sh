@@ -18,6 +18,13 @@ for corner in tt ss sf; do
     cp "build/signoff/terneg.sim.model/spec/model/$corner/p_fail_table.json" "$out/model_$corner.json"
 done
 
+# WRITE MARGIN WITH AND WITHOUT THE ASSIST AT SF
+# The assist-off deck is written beside the runs and listed in a copy of the configuration.
+python3 scripts/gen_benches.py --datasheet --out "$out"
+{ cat "$config"; printf '\n[[bench]]\nname = "write_margin_off"\ndeck = "%s/write_margin_off.sp"\n' "$out"; } > "$out/terneg_datasheet.toml"
+signoff sim "$out/terneg_datasheet.toml" write_margin_off --corner sf --samples 0 --out build/signoff/terneg.datasheet.margin_off > "$out/write_margin_off_sf.log" 2>&1
+signoff sim "$config" write_margin --corner sf --samples 0 > "$out/write_margin_sf.log" 2>&1
+
 # WRITE WAVEFORM AT SS
 signoff sim "$config" nbl_trim --corner ss --samples 0 > "$out/nbl_trim_ss.log" 2>&1
 python3 scripts/datasheet_plots.py waveform-run

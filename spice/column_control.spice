@@ -5,6 +5,9 @@
 .subckt write_gate DIN WSELB_EVEN WSELB_ODD WBL_EVEN WBLB_EVEN WBL_ODD WBLB_ODD VDD VSS
 Xdin_n DIN   din_n VDD VSS inv
 Xdin_t din_n din_t VDD VSS inv
+* Keep the NOR2 pull-up at 0.84 um. At 0.42 um it saved 0.06 pJ here, but the slower
+* pull-down gate left the written cells fighting their bitline longer and the array drew
+* about 0.07 pJ more.
 Xbl_even  din_t WSELB_EVEN WBL_EVEN  VDD VSS nor2 wn=0.42 wp=0.84
 Xblb_even din_n WSELB_EVEN WBLB_EVEN VDD VSS nor2 wn=0.42 wp=0.84
 Xbl_odd   din_t WSELB_ODD  WBL_ODD   VDD VSS nor2 wn=0.42 wp=0.84
@@ -18,12 +21,19 @@ Xblb_odd  din_n WSELB_ODD  WBLB_ODD  VDD VSS nor2 wn=0.42 wp=0.84
 + CLAMP_G FIRE0_B FIRE1_B FIRE2_B CHG0_B CHG1_B CHG2_B VDD VSS
 
 * PHASE BUFFERS
-* PCHB drives 30 um of precharge PMOS gate across the eight slices (about 50 fF).
-Xpchb_n PCHB    pchb_n   VDD VSS inv wn=0.84 wp=1.68
-Xpchb   pchb_n  PCHB_BUF VDD VSS inv wn=2 wp=4
-Xwren_n WREN    wren_n   VDD VSS inv wn=1.26 wp=2.52
-Xwren   wren_n  wren_buf VDD VSS inv wn=2 wp=4
-Xwren_w wren_n  wren_write VDD VSS inv wn=2 wp=4
+* PCHB_BUF carries 30 um of precharge PMOS gate and its wire (58 fF). A size-2 driver
+* takes it in about 0.4 ns at ss (driver_delay.csv, ss size 4 at 100 fF, scaled), well
+* ahead of the wordline, behind a unit inverter at FO2 (inverter_delay.csv, ss). The late
+* fall also keeps the precharge off until the write pull-downs have let go.
+Xpchb_n PCHB    pchb_n   VDD VSS inv
+Xpchb   pchb_n  PCHB_BUF VDD VSS inv wn=0.84 wp=1.68
+* wren_n drives 6 um (wren_buf, wren_write, the hold latch), FO2.4 at ss.
+Xwren_n WREN    wren_n   VDD VSS inv wn=0.84 wp=1.68
+* The generator's clamp gate and fire NAND3s take about 7 um, FO3: about 100 ps at ss
+* (inverter_delay.csv), against about a nanosecond until the delayed replica edge needs it.
+Xwren   wren_n  wren_buf VDD VSS inv wn=0.84 wp=1.68
+* Two 5 um NAND2 inputs, FO4 at ss.
+Xwren_w wren_n  wren_write VDD VSS inv wn=0.84 wp=1.68
 Xsae_n  SAE     sae_n    VDD VSS inv wn=0.84 wp=1.68
 Xa0_n   A0      a0_n     VDD VSS inv wn=0.84 wp=1.68
 Xa0     a0_n    a0_buf   VDD VSS inv wn=0.84 wp=1.68
@@ -32,8 +42,9 @@ Xa0     a0_n    a0_buf   VDD VSS inv wn=0.84 wp=1.68
 * Decoded A0, open from the far end of WLR to SAE in a read only. A write sets the hold
 * latch, cleared by the next precharge, so the select lines do not move in a write and the
 * mux never opens onto bitlines that a write has left low.
-Xhold      wren_n hold_n hold    VDD VSS nand2
-Xhold_n    PCHB   hold   hold_n  VDD VSS nand2
+* The latch gates drive one gate each and switch in every write: minimum size.
+Xhold      wren_n hold_n hold    VDD VSS nand2 wn=0.42 wp=0.42
+Xhold_n    PCHB   hold   hold_n  VDD VSS nand2 wn=0.42 wp=0.42
 Xblock     hold_n WLRF   block   VDD VSS nand2
 Xread_ok   WREN   block  read_ok VDD VSS nor2
 Xselb_even a0_n   sae_n read_ok SELB_EVEN VDD VSS nand3 wn=2 wp=2
@@ -73,25 +84,27 @@ Xwlr_d2 wlr_d1 wlr_d2 VDD VSS inv
 Xwlr_d3 wlr_d2 wlr_d3 VDD VSS inv
 Xwlr_d4 wlr_d3 wlr_d4 VDD VSS inv
 Xwlr_d5 wlr_d4 wlr_d5 VDD VSS inv
-Xwlr_d  wlr_d5 wlr_d  VDD VSS inv wn=0.84 wp=1.68
-Xchg_end wlr_d4 chg_end VDD VSS inv wn=0.84 wp=1.68
+Xwlr_d  wlr_d5 wlr_d  VDD VSS inv
+Xchg_end wlr_d4 chg_end VDD VSS inv
 
 * NVSS CLAMP GATE
-* Opens one gate after the delayed replica edge, three gates before the fire.
-Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=3 wp=2
+* Opens one gate after the delayed replica edge, three gates before the fire. It carries
+* 12 um of clamp gate (about 22 fF), and only its fall is timed.
+Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=2 wp=1
 
 * FIRE TIMING
-Xwlr_b wlr_d wlr_b VDD VSS inv wn=0.84 wp=1.68
-* The last inverter drives the fire NMOS of two units, about 20 fF.
-Xfire0_s wren_buf NBLEN wlr_b fire0_s VDD VSS nand3
-Xfire1_s wren_buf cfg1  wlr_b fire1_s VDD VSS nand3
-Xfire2_s wren_buf cfg2  wlr_b fire2_s VDD VSS nand3
-Xfire0_t fire0_s fire0_t VDD VSS inv wn=0.84 wp=1.68
-Xfire1_t fire1_s fire1_t VDD VSS inv wn=0.84 wp=1.68
-Xfire2_t fire2_s fire2_t VDD VSS inv wn=0.84 wp=1.68
-Xfire0_b fire0_t FIRE0_B VDD VSS inv wn=1.68 wp=4
-Xfire1_b fire1_t FIRE1_B VDD VSS inv wn=0.84 wp=2
-Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=1.68 wp=4
+Xwlr_b wlr_d wlr_b VDD VSS inv
+* Each NAND3 drives one unit inverter. The last inverter drives the fire NMOS and keeper
+* gates of two units, about 30 fF.
+Xfire0_s wren_buf NBLEN wlr_b fire0_s VDD VSS nand3 wn=0.84 wp=0.42
+Xfire1_s wren_buf cfg1  wlr_b fire1_s VDD VSS nand3 wn=0.84 wp=0.42
+Xfire2_s wren_buf cfg2  wlr_b fire2_s VDD VSS nand3 wn=0.84 wp=0.42
+Xfire0_t fire0_s fire0_t VDD VSS inv
+Xfire1_t fire1_s fire1_t VDD VSS inv
+Xfire2_t fire2_s fire2_t VDD VSS inv
+Xfire0_b fire0_t FIRE0_B VDD VSS inv wn=0.84 wp=2
+Xfire1_b fire1_t FIRE1_B VDD VSS inv wn=0.42 wp=1
+Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=0.84 wp=2
 
 * CHARGE PULSE
 * Each charge device turns on two gates after its fire NMOS has turned off, to avoid a
@@ -100,9 +113,9 @@ Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=1.68 wp=4
 Xfire0_n FIRE0_B fire0_n VDD VSS inv
 Xfire1_n FIRE1_B fire1_n VDD VSS inv
 Xfire2_n FIRE2_B fire2_n VDD VSS inv
-Xchg0_b fire0_n chg_end CHG0_B VDD VSS nand2 wn=2 wp=1
-Xchg1_b fire1_n chg_end CHG1_B VDD VSS nand2 wn=1 wp=0.84
-Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2 wn=2 wp=1
+Xchg0_b fire0_n chg_end CHG0_B VDD VSS nand2 wn=1 wp=0.84
+Xchg1_b fire1_n chg_end CHG1_B VDD VSS nand2
+Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2 wn=1 wp=0.84
 
 * WIRE ESTIMATES
 * Phase and select lines run 80 um of met1 across the slices, the write gates 20 um

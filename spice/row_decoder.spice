@@ -18,21 +18,23 @@ Xa4_n A4   a4_n VDD VSS inv
 Xa4   a4_n a4_t VDD VSS inv
 
 * WLEN BUFFER
-* Five predecoder gates (four rows' and the replica's) of 1.26 um NMOS, about 15 fF.
-Xwlen_n WLEN   wlen_n   VDD VSS inv wn=0.84 wp=1.68
-Xwlen   wlen_n wlen_buf VDD VSS inv wn=1.26 wp=2.52
+* wlen_buf carries five predecoder NAND3 inputs (four rows' and the replica's) of 1.26 um,
+* FO2.5 for a size-2 inverter, which a unit inverter drives at FO2 (inverter_delay.csv, ss).
+Xwlen_n WLEN   wlen_n   VDD VSS inv
+Xwlen   wlen_n wlen_buf VDD VSS inv wn=0.84 wp=1.68
 
 * PREDECODER A[2:1] WITH WLEN
-* Each output runs 26 um down the decoder to four row NAND2s (about 12 fF): fanout 3
-* of a 0.84 / 1.68 inverter, one FO4 delay at ss (130 ps) in the inverter delay table.
-Xplo0_b a1_n a2_n wlen_buf plo0_b VDD VSS nand3
-Xplo1_b a1_t a2_n wlen_buf plo1_b VDD VSS nand3
-Xplo2_b a1_n a2_t wlen_buf plo2_b VDD VSS nand3
-Xplo3_b a1_t a2_t wlen_buf plo3_b VDD VSS nand3
-Xplo0 plo0_b plo0 VDD VSS inv wn=0.84 wp=1.68
-Xplo1 plo1_b plo1 VDD VSS inv wn=0.84 wp=1.68
-Xplo2 plo2_b plo2 VDD VSS inv wn=0.84 wp=1.68
-Xplo3 plo3_b plo3 VDD VSS inv wn=0.84 wp=1.68
+* Each output runs 26 um down the decoder to four minimum row NAND2s (3.4 um and 3 fF of
+* wire, about FO4 of a unit inverter, 130 ps at ss in inverter_delay.csv). The NAND3s
+* drive one unit inverter each.
+Xplo0_b a1_n a2_n wlen_buf plo0_b VDD VSS nand3 wn=0.84 wp=0.42
+Xplo1_b a1_t a2_n wlen_buf plo1_b VDD VSS nand3 wn=0.84 wp=0.42
+Xplo2_b a1_n a2_t wlen_buf plo2_b VDD VSS nand3 wn=0.84 wp=0.42
+Xplo3_b a1_t a2_t wlen_buf plo3_b VDD VSS nand3 wn=0.84 wp=0.42
+Xplo0 plo0_b plo0 VDD VSS inv
+Xplo1 plo1_b plo1 VDD VSS inv
+Xplo2 plo2_b plo2 VDD VSS inv
+Xplo3 plo3_b plo3 VDD VSS inv
 
 * PREDECODER A[4:3]
 * Static for the cycle; settles while WLEN is low.
@@ -57,51 +59,52 @@ Cphi3_wire phi3 VSS 3f
 
 * ROW GATES AND WORDLINE DRIVERS
 * A wordline is 32 pass gates and 38 um of met1, about 30 fF with the wire RC in the
-* array. A 1.68 / 3.36 driver (size 4) takes it up in about 150 ps at ss, from the
-* size-4 rows of the driver delay table. Row r = 4 x A[4:3] + A[2:1].
-Xrow0_b  plo0 phi0 row0_b  VDD VSS nand2
-Xrow1_b  plo1 phi0 row1_b  VDD VSS nand2
-Xrow2_b  plo2 phi0 row2_b  VDD VSS nand2
-Xrow3_b  plo3 phi0 row3_b  VDD VSS nand2
-Xrow4_b  plo0 phi1 row4_b  VDD VSS nand2
-Xrow5_b  plo1 phi1 row5_b  VDD VSS nand2
-Xrow6_b  plo2 phi1 row6_b  VDD VSS nand2
-Xrow7_b  plo3 phi1 row7_b  VDD VSS nand2
-Xrow8_b  plo0 phi2 row8_b  VDD VSS nand2
-Xrow9_b  plo1 phi2 row9_b  VDD VSS nand2
-Xrow10_b plo2 phi2 row10_b VDD VSS nand2
-Xrow11_b plo3 phi2 row11_b VDD VSS nand2
-Xrow12_b plo0 phi3 row12_b VDD VSS nand2
-Xrow13_b plo1 phi3 row13_b VDD VSS nand2
-Xrow14_b plo2 phi3 row14_b VDD VSS nand2
-Xrow15_b plo3 phi3 row15_b VDD VSS nand2
-Xwl0  row0_b  WL0  VDD VSS inv wn=1.68 wp=3.36
-Xwl1  row1_b  WL1  VDD VSS inv wn=1.68 wp=3.36
-Xwl2  row2_b  WL2  VDD VSS inv wn=1.68 wp=3.36
-Xwl3  row3_b  WL3  VDD VSS inv wn=1.68 wp=3.36
-Xwl4  row4_b  WL4  VDD VSS inv wn=1.68 wp=3.36
-Xwl5  row5_b  WL5  VDD VSS inv wn=1.68 wp=3.36
-Xwl6  row6_b  WL6  VDD VSS inv wn=1.68 wp=3.36
-Xwl7  row7_b  WL7  VDD VSS inv wn=1.68 wp=3.36
-Xwl8  row8_b  WL8  VDD VSS inv wn=1.68 wp=3.36
-Xwl9  row9_b  WL9  VDD VSS inv wn=1.68 wp=3.36
-Xwl10 row10_b WL10 VDD VSS inv wn=1.68 wp=3.36
-Xwl11 row11_b WL11 VDD VSS inv wn=1.68 wp=3.36
-Xwl12 row12_b WL12 VDD VSS inv wn=1.68 wp=3.36
-Xwl13 row13_b WL13 VDD VSS inv wn=1.68 wp=3.36
-Xwl14 row14_b WL14 VDD VSS inv wn=1.68 wp=3.36
-Xwl15 row15_b WL15 VDD VSS inv wn=1.68 wp=3.36
+* array. A 1.26 / 2.52 driver (size 3) takes it up in about 200 ps at ss (driver_delay.csv,
+* ss size 4 at 100 fF, scaled), which the read's bitline split at SAE can spare. The
+* minimum row NAND2 drives it at FO3 with half a unit's strength. Row r = 4 x A[4:3] + A[2:1].
+Xrow0_b  plo0 phi0 row0_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow1_b  plo1 phi0 row1_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow2_b  plo2 phi0 row2_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow3_b  plo3 phi0 row3_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow4_b  plo0 phi1 row4_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow5_b  plo1 phi1 row5_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow6_b  plo2 phi1 row6_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow7_b  plo3 phi1 row7_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow8_b  plo0 phi2 row8_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow9_b  plo1 phi2 row9_b  VDD VSS nand2 wn=0.42 wp=0.42
+Xrow10_b plo2 phi2 row10_b VDD VSS nand2 wn=0.42 wp=0.42
+Xrow11_b plo3 phi2 row11_b VDD VSS nand2 wn=0.42 wp=0.42
+Xrow12_b plo0 phi3 row12_b VDD VSS nand2 wn=0.42 wp=0.42
+Xrow13_b plo1 phi3 row13_b VDD VSS nand2 wn=0.42 wp=0.42
+Xrow14_b plo2 phi3 row14_b VDD VSS nand2 wn=0.42 wp=0.42
+Xrow15_b plo3 phi3 row15_b VDD VSS nand2 wn=0.42 wp=0.42
+Xwl0  row0_b  WL0  VDD VSS inv wn=1.26 wp=2.52
+Xwl1  row1_b  WL1  VDD VSS inv wn=1.26 wp=2.52
+Xwl2  row2_b  WL2  VDD VSS inv wn=1.26 wp=2.52
+Xwl3  row3_b  WL3  VDD VSS inv wn=1.26 wp=2.52
+Xwl4  row4_b  WL4  VDD VSS inv wn=1.26 wp=2.52
+Xwl5  row5_b  WL5  VDD VSS inv wn=1.26 wp=2.52
+Xwl6  row6_b  WL6  VDD VSS inv wn=1.26 wp=2.52
+Xwl7  row7_b  WL7  VDD VSS inv wn=1.26 wp=2.52
+Xwl8  row8_b  WL8  VDD VSS inv wn=1.26 wp=2.52
+Xwl9  row9_b  WL9  VDD VSS inv wn=1.26 wp=2.52
+Xwl10 row10_b WL10 VDD VSS inv wn=1.26 wp=2.52
+Xwl11 row11_b WL11 VDD VSS inv wn=1.26 wp=2.52
+Xwl12 row12_b WL12 VDD VSS inv wn=1.26 wp=2.52
+Xwl13 row13_b WL13 VDD VSS inv wn=1.26 wp=2.52
+Xwl14 row14_b WL14 VDD VSS inv wn=1.26 wp=2.52
+Xwl15 row15_b WL15 VDD VSS inv wn=1.26 wp=2.52
 
 * REPLICA WORDLINE DRIVER
 * The same NAND3, inverter, NAND2 and driver as a row, with WLEN alone on the NAND3
 * and three dummy NAND2 inputs on its predecoded line, which then carries the load of
 * a real one. The dummies' second inputs sit at VSS, so their outputs stay high.
-Xplr_b VDD VDD wlen_buf plr_b VDD VSS nand3
-Xplr   plr_b plr VDD VSS inv wn=0.84 wp=1.68
+Xplr_b VDD VDD wlen_buf plr_b VDD VSS nand3 wn=0.84 wp=0.42
+Xplr   plr_b plr VDD VSS inv
 Cplr_wire plr VSS 3f
-Xplr_load1 plr VSS plr_load1 VDD VSS nand2
-Xplr_load2 plr VSS plr_load2 VDD VSS nand2
-Xplr_load3 plr VSS plr_load3 VDD VSS nand2
-Xrowr_b plr VDD rowr_b VDD VSS nand2
-Xwlr    rowr_b WLR VDD VSS inv wn=1.68 wp=3.36
+Xplr_load1 plr VSS plr_load1 VDD VSS nand2 wn=0.42 wp=0.42
+Xplr_load2 plr VSS plr_load2 VDD VSS nand2 wn=0.42 wp=0.42
+Xplr_load3 plr VSS plr_load3 VDD VSS nand2 wn=0.42 wp=0.42
+Xrowr_b plr VDD rowr_b VDD VSS nand2 wn=0.42 wp=0.42
+Xwlr    rowr_b WLR VDD VSS inv wn=1.26 wp=2.52
 .ends row_decoder

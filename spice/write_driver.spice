@@ -15,26 +15,29 @@ Xpd_blb_odd  BLB_ODD  WBLB_ODD  NVSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0
 .subckt nbl_unit FIRE FIRE_B CHG_B NVSS VDD VSS
 
 * FIRE DRIVER
-* Two 3 um fingers take the 40 fF unit down in under 50 ps at ss, so the cells cannot
-* drain NVSS during the edge.
-Xfire_n1 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xfire_n2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One 3 um finger takes the 20 fF unit and its junctions down in under 50 ps at ss, so the
+* cells cannot drain NVSS during the edge (ron 1130 ohm um at ss, on_current.csv).
+Xfire_n FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CHARGE AND KEEP
-* The charge device is on only for the pulse that WREN starts. The keeper is long and
-* narrow, under a tenth of the clamp current at fs, so the clamp sets the high level.
-Xcharge FIRE CHG_B  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xkeep   FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The charge device is on only for the pulse that WREN starts; at 3 um its time constant
+* on the node is about 50 ps at ss (ron 5590 ohm um, on_current.csv). The keeper is long
+* and narrow, under a tenth of the clamp current at fs (2.5 against 30 uA at 1.7 V), so the
+* clamp sets the high level. Its gate is most of the load on FIRE_B, so it is no longer
+* than that ratio needs.
+Xcharge FIRE CHG_B  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep   FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COUPLING CAPACITOR, NVSS ON THE TOP PLATE
-Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * COUPLING-REDUCTION CLAMP
 * A diode PMOS in its own well over a diode NMOS, so neither sees body effect. The knee is
 * Vtn + |Vtp| (on_current.csv): 1.62 V at ss 0 C, 1.37 V at fs and 1.24 V at ff, so the clamp
-* pulls the fire node down at 1.95 V and barely conducts at 1.5 V.
-Xclamp_p FIRE   clamp1 clamp1 FIRE sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pulls the fire node down at 1.95 V and barely conducts at 1.5 V. It also draws current
+* for the whole pulse at tt, so it is only as wide as fs needs.
+Xclamp_p FIRE   clamp1 clamp1 FIRE sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nbl_unit
 
 * The NBL generator: the NVSS clamp, five coupling units in three trim segments, and the
@@ -42,7 +45,8 @@ Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as
 .subckt nbl_generator NVSS FIRE0A CLAMP_G FIRE0_B FIRE1_B FIRE2_B CHG0_B CHG1_B CHG2_B VDD VSS
 
 * NVSS CLAMP
-* Carries the charge of the eight written bitlines, about 0.2 pC, before it opens.
+* Carries the charge of the eight written bitlines, about 0.2 pC, before it opens. Keep
+* 12 um: at 8 um NVSS was still 34 mV above ground at fs when the fire came.
 Xclamp1 NVSS CLAMP_G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xclamp2 NVSS CLAMP_G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -57,18 +61,13 @@ Xunit2b fire2b  FIRE2_B CHG2_B NVSS VDD VSS nbl_unit
 
 * BALLAST
 * Same unit as the coupling capacitors, so the coupling ratio tracks the MIM corner.
-* The written bitlines, pull-down junctions and NVSS rail come to about 0.3 pF, so twelve
-* units bring C_t to about 1 pF, for a step of about 60 mV at tt.
-Xballast0  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast1  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast2  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast3  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast4  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast5  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast6  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast7  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast8  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast9  NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast10 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Xballast11 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* The written bitlines, pull-down junctions and NVSS rail come to about 0.3 pF, and six
+* units bring C_t to about 0.5 pF, for a step of about 60 mV at tt. With fewer units the
+* MIM's high corner lifts the ratio and fs passes -250 mV.
+Xballast0 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xballast1 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xballast2 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xballast3 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xballast4 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xballast5 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends nbl_generator

@@ -155,3 +155,32 @@ def test_vmin_counts_a_bit_only_when_resolved():
 def test_missing_bench_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         gen_benches.main(["--out", str(tmp_path / "none")])
+
+
+# ASSIST OFF
+
+def test_energy_deck_measures_the_assisted_write_then_the_unassisted_one():
+    deck = gen_benches.energy_deck()
+    nblen = next(line for line in deck.splitlines() if line.startswith("Vnblen "))
+    # high from the start, low for the third cycle (20 to 30 ns) only
+    assert "20n {vdd} 20.1n 0 30n 0 30.1n {vdd}" in nblen
+    assert "integ i(vsupply) from=10n to=20n" in deck
+    assert "integ i(vsupply) from=20n to=30n" in deck
+    assert "print write_pj write_off_pj" in deck
+
+
+def test_margin_deck_without_the_assist_holds_nblen_low():
+    on, off = gen_benches.write_margin_deck(), gen_benches.write_margin_deck(assist=False)
+    assert "Vnblen nblen_source 0 0" in off
+    assert "Vnblen nblen_source 0 0\n" not in on
+    assert off.count("dc vwl_margin") == on.count("dc vwl_margin") == 2
+
+
+def test_relocated_deck_reaches_the_spice_folder(tmp_path):
+    out = tmp_path / "decks"
+    out.mkdir()
+    text = gen_benches.relocated(".include ../spice/terneg.spice\n", out)
+    path = text.split()[1]
+    assert (out / path).resolve() == gen_benches.SPICE / "terneg.spice"
+    bench = gen_benches.SPICE.parent / "bench"
+    assert gen_benches.relocated(".include ../spice/terneg.spice\n", bench) == ".include ../spice/terneg.spice\n"

@@ -92,6 +92,19 @@ def test_table_levels_drop_to_zero_below_the_lowest_fire():
 NODES = {"bl": -0.15, "blb": 1.5, "wl": 0.7, "q": 0.8, "qb": 0.01, "vdd": 1.5, "vss": 0.0}
 
 
+def test_a_fire_after_the_wordline_is_late():
+    assert flow.in_time({"fire": 3.9e-9})
+    assert not flow.in_time({"fire": 4.2e-9})
+    assert not flow.in_time(None)
+
+
+def test_block_grid_reaches_below_the_lowest_fire_seen_at_tt():
+    # the column fired at 1.2 V at tt while the model's lowest block run was 1.25 V
+    assert min(flow.BLOCK_SUPPLIES) < 1.2 < max(flow.BLOCK_SUPPLIES)
+    steps = np.diff([s for s in flow.BLOCK_SUPPLIES if s <= 1.25])
+    assert np.all(steps <= 0.05 + 1e-9)
+
+
 def test_device_biases_take_the_side_with_more_drive():
     groups = {name: volts for name, _, _, *volts in flow.device_biases(NODES)}
     assert groups["pass"] == pytest.approx([-0.15, 0.7, 0.8, 0.0])     # left: source at BL
@@ -114,11 +127,12 @@ def test_table_has_the_shape_the_die_model_reads():
     settings = ("off", "code0", "code1", "code2", "code3")
     result = {"p_fail": {key: [1e-3] * supplies for key in settings},
               "nbl_mv": {key: [-100.0] * supplies for key in settings},
+              "assist_mv": {key: [-90.0] * supplies for key in settings},
               "mu_mv": {key: [300.0] * supplies for key in settings}, "sigma": 0.06}
     table = json.loads(json.dumps(entry.table(result, "sf", "python3 -m model")))
-    assert set(table) == {"corner", "made_by", "supply_v", "p_fail", "nbl_mv", "mu_mv", "sigma_mv"}
+    assert set(table) == {"corner", "made_by", "supply_v", "p_fail", "nbl_mv", "assist_mv", "mu_mv", "sigma_mv"}
     assert set(table["p_fail"]) == set(settings) and set(table["mu_mv"]) == set(settings)
-    assert set(table["nbl_mv"]) == set(settings[1:])
+    assert set(table["nbl_mv"]) == set(settings[1:]) and set(table["assist_mv"]) == set(settings[1:])
     assert table["supply_v"][0] == 0.9 and table["supply_v"][-1] == 1.95
     assert table["sigma_mv"] == pytest.approx(60.0)
     assert np.all(np.diff(table["supply_v"]) > 0)

@@ -129,6 +129,27 @@ def test_units_on_nvss_counts_only_nvss_plates():
     assert measure.units_on_nvss(NETLIST) == 2
 
 
+def test_units_on_nvss_follows_the_schematic_hierarchy():
+    text = """.subckt unit FIRE NVSS VSS
+Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends unit
+.subckt generator NVSS VSS
+Xunit0 fire0 NVSS VSS unit
+Xunit1 fire1
++ NVSS VSS unit
+Xballast0 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xother fire0 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends generator
+.subckt write_column BL VSS
+Xgenerator nvss VSS generator
+Xspare spare VSS generator
+.ends write_column
+"""
+    assert measure.units_on_nvss(text) == 3
+    with pytest.raises(MeasureError):
+        measure.units_on_nvss(text.replace("Xgenerator nvss", "Xgenerator elsewhere"))
+
+
 def test_units_on_nvss_fails_without_the_cell_or_units():
     with pytest.raises(MeasureError):
         measure.units_on_nvss(NETLIST.replace("write_column", "other"))

@@ -149,15 +149,14 @@ def licon_row(cell, yc, x0, x1, margin=0.04):
 # TRANSISTORS
 
 def mos(cell, kind, x, y, w, l, gates=1, sd=None, pads=None, tie=None, implant=True, well=False,
-        outer=False, drop=None):
+        outer=False):
     """A row of gates on one diffusion, poly vertical, lower left corner of the
     diffusion at (x, y). Each gate is one nf=1 device of width w and length l.
 
     sd gives the length of each source/drain region left to right (default: ends
     SD_END, shared SD_MID). The end contacts sit next to the gate, or at the outer
     ends when outer is set. pads gives 'top', 'bottom' or None for each gate's own
-    contact, moved away from the diffusion by drop[i] um; tie='top' or 'bottom' joins
-    every gate on a poly bar with one licon a gate.
+    contact; tie='top' or 'bottom' joins every gate on a poly bar with one licon a gate.
     Returns a dict of points: 'sd' li boxes left to right, 'gate' x centres,
     'pad' li boxes of the gate contacts (one a gate, or the bar's), 'diff'."""
     if sd is None:
@@ -187,15 +186,14 @@ def mos(cell, kind, x, y, w, l, gates=1, sd=None, pads=None, tie=None, implant=T
     pad_high = GATE_CUT_GAP + 0.17 + 0.08
     for index, xc in enumerate(result["gate"]):
         side = tie or (pads[index] if pads else None)
-        shift = drop[index] if drop else 0
         y0, y1 = bottom_end, top_end
         if side == "top":
-            y1 = y + w + pad_high + shift
+            y1 = y + w + pad_high
         elif side == "bottom":
-            y0 = y - pad_high - shift
+            y0 = y - pad_high
         box(cell, "poly", xc - l / 2, y0, xc + l / 2, y1)
         if side and not tie:
-            result["pad"].append(gate_contact(cell, xc, y, w, side, shift))
+            result["pad"].append(gate_contact(cell, xc, y, w, side))
     if tie:
         first, last = result["gate"][0], result["gate"][-1]
         if tie == "top":
@@ -218,12 +216,12 @@ def mos(cell, kind, x, y, w, l, gates=1, sd=None, pads=None, tie=None, implant=T
     return result
 
 
-def gate_contact(cell, xc, y, w, side, shift=0):
+def gate_contact(cell, xc, y, w, side):
     """Poly pad with one licon above or below a gate; returns its li box."""
     if side == "top":
-        yc = y + w + GATE_CUT_GAP + 0.085 + shift
+        yc = y + w + GATE_CUT_GAP + 0.085
     else:
-        yc = y - GATE_CUT_GAP - 0.085 - shift
+        yc = y - GATE_CUT_GAP - 0.085
     box(cell, "poly", xc - 0.135, yc - 0.165, xc + 0.135, yc + 0.165)
     box(cell, "licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
     box(cell, "npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)

@@ -1,6 +1,6 @@
 import gdstk
 
-from devices import box, cut_array, nmos, pmos, tap, via_stack
+from devices import box, cut_array, gate_contact, nmos, pmos, tap, via_stack
 
 # DEVICE SIZES (W, L in um), as in precharge_mux and bit_driver
 SIZES = {
@@ -25,6 +25,7 @@ TRACK = 0.26                # met1 track width
 RAIL = 0.36                 # met2 control rail height
 ROW_GAP = 0.66              # between device rows with gate pads in the gap
 BAR = 0.32                  # gate bar or pad centre from its diffusion
+PORT_RUN = 1.1              # below the pull-down pads, to the slice's lower edge
 
 
 def track(cell, x, y0, y1):
@@ -163,17 +164,16 @@ def draw_slice():
     rails["VSS"] = (ptap_y - 0.2, ptap_y + 0.2)
 
     # BIT PULL-DOWNS
-    # The two gate pads sit 0.43 apart, so the BLB pad is dropped below the BL pad.
+    # Each gate turns outward under the diffusion to a pad below its own bitline track, so
+    # the BL and BLB sides are mirror images.
     w, l = SIZES["pull_down"]
     pull_top = ptap_bottom - 0.4
     pull_bottom = pull_top - w
-    drop = 0.7
-    bottom = pull_bottom - BAR - drop - 0.4
+    bottom = pull_bottom - BAR - PORT_RUN
     rails["NVSS"] = (pull_bottom, pull_top)
     inputs = {}
     for side, cx in CENTRES.items():
-        pull = nmos(cell, cx - 0.58, pull_bottom, w, l, gates=2, pads=["bottom", "bottom"],
-                    drop=[0, drop], implant=False)
+        pull = nmos(cell, cx - 0.58, pull_bottom, w, l, gates=2, implant=False)
         bl, nvss, blb = pull["sd"]
         for net, strip in ((f"BL_{side}", bl), (f"BLB_{side}", blb)):
             strip_contacts(cell, strip)
@@ -181,8 +181,11 @@ def draw_slice():
         strip_contacts(cell, nvss)
         cut_array(cell, "via", cx - 0.13, nvss[1] + 0.085, cx + 0.13, nvss[3] - 0.085)
         box(cell, "met2", cx - 0.13, nvss[1], cx + 0.13, nvss[3])
-        for net, pad in zip((f"WBL_{side}", f"WBLB_{side}"), pull["pad"]):
-            x, y = centre(pad)
+        for net, gate, x in zip((f"WBL_{side}", f"WBLB_{side}"), pull["gate"], (cx - HALF, cx + HALF)):
+            pad = gate_contact(cell, x, pull_bottom, w, "bottom")
+            y = centre(pad)[1]
+            box(cell, "poly", gate - l / 2, y, gate + l / 2, pull_bottom)
+            box(cell, "poly", min(x - 0.135, gate - l / 2), y - 0.165, max(x + 0.135, gate + l / 2), y + 0.165)
             via_stack(cell, x, y, "li", "met1", vertical=False)
             track(cell, x, bottom, y)
             inputs[net] = x

@@ -13,48 +13,39 @@ OUTPUT = "build/layout/write_column.gds"
 SLICES = 8
 LEFT_END = -2.4             # rails start here, left of the first slice
 STRAP_X = -1.0              # met1 strap joining the two PCHB rails
-GAP = 2.0                   # last slice to the first supply strap
-STRAP_PITCH = 2.0           # supply straps between the slices and the generator
-STRAP_WIDTH = 1.0
+VSS_STRAP = -2.05           # met3 supply straps from the generator up to the slice rails
+VDD_STRAP = -1.25
+STRAP_WIDTH = 0.5
 PORT_LENGTH = 0.4
 
 
-def strap_via(cell, x, y0, y1, lower, upper):
-    """Cut array joining two layers over a 1 um wide strap crossing."""
-    cut_kind = {"met1": "via", "met2": "via2"}[lower]
-    if upper == "met3" and lower == "met1":
-        strap_via(cell, x, y0, y1, "met1", "met2")
-        strap_via(cell, x, y0, y1, "met2", "met3")
-        return
-    half = STRAP_WIDTH / 2
-    for layer in (lower, upper):
-        box(cell, layer, x - half, y0, x + half, y1)
-    cut_array(cell, cut_kind, x - half + 0.1, y0 + 0.1, x + half - 0.1, y1 - 0.1)
+def cut_stack(cell, x0, y0, x1, y1, lower, upper):
+    """Cut arrays joining every level from lower to upper over one box."""
+    levels = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": "via", "met2": "via2", "met3": "via3"}
+    for layer in levels[levels.index(lower):levels.index(upper) + 1]:
+        box(cell, layer, x0, y0, x1, y1)
+    for layer in levels[levels.index(lower):levels.index(upper)]:
+        cut_array(cell, cuts[layer], x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
 
 
-def write_column():
+def write_column(output=OUTPUT):
     library = gdstk.Library("write_column", unit=1e-6, precision=1e-9)
     slice_cell, rails, ports, height = draw_slice()
-    generator, entries = nbl_generator()
+    row_end = SLICES * WIDTH
+    generator, entries, generator_height = nbl_generator(row_end, VSS_STRAP - STRAP_WIDTH / 2 - 0.1)
     library.add(slice_cell, generator)
     top = library.new_cell("write_column")
 
-    # SLICES
+    # SLICES, WITH THE GENERATOR UNDER THEM
     for index in range(SLICES):
         top.add(gdstk.Reference(slice_cell, (index * WIDTH, 0)))
-    row_end = SLICES * WIDTH
-
-    # GENERATOR
-    # Placed so that its NVSS entry lines up with the strap over the bit pull-downs.
-    nvss_layer, nvss_entry = entries["NVSS"]
-    strap_middle = sum(rails["NVSS"]) / 2
-    generator_x = row_end + GAP + 3 * STRAP_PITCH
-    generator_y = round(strap_middle - (nvss_entry[1] + nvss_entry[3]) / 2, 3)
-    top.add(gdstk.Reference(generator, (generator_x, generator_y)))
+    generator_y = -generator_height
+    top.add(gdstk.Reference(generator, (0, generator_y)))
 
     def placed(net):
         layer, (x0, y0, x1, y1) = entries[net]
-        return layer, (x0 + generator_x, y0 + generator_y, x1 + generator_x, y1 + generator_y)
+        return layer, (x0, y0 + generator_y, x1, y1 + generator_y)
 
     # CONTROL AND SUPPLY RAILS
     for net, (y0, y1) in rails.items():
@@ -69,24 +60,26 @@ def write_column():
         y0, y1 = rails[net]
         pin(top, "met2", net.replace("_A", ""), LEFT_END, y0, LEFT_END + 0.6, y1)
 
-    # GENERATOR SUPPLIES AND NVSS
-    # Each net drops on its own met3 strap in the gap: the slice rail (met2) comes in from
-    # the left, the generator's entry goes out from its left edge. NVSS is nearest the
-    # generator, so that its met3 entry crosses no other strap.
-    for step, net in enumerate(("VDD", "VSS", "NVSS")):
-        x = row_end + GAP + step * STRAP_PITCH
-        y0, y1 = rails[net]
-        if net == "NVSS":
-            y0, y1 = strap_middle - 1.0, strap_middle + 1.0
-        layer, (gx0, gy0, gx1, gy1) = placed(net)
-        box(top, "met2", row_end - 0.1, y0, x, y1)
-        strap_via(top, x, y0, y1, "met2", "met3")
-        box(top, layer, x, gy0, gx0 + 0.5, gy1)
-        if layer != "met3":
-            strap_via(top, x, gy0, gy1, layer, "met3")
-        half = STRAP_WIDTH / 2
-        box(top, "met3", x - half, min(y0, gy0), x + half, max(y1, gy1))
-    label(top, "met2", "nvss", row_end - 0.5, strap_middle)
+    # GENERATOR SUPPLIES
+    half = STRAP_WIDTH / 2
+    vss_rails = [y + generator_y for y in entries["VSS"]]
+    vdd_rail = entries["VDD"] + generator_y
+    for x, rail_ys, slice_net in ((VSS_STRAP, vss_rails, "VSS"), (VDD_STRAP, [vdd_rail], "VDD")):
+        slice_y = sum(rails[slice_net]) / 2
+        box(top, "met3", x - half, min(rail_ys) - 0.25, x + half, slice_y + 0.2)
+        for y in rail_ys:
+            cut_stack(top, x - half, y - 0.25, x + half, y + 0.25, "met1", "met3")
+        cut_stack(top, x - half, rails[slice_net][0], x + half, rails[slice_net][1], "met2", "met3")
+
+    # NVSS
+    # The clamp drains rise on met2 straight into the rail over the bit pull-downs; the
+    # MIM top plate comes up on met4 and lands on that rail well above the last capm.
+    x0, x1 = entries["NVSS_DRAIN"]
+    box(top, "met2", x0, -0.1, x1, nvss_bottom + 0.5)
+    for x0, x1, y in entries["NVSS_PLATES"]:
+        box(top, "met4", x0, y + generator_y, x1, nvss_top - 0.2)
+        cut_stack(top, x0, nvss_bottom + 0.5, x1, nvss_top - 0.2, "met2", "met4")
+    label(top, "met2", "nvss", row_end - 0.5, (nvss_bottom + nvss_top) / 2)
 
     # GENERATOR INPUTS AND PROBE
     for net in ("CLAMP_G", "FIRE0_B", "FIRE1_B", "FIRE2_B", "CHG0_B", "CHG1_B", "CHG2_B"):
@@ -108,10 +101,10 @@ def write_column():
             y_end = y - PORT_LENGTH if y > 0 else y + PORT_LENGTH
             pin(top, "met1", names[net], x - 0.13, y, x + 0.13, y_end)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library.write_gds(OUTPUT)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    library.write_gds(output)
     return top
 
 
 if __name__ == "__main__":
-    write_column()
+    write_column(*sys.argv[1:2])
