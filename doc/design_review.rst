@@ -21,20 +21,23 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - Write at ss or sf, 1.5 V, 0 C, code 1. The eight written cells drain a small NVSS through
        about 500 ohm, so the level decays before the cells flip and misses -120 mV.
      - Ballast MIM on NVSS for a decay time of about 0.5 ns, driver and mux at most a ninth of the
-       cell path, fire fall time at most 50 ps. The measured fixed capacitance on NVSS is about
-       0.8 pF, so two ballast units are enough.
+       cell path, fire fall time at most 50 ps. With the bit drivers on the bitlines the measured
+       fixed capacitance on NVSS is about 0.33 pF on the extracted column (c_fixed_ff), and six
+       3 um ballast units bring C_t to about 0.55 pF (c_total_ff at tt).
      - Now: nbl_level_slow at ss and sf on the extracted write column; the nbl bench prints the
        level 1 ns after the fire (level_1ns_mv) and C_t (c_total_ff).
    * - R2
      - high
      - Same write with the MIM at its low corner (sf): small units lose the level.
-     - Ballast and coupling are one 4.3 um MIM unit, so the ratio follows the MIM corner.
+     - Ballast and coupling are one 3 um MIM unit, so the ratio follows the MIM corner; with
+       fewer than about six ballast units the MIM's high corner lifts fs past -250 mV (D7).
      - Now: nbl_level_slow at sf and nbl_level_fast at fs, with cap low and high.
    * - R3
      - high
      - The trim step at tt is too small if the fixed capacitance on NVSS is larger than budgeted.
      - Units sized against the measured total. The nbl bench's NVSS step against the fire swing
-       gave about 1.3 pF with eight ballast units, hence the cut to two.
+       gave about 1.3 pF with the first generator; the generator now has five 3 um coupling units
+       and six 3 um ballast units (spice/write_driver.spice), sized against c_fixed_ff.
      - Now: nbl_step_min and nbl_step_max at tt, the column_nbl_step rows on the drawn column,
        the planted fault on the trim segments, and c_fixed_ff from the nbl bench at every corner.
    * - R4

@@ -229,7 +229,7 @@ def column_ports(bitlines="bl{c} blb{c}", datalines="dl{k} dlb{k}", gates="wbl{c
     return bits, data, write
 
 
-def nvss_deck(header, netlist, supplies, nvss_levels):
+def nvss_deck(header, netlist, supplies, nvss_levels, unit):
     """The write column held in the written state after the fire, with NVSS driven from a
     source: AC for its capacitance, a DC sweep for the cells' current and the divider.
 
@@ -250,7 +250,7 @@ def nvss_deck(header, netlist, supplies, nvss_levels):
              f"Vnvss {NVSS} 0 dc 0 ac 1",
              "* One MIM unit alone, for the unit's capacitance at this corner",
              "Vunit unit 0 dc 0 ac 1",
-             "Xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3",
+             f"Xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w={unit[0]:g} l={unit[1]:g}",
              cell_nodesets(supplies[0]), "",
              ".control"]
     low, high = min(nvss_levels), max(nvss_levels)

@@ -79,7 +79,8 @@ def environment(variables=None):
 # BLOCK RUNS OF THE WRITE COLUMN
 
 def nvss_runs(env, supplies):
-    text = decks.nvss_deck(env.header, env.netlist, supplies, NVSS_SWEEP)
+    unit = measure.mim_unit_size(env.netlist.read_text())
+    text = decks.nvss_deck(env.header, env.netlist, supplies, NVSS_SWEEP, unit)
     output = run_deck(env.folder, "nvss", text)
     names = [f"{kind}_{index}" for index in range(len(supplies)) for kind in ("c_total", "c_unit")]
     figures = read_figures(output, names, "nvss")

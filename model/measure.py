@@ -154,6 +154,26 @@ def subcircuits(netlist_text):
     return found
 
 
+MIM_SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)(u?)\b", re.IGNORECASE)
+
+
+def mim_unit_size(netlist_text):
+    """Width and length in um of the MIM units in the netlist that is simulated; they must all
+    be one size, since the model takes C_unit from one of them."""
+    sizes = set()
+    for line in netlist_text.splitlines():
+        if re.search(r"\bsky130_fd_pr__cap_mim_m3_1\b", line, re.IGNORECASE) and line[:1].lower() == "x":
+            found = {key.lower(): float(value) for key, value, _ in MIM_SIZE.findall(line)}
+            if set(found) != {"w", "l"}:
+                raise MeasureError(f"a MIM unit without its w and l: {line.strip()}")
+            sizes.add((round(found["w"], 3), round(found["l"], 3)))
+    if not sizes:
+        raise MeasureError("the netlist has no MIM unit")
+    if len(sizes) > 1:
+        raise MeasureError(f"MIM units of {len(sizes)} sizes: {sorted(sizes)}")
+    return sizes.pop()
+
+
 def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
     """MIM units of CELL with a plate on NVSS, counted in the netlist that is simulated: a flat
     extraction, or the schematic's hierarchy followed down through each instance's ports."""

@@ -281,25 +281,56 @@ def netlist_of(folder, bench, corner):
     return "extracted write column" if re.search(r"^\* write_column, extracted", cells, re.M) else "schematic"
 
 
-def simulate(config, bench, corner, folder):
+def run_failed(returncode, output):
+    """A run failed unless it ended cleanly or only missed a row (write_energy while it is over its limit)."""
+    if returncode == 0:
+        return False
+    if re.search(r"SIGNOFF ERROR|Traceback", output):
+        return True
+    return not re.search(r"^row \S+, missed\b", output, re.M)
+
+
+def simulate(config, bench, corner, folder, schematic=False):
     started = datetime.datetime.now(datetime.timezone.utc)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+    if schematic:
+        command.append("--schematic")
     return started, subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
-def verify_run(folder, corner, cells, top):
-    """The run's deck kept the renamed copies, signoff supplied the cells, and the log shows no error."""
-    run = folder / "spec" / "energy_split" / corner
-    deck, library = (run / "run.sp").read_text(), (run / "cells.spice").read_text()
-    for name in [f"{cell}_split" for cell in cells] + [f"{top}_split"]:
+def check_run_text(deck, library, split_cells, library_cells, top, log):
+    """The run's deck kept the renamed copies, every library cell that the split top calls
+    came from signoff (so a drawn cell is its extraction), and the log shows no error."""
+    for name in [f"{cell}_split" for cell in split_cells] + [f"{top}_split"]:
         if not re.search(rf"^\.subckt {name} ", deck, re.M | re.I):
             raise SplitError(f"signoff dropped {name} from the run's deck")
-    for cell in cells:
+    start, end, _ = find_subckt(logical_lines(deck), f"{top}_split")
+    called = set()
+    for line in logical_lines(deck)[start + 1:end]:
+        words = line.split()
+        if words and words[0][:1].lower() == "x":
+            called.add(nodes_and_model(words)[1].lower())
+    wanted = {cell.lower() for cell in library_cells} - {f"{cell}_split".lower() for cell in split_cells}
+    for cell in sorted(called & wanted):
         if not re.search(rf"^\.subckt {cell} ", library, re.M | re.I):
             raise SplitError(f"signoff did not supply {cell}")
-    log = run_log(folder, "energy_split", corner).read_text()
+    if not called & wanted:
+        raise SplitError(f"{top}_split calls no library cell")
     if re.search(r"^Error|unknown subckt|could not find", log, re.M | re.I):
         raise SplitError("the split run's log reports an error")
+
+
+def library_cells(config_text):
+    match = re.search(r"^cells\s*=\s*\[([^\]]*)\]", config_text, re.M)
+    if not match:
+        raise SplitError("the configuration names no library cells")
+    return re.findall(r'"([^"]+)"', match.group(1))
+
+
+def verify_run(folder, corner, split_cells, cells, top):
+    run = folder / "spec" / "energy_split" / corner
+    check_run_text((run / "run.sp").read_text(), (run / "cells.spice").read_text(), split_cells, cells, top,
+                   run_log(folder, "energy_split", corner).read_text())
 
 
 # MAIN
@@ -313,6 +344,7 @@ def main(argv=None):
     parser.add_argument("--sections", nargs="*", default=[], metavar="CELL",
                         help="more cells to split by their section comments, e.g. row_decoder")
     parser.add_argument("--run", action="store_true", help="run the split and the plain bench and compare")
+    parser.add_argument("--schematic", action="store_true", help="simulate every cell's schematic, drawn ones too")
     parser.add_argument("--check", nargs=2, metavar=("SPLIT_LOG", "PLAIN_LOG"), help="compare two recorded runs")
     args = parser.parse_args(argv)
 
@@ -337,14 +369,16 @@ def main(argv=None):
         return 0
 
     split_folder, plain_folder = out / f"run_split_{args.corner}", out / f"run_plain_{args.corner}"
-    started, split_job = simulate(config_path.relative_to(ROOT), "energy_split", args.corner, split_folder)
-    _, plain_job = simulate(args.config, "energy", args.corner, plain_folder)
+    started, split_job = simulate(config_path.relative_to(ROOT), "energy_split", args.corner, split_folder,
+                                  args.schematic)
+    _, plain_job = simulate(args.config, "energy", args.corner, plain_folder, args.schematic)
     for job, name in ((split_job, "split"), (plain_job, "plain")):
         output = job.communicate()[0]
-        if job.returncode:
+        if run_failed(job.returncode, output):
             sys.stdout.write(output)
             raise SplitError(f"the {name} run failed")
-    verify_run(split_folder, args.corner, ["column_control"] + args.sections, "terneg")
+    verify_run(split_folder, args.corner, ["column_control"] + args.sections,
+               library_cells((ROOT / args.config).read_text()), "terneg")
     result = check(run_log(split_folder, "energy_split", args.corner).read_text(),
                    run_log(plain_folder, "energy", args.corner).read_text(), groups)
     print(f"{netlist_of(split_folder, 'energy_split', args.corner)}, energy bench at {args.corner}, "

@@ -54,7 +54,10 @@ Xsel_odd   SELB_ODD  SEL_ODD  VDD VSS inv wn=1 wp=2
 
 * WRITE SELECT
 * WREN has its own buffer here, off the generator's load, so that the written bitlines
-* are low before the far wordline rises. Each line drives sixteen NOR2 inputs.
+* are low before the far wordline rises. Each line drives sixteen NOR2 inputs and 80 um
+* of wire, about 40 fF. Keep 3 / 2: at 1.5 / 1 the buffers and gates saved 0.035 pJ, but
+* the later pull-downs left the written cells fighting their bitlines longer and the write
+* column drew about as much more.
 Xwselb_even wren_write a0_n   wselb_even VDD VSS nand2 wn=3 wp=2
 Xwselb_odd  wren_write a0_buf wselb_odd  VDD VSS nand2 wn=3 wp=2
 
@@ -94,8 +97,8 @@ Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=2 wp=1
 
 * FIRE TIMING
 Xwlr_b wlr_d wlr_b VDD VSS inv
-* Each NAND3 drives one unit inverter. The last inverter drives the fire NMOS and keeper
-* gates of two units, about 30 fF.
+* Each NAND3 drives one unit inverter. The last inverter drives the fire NMOS gates of
+* two units and their bus, about 20 fF.
 Xfire0_s wren_buf NBLEN wlr_b fire0_s VDD VSS nand3 wn=0.84 wp=0.42
 Xfire1_s wren_buf cfg1  wlr_b fire1_s VDD VSS nand3 wn=0.84 wp=0.42
 Xfire2_s wren_buf cfg2  wlr_b fire2_s VDD VSS nand3 wn=0.84 wp=0.42
@@ -113,9 +116,9 @@ Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=0.84 wp=2
 Xfire0_n FIRE0_B fire0_n VDD VSS inv
 Xfire1_n FIRE1_B fire1_n VDD VSS inv
 Xfire2_n FIRE2_B fire2_n VDD VSS inv
-Xchg0_b fire0_n chg_end CHG0_B VDD VSS nand2 wn=1 wp=0.84
+Xchg0_b fire0_n chg_end CHG0_B VDD VSS nand2
 Xchg1_b fire1_n chg_end CHG1_B VDD VSS nand2
-Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2 wn=1 wp=0.84
+Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2
 
 * WIRE ESTIMATES
 * Phase and select lines run 80 um of met1 across the slices, the write gates 20 um

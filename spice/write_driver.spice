@@ -10,7 +10,7 @@ Xpd_bl_odd   BL_ODD   WBL_ODD   NVSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0
 Xpd_blb_odd  BLB_ODD  WBLB_ODD  NVSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends bit_driver
 
-* One coupling unit: a MIM square with its own fire driver, charge device, keeper and
+* One coupling unit: a MIM square with its own fire driver, charge device and
 * coupling-reduction clamp, so that every code step is the same slice repeated.
 .subckt nbl_unit FIRE FIRE_B CHG_B NVSS VDD VSS
 
@@ -19,14 +19,15 @@ Xpd_blb_odd  BLB_ODD  WBLB_ODD  NVSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0
 * cells cannot drain NVSS during the edge (ron 1130 ohm um at ss, on_current.csv).
 Xfire_n FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* CHARGE AND KEEP
-* The charge device is on only for the pulse that WREN starts; at 3 um its time constant
-* on the node is about 50 ps at ss (ron 5590 ohm um, on_current.csv). The keeper is long
-* and narrow, under a tenth of the clamp current at fs (2.5 against 30 uA at 1.7 V), so the
-* clamp sets the high level. Its gate is most of the load on FIRE_B, so it is no longer
-* than that ratio needs.
-Xcharge FIRE CHG_B  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xkeep   FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* CHARGE
+* On only for the pulse from two gates after FIRE_B falls to six gates after the far end
+* of WLR: about 0.5 ns at ss 1.5 V 0 C, where a 1.5 um device, in saturation for most of
+* the swing, left the extracted node at 1.39 V. At 2.5 um it carries about 170 uA into the
+* 32 fF node at ss and then settles with about 70 ps (ron 5590 ohm um, on_current.csv).
+* No keeper: the node floats only from the end of the pulse to the fire, four gates, and
+* the off fire NMOS leaks far under a millivolt of it in that time. A 0.42/2.5 keeper was
+* most of the load on FIRE_B.
+Xcharge FIRE CHG_B  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * COUPLING CAPACITOR, NVSS ON THE TOP PLATE
 Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -35,7 +36,9 @@ Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * A diode PMOS in its own well over a diode NMOS, so neither sees body effect. The knee is
 * Vtn + |Vtp| (on_current.csv): 1.62 V at ss 0 C, 1.37 V at fs and 1.24 V at ff, so the clamp
 * pulls the fire node down at 1.95 V and barely conducts at 1.5 V. It also draws current
-* for the whole pulse at tt, so it is only as wide as fs needs.
+* from the charge device for the rest of the pulse once the node is up. At 1.5 um it saved
+* that current but the higher node took as much charge again, and fs rose from 1.58 to
+* 1.63 V against 1.70 V, so it stays at 2 um for the pass gate's sake at code 3.
 Xclamp_p FIRE   clamp1 clamp1 FIRE sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xclamp_n clamp1 clamp1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nbl_unit

@@ -200,3 +200,53 @@ def test_project_column_control_splits_by_its_sections():
     assert groups == [energy_split.group_name(comment) for comment in comments]
     assert "VDD" not in ports
     assert not re.search(r"\sVDD\s", split)
+
+
+def test_clean_run_and_missed_row_are_runs():
+    assert not energy_split.run_failed(0, "energy tt: write_pj=2.9\n")
+    assert not energy_split.run_failed(1, "energy tt: write_pj=3.04\nrow write_energy, missed on the schematic: 3.04 pJ\n")
+
+
+def test_error_or_silent_failure_is_a_failed_run():
+    assert energy_split.run_failed(1, "SIGNOFF ERROR: no such bench\n")
+    assert energy_split.run_failed(1, "")
+    assert energy_split.run_failed(1, "row write_energy, met on the schematic: 2.9 pJ\n")
+    assert energy_split.run_failed(2, "row write_energy, missed\nTraceback (most recent call last):\n")
+
+
+RUN_DECK = """\
+.subckt column_control_split A Y VDD_G VSS
+X1 A Y VDD_G VSS inv
+.ends column_control_split
+.subckt terneg_split A Y VDD VSS VDD_G VDD_WRITE_COLUMN
+Xcontrol A m VDD_G VSS column_control_split
+Xcolumn m Y VDD_WRITE_COLUMN VSS write_column
+.ends terneg_split
+"""
+LIBRARY = "* write_column, extracted\n.subckt write_column A Y VDD VSS\n.ends write_column\n"
+
+
+def test_run_with_its_cells_supplied_passes():
+    energy_split.check_run_text(RUN_DECK, LIBRARY, ["column_control"], ["column_control", "write_column"],
+                                "terneg", "energy_split tt: sum_pj=2.9\n")
+
+
+def test_run_without_a_called_cell_fails():
+    with pytest.raises(energy_split.SplitError, match="did not supply write_column"):
+        energy_split.check_run_text(RUN_DECK, "", ["column_control"], ["column_control", "write_column"],
+                                    "terneg", "")
+
+
+def test_run_with_dropped_copy_or_error_fails():
+    with pytest.raises(energy_split.SplitError, match="dropped column_control_split"):
+        energy_split.check_run_text(RUN_DECK.replace("column_control_split A", "other A"), LIBRARY,
+                                    ["column_control"], ["write_column"], "terneg", "")
+    with pytest.raises(energy_split.SplitError, match="reports an error"):
+        energy_split.check_run_text(RUN_DECK, LIBRARY, ["column_control"], ["write_column"], "terneg",
+                                    "Error: unknown subckt write_column\n")
+
+
+def test_library_cells_read_from_the_configuration():
+    assert energy_split.library_cells('[library]\ncells = ["bitcell", "write_column"]\n') == ["bitcell", "write_column"]
+    with pytest.raises(energy_split.SplitError):
+        energy_split.library_cells("[library]\n")

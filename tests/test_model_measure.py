@@ -228,3 +228,19 @@ def test_run_deck_fails_on_a_failed_measure(tmp_path):
     ngspice.write_spiceinit(tmp_path)
     with pytest.raises(SimulationError):
         ngspice.run_deck(tmp_path, "tiny", TINY.format(extra="meas op x find v(b) at=1"))
+
+
+def test_mim_unit_size_of_an_extraction_and_a_schematic():
+    extracted = "X2 nvss VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3\nX15 nvss fire sky130_fd_pr__cap_mim_m3_1 l=3 w=3\n"
+    assert measure.mim_unit_size(extracted) == (3.0, 3.0)
+    schematic = "Xcouple NVSS FIRE sky130_fd_pr__cap_mim_m3_1 w=4.3 l=2\n"
+    assert measure.mim_unit_size(schematic) == (4.3, 2.0)
+
+
+def test_mim_units_of_two_sizes_or_none_fail():
+    with pytest.raises(measure.MeasureError, match="2 sizes"):
+        measure.mim_unit_size("X1 a b sky130_fd_pr__cap_mim_m3_1 w=3 l=3\nX2 a c sky130_fd_pr__cap_mim_m3_1 w=6 l=3\n")
+    with pytest.raises(measure.MeasureError, match="no MIM unit"):
+        measure.mim_unit_size("X1 a b c d sky130_fd_pr__nfet_01v8 w=3 l=0.15\n")
+    with pytest.raises(measure.MeasureError, match="without its w and l"):
+        measure.mim_unit_size("X1 a b sky130_fd_pr__cap_mim_m3_1 w=3\n")

@@ -2,20 +2,19 @@ import math
 
 import gdstk
 
-from devices import box, cut_array, gate_contact, mim, nmos, pmos, snap, tap, via_stack
+from devices import box, cut_array, mim, nmos, pmos, snap, tap, via_stack
 
 # DEVICE SIZES
 # Width and length in um of one schematic device; the NVSS clamp also gives its fingers.
 SIZES = {
     "clamp": (6.0, 0.15, 2),      # Xclamp1 and Xclamp2, each drawn as 2 fingers
-    "fire": (1.5, 0.15),          # Xfire_n1, Xfire_n2
-    "charge": (3.0, 0.15),
-    "keep": (0.42, 4.0),          # beside the charge PMOS, where l can reach 4.04
-    "diode_p": (2.5, 0.15),       # Xclamp_p
-    "diode_n": (2.5, 0.15),       # Xclamp_n
+    "fire": (3.0, 0.15),          # Xfire_n, one gate
+    "charge": (2.5, 0.15),        # Xcharge
+    "diode_p": (2.0, 0.15),       # Xclamp_p
+    "diode_n": (2.0, 0.15),       # Xclamp_n
 }
 CLAMP_DEVICES = 2
-FIRE_DEVICES = 2
+FIRE_DEVICES = 1
 MIM_SIDE = 3.0
 BALLAST_UNITS = 6
 
@@ -34,7 +33,6 @@ DEVICE_X = 0.45         # fire NMOS, and the charge PMOS above it
 FIRE_B_X = 1.3
 DIODE_N_X = 2.0
 DIODE_P_X = 3.3
-KEEP_X = 1.45
 
 # FLOORPLAN
 BUS_Y = 0.6             # centre of the lowest control bus
@@ -51,7 +49,6 @@ def nbl_unit(cell, x, slot, y, pmos_y, vss_y):
     at y and the charge PMOS at pmos_y."""
     fire_w, fire_l = SIZES["fire"]
     charge_w, charge_l = SIZES["charge"]
-    keep_w, keep_l = SIZES["keep"]
     diode_n_w, diode_n_l = SIZES["diode_n"]
     diode_p_w, diode_p_l = SIZES["diode_p"]
 
@@ -82,16 +79,12 @@ def nbl_unit(cell, x, slot, y, pmos_y, vss_y):
     box(cell, "li", diode_fire[0], diode_fire[1], diode_fire[2], well_tap + 0.29)
     box(cell, "nwell", well_x - 0.18, y - 0.18, well_x + length + 0.18, well_tap + 0.59)
 
-    # CHARGE, WITH THE KEEPER BESIDE IT
+    # CHARGE
     charge = pmos(cell, x + DEVICE_X, pmos_y, charge_w, charge_l, pads=["bottom"], implant=False)
-    keep = pmos(cell, x + KEEP_X, pmos_y, keep_w, keep_l, implant=False)
-    assert keep["diff"][2] + 0.27 <= x + slot + DEVICE_X, "the keeper no longer fits beside the charge PMOS"
     supply_top = pmos_y + charge_w + 0.6
-    for region in (charge["sd"][0], keep["sd"][1]):
-        box(cell, "li", region[0], region[1], region[2], supply_top)
+    source = charge["sd"][0]
+    box(cell, "li", source[0], source[1], source[2], supply_top)
     charge_drain = charge["sd"][1]
-    keep_drain = keep["sd"][0]
-    box(cell, "li", charge_drain[0], keep_drain[1], keep_drain[2], keep_drain[3])
 
     # FIRE NODE ON MET1
     spine = snap(x + slot / 2)
@@ -113,17 +106,9 @@ def nbl_unit(cell, x, slot, y, pmos_y, vss_y):
     charge_gate = charge["gate"][0]
     pad_y = pmos_y - 0.32
 
-    # The keeper's pad sits at the near end of its long gate, clear of the spine.
-    keep_gate = keep["gate"][0] - keep_l / 2 + 0.2
-    gate_contact(cell, keep_gate, pmos_y, keep_w, "bottom")
-    box(cell, "poly", keep_gate - 0.135, pad_y, keep_gate + 0.135, pmos_y)
-
     via_stack(cell, fire_b, tie_y, "li", "met2", vertical=False)
-    via_stack(cell, keep_gate, pad_y, "li", "met2", vertical=False)
     via_stack(cell, charge_gate, pad_y, "li", "met2", vertical=False)
     box(cell, "li", tie[2], tie[1], fire_b + 0.165, tie[3])
-    box(cell, "met2", fire_b - DROP_WIDTH / 2, tie_y, fire_b + DROP_WIDTH / 2, pad_y + 0.15)
-    box(cell, "met2", fire_b - DROP_WIDTH / 2, pad_y - 0.15, keep_gate + 0.16, pad_y + 0.15)
     box(cell, "met2", chg_b - DROP_WIDTH / 2, pad_y - 0.15, charge_gate + 0.16, pad_y + 0.15)
     return {"FIRE_B": (fire_b, tie_y), "CHG_B": (chg_b, pad_y), "spine": spine}
 
@@ -219,7 +204,7 @@ def nbl_generator(span, left):
 
     # VDD WELL AND RAIL
     well_left = slot + DEVICE_X - 0.18
-    well_right = (SLOTS - 2) * slot + KEEP_X + 2 * 0.29 + SIZES["keep"][1] + 0.18
+    well_right = (SLOTS - 2) * slot + DEVICE_X + 2 * 0.29 + SIZES["charge"][1] + 0.18
     box(cell, "nwell", well_left, pmos_y - 0.18, well_right, vdd_well_top)
     box(cell, "psdm", well_left + 0.055, pmos_y - 0.125, well_right - 0.055, pmos_y + charge_w + 0.125)
     tap(cell, "n", well_left + 0.18, ntap_y, well_right - 0.18, ntap_y + 0.41)

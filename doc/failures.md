@@ -135,3 +135,47 @@ drawn dies pass or fail at every setting, and constructed dies exercise the code
 The stock flow takes ABC's clock period from the SDC and reads the 10 in "-period 10.0" as 10 ps,
 so synthesis sized for a 100 GHz clock. The flow configuration sets ABC_CLOCK_PERIOD_IN_PS to
 10000.
+
+## Generator: one ballast unit with 3 um units
+
+With the coupling unit cut from 4.3 to 3.0 um, one ballast unit gave -171.6 mV at sf but
+-270.6 mV at fs, past -250 mV (schematic, nbl at sf and fs): with little MIM on NVSS the MIM's
+high corner raises the coupling ratio by about 15 %. Six ballast units give -144.3 mV at sf and
+-216.1 mV at fs on the schematic, and the generator keeps six.
+
+## Generator: NVSS clamp cut to 8 um
+
+An 8 um NVSS clamp left NVSS about 34 mV above ground at fs when the fire came, because the
+eight written bitlines were still dumping their charge through it. It stays at 12 um.
+
+## Write gates: NOR2 pull-up halved
+
+At 0.42 um the write gates' NOR2 pull-up saved 0.06 pJ in the gates, but the slower rise of the
+pull-down gates left the written cells fighting their bitlines longer, and the array drew about
+0.07 pJ more. The pull-up stays at 0.84 um.
+
+## Layout: implant spacing between the fire and clamp NMOS
+
+Under the slices each device first carried its own implant box, and the gaps between the nsdm
+of the fire NMOS and the clamp's diode NMOS, and between the psdm boxes of the charge PMOS row,
+were under the implant spacing (nsdm.1, psdm.1). The gap between the two NMOS is now filled
+with nsdm, and one psdm box covers the whole charge row.
+
+## Layout: via2 against the MIM in Magic
+
+Magic's capm.8 measures from the via2 with its met2 enclosure, not from the cut, so vias that the
+KLayout deck passed were flagged. Every via2 centre keeps 0.28 um past the capm edge (VIA2_CLEAR
+in the generator script).
+
+## Layout: FIRE_B on the fire node
+
+LVS merged FIRE_B into a fire node: the keeper's gate contact sat under the fire node's met1
+spine. The pad was moved to the near end of the long gate, clear of the spine; the keeper has
+since been removed (see the generator's comments).
+
+## Energy split stopped on a missed row
+
+The energy split runs the plain energy bench beside its own copy, and took the bench's non-zero
+exit for a failed run while write_energy was over its limit, so no split was printed. A run now
+fails only on a signoff error, a traceback or an exit without a missed row; the rule has its own
+pytest cases.

@@ -38,7 +38,7 @@ is changed in three places, because the block runs showed that the circuit needs
 |---|---|---|
 | V_FH, V_start, t_f | fire run: the nbl_trim column without sense amplifiers, one write at code 1, at each block supply | fire node (`xcolumn.fire0a`) at the last local maximum before its fall; NVSS at that instant; t_f = (t10 - t90) / 0.8, the fall of a linear ramp with the same 10 to 90 % time |
 | C_t | NVSS run: write column and far-row load held in the written state after the fire (DIN = 0, A0 = 0, wordline high, fire drivers on, NVSS clamp off) | 1 V AC at 10 MHz on NVSS, C_t = Im(Y) / omega |
-| C_unit | one cap_mim_m3_1 of 4.3 x 4.3 um in the same deck | the same AC reading |
+| C_unit | one cap_mim_m3_1 of the units' size, read from the simulated netlist (all units must be one size), in the same deck | the same AC reading |
 | C_fixed | none | C_t minus the MIM units on NVSS, counted in the extracted netlist (17) |
 | R_nvss, R_cells, k_div | NVSS run, DC sweep of NVSS from 0 to -0.4 V in 0.1 V steps | current and far-row bitline (`xload.bl14_s3`) read at the NVSS level the equation gives, found by four substitutions |
 
