@@ -205,6 +205,104 @@ changed as the fix says.
      - Column benches stay on the column; every fault runs one short row.
      - Now: the CPU time of each bench is in doc/benches.md, and CI's log gives the whole run.
 
+Review of the release candidate
+-------------------------------
+
+The release candidate (every row met but write_energy) was read as netlists, waveforms and its
+sign-off run, and the revised plan was given to one reviewer. The cases and their fixes are the
+plan's; the last column names the row or run that covers each in this design. Figures marked
+"16:26 runs" are from the extracted write column, one bench at one corner each, on
+2026-12-24 from 16:26 UTC (`signoff sim signoff/terneg.toml BENCH --corner C`); the full
+sign-off run is in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - write_energy at tt with the extracted column was 3.85 pJ against 3 pJ; the generator, its
+       drivers and charge pulse were sized for a C_t near 1 pF, and the buses along a 100 um MIM
+       row added about 0.48 pJ of wiring.
+     - Five 3 um coupling units and six 3 um ballast units (C_t about 0.56 pF at tt), each unit's
+       devices scaled with it and its keeper removed, column logic and decoder sized by fanout,
+       generator and MIM drawn under the slices.
+     - Now: write_energy at tt on the extracted column, 2.944 pJ in the 16:26 runs; the split
+       beside its budget in doc/energy.md.
+   * - D2
+     - high
+     - The write column was 5760 um2, several times the array it serves.
+     - Generator and MIM within the slices' width, MIM over the devices; goal 1800 um2.
+     - Now: the write column's DRC and LVS in signoff/write_column.toml, whose run prints
+       write_column.area_um2 (1215.6 um2, 43.86 x 27.7 um: the generator and its MIM lie within
+       the slices' 41.28 um, and the supply and PCHB straps take 2.4 um left of the first
+       slice).
+   * - D3
+     - medium
+     - The assist arrives after a healthy cell has flipped, write Vmin is the same with NBLEN
+       low, and nothing tells a user what the assist costs a write.
+     - Assist-off write energy printed by the energy bench; the assist's margin gain at sf and
+       its energy cost in the datasheet.
+     - Now: the energy bench prints write_off_pj (a second write with NBLEN low); the datasheet's
+       "What the assist costs and buys" from its write_margin runs at sf 1.5 V with the NBL off
+       and on.
+   * - D4
+     - medium
+     - The model reported no assist below its lowest firing block run while the column fires at
+       1.2 V.
+     - Block runs down to the column's lowest firing supply; agreement held over the grid at tt.
+     - Now: model_nbl_agreement_supply (at most 25 mV, unlocked project row in
+       signoff/terneg.toml); the model's block supplies start at 1.0 V.
+   * - D5
+     - low
+     - R1 and R3 said two ballast units.
+     - Brought in line with the netlist.
+     - Now: R1, R2 and R3 above (reading).
+   * - D6
+     - low
+     - The plan described the bit drivers on the data lines and a C_fixed with eight data lines.
+     - Plan revised.
+     - Now: c_fixed_ff from the nbl bench at every corner (328 to 352 fF in the 16:26 runs).
+   * - D7
+     - high
+     - The reviewer's equation put one or two ballast units at the right ratio; trial runs gave
+       -270.6 mV at fs with one.
+     - 3 um units with six ballast units, devices scaled with the unit.
+     - Now: nbl_level_slow at ss and sf (-153.8 and -129.7 mV, at most -120), nbl_level_fast at
+       ff and fs (-161.5 and -189.2 mV, at least -250), the steps at tt and both column_nbl rows
+       of write_column, the crossing at ff_mim_high, and weak_cell_flip at sf.
+   * - D8
+     - high
+     - The read SNM bench builds its butterfly from half_cell instances, which Magic's flat
+       extraction of a drawn cell will not have.
+     - Q and QB as ports of the cell, forced and read in one run.
+     - Later: covered by the next step, which draws the bitcell; until then the cell has no
+       layout key and the bench reads its schematic, as the README's netlist column says. Its
+       rows are on the pending list.
+   * - D9
+     - medium
+     - The 2.5 pJ budget sat below loads that other rows fix; a realistic total was 2.81 pJ.
+     - Budget rewritten from those floors (2.82 pJ design target against 3 pJ); the decoder and
+       the replica chain named as the next places to look.
+     - Now: write_energy and the split in doc/energy.md, each line beside its budget. The
+       design target is missed by about 0.12 pJ; the lines over budget are named there.
+   * - D10
+     - medium
+     - CI time near 30 minutes on 8 cores.
+     - Time steps and the project's own rows revisited first; locked rows stay in CI.
+     - Now: the CI log and doc/benches.md.
+   * - D11
+     - low
+     - Thirteen 3 um units cannot share one row inside the array's width, and met3 buses must
+       keep 1.34 um from every capm.
+     - Two rows of MIM, gate buses and fire risers on met2.
+     - Now: DRC of the write column in Magic and the kit's KLayout deck (signoff/write_column.toml).
+
 Findings from simulation
 ------------------------
 

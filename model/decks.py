@@ -9,6 +9,8 @@ CYCLE_NS = 10.0
 COLUMNS = 16
 FAR_COLUMN = 14                                 # bit 7, A0 = 0
 WRITTEN_LINE = {0: "bl", 1: "blb"}              # side pulled low when writing DIN
+RISING_NODE = {0: "qb", 1: "q"}                 # storage node on the other side, which rises
+FAR_CELL = f"xload.xcell_r15_c{FAR_COLUMN}"
 NVSS = "xcolumn.nvss"
 FIRE_NODE = "xcolumn.fire0a"
 FIRE_GATE = "fire0_b"
@@ -206,18 +208,19 @@ def fire_deck(header, netlist, supplies, stop_ns, code=1, trim_text=None):
     sources, circuit = trim_circuit(trim_text, sense_amps=False)
     cycle, din = TRIM_CYCLES[code]
     line = f"xload.{WRITTEN_LINE[din]}{FAR_COLUMN}_s3"
+    node = f"{FAR_CELL}.{RISING_NODE[din]}"
     deck = [f"Terneg model: fire node and NVSS at code {code}"]
     deck += include_lines(header, netlist, ["row_decoder", "column_control", "column_load"])
     deck += [f"Vsupply vdd 0 {supplies[0]:.6g}", "", "* INPUTS"]
     deck += source_cards(cycle_sources(sources, cycle, stop_ns[0], supplies[0]))
     deck += circuit + ["* CELL PRESETS"] + preset_cards() + ["", ".control",
-             f"save v({FIRE_NODE}) v({FIRE_GATE}) v({NVSS}) v({line})"]
+             f"save v({FIRE_NODE}) v({FIRE_GATE}) v({NVSS}) v({line}) v({node})"]
     for index, (supply, stop) in enumerate(zip(supplies, stop_ns)):
         deck.append(f"alter vsupply dc={supply:.6g}")
         deck += source_alters(cycle_sources(sources, cycle, stop, supply))
         deck += preset_alters(1 - din)
         deck += [f"tran 20p {stop:g}n",
-                 f"wrdata fire_{index}.txt v({FIRE_GATE}) v({FIRE_NODE}) v({NVSS}) v({line})"]
+                 f"wrdata fire_{index}.txt v({FIRE_GATE}) v({FIRE_NODE}) v({NVSS}) v({line}) v({node})"]
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
 

@@ -29,6 +29,7 @@ SLOW_STOP_NS = 5.0
 WRITE_END_NS = 4.5
 WORDLINE_END_NS = 4.0
 FIRE_SETTLED_NS = 0.2
+CELL_HELD_NS = 0.3                              # presets released, wordline not yet up
 NVSS_SWEEP = tuple(round(-0.6 + 0.1 * k, 2) for k in range(7))   # code 3 at 1.95 V takes NVSS past -0.4 V
 
 COLUMN_STOP_NS = 3.5
@@ -103,10 +104,12 @@ def fire_runs(env, supplies):
     run_deck(env.folder, "fire", decks.fire_deck(env.header, env.netlist, supplies, stops))
     runs, bitline = {}, {}
     for index, supply in enumerate(supplies):
-        time, waves = read_table(env.folder / f"fire_{index}.txt", 4)
+        time, waves = read_table(env.folder / f"fire_{index}.txt", 5)
         if time[-1] < stops[index] * 1e-9 * 0.999:
             raise SimulationError(f"fire: the run at {supply:g} V stopped at {time[-1] * 1e9:.3g} ns")
         edge = measure.fire_edge(time, waves[:, 0], waves[:, 1], waves[:, 2], supply)
+        if edge is not None:
+            edge["flip"] = measure.flip_time(time, waves[:, 4], supply, CELL_HELD_NS * 1e-9)
         runs[supply] = edge if edge is not None and edge["fire"] <= WRITE_END_NS * 1e-9 else None
         lowest = int(np.argmin(waves[:, 3]))
         if runs[supply] is not None and time[lowest] > time[-1] - FIRE_SETTLED_NS * 1e-9:
@@ -119,12 +122,29 @@ def in_time(fire):
     return fire is not None and fire["fire"] <= WORDLINE_END_NS * 1e-9
 
 
+def flipped_before(fire):
+    """The written cells have finished flipping by the time the fire node starts to fall."""
+    return fire.get("flip") is not None and fire["flip"] <= fire["fire"]
+
+
 def nbl_parameters(nvss, fire, units_on_nvss, code):
     """The equation's parameters at one supply and code. R and k_div are read from the NVSS
-    sweep at the NVSS level that the equation itself gives, found by a few substitutions."""
+    sweep at the NVSS level that the equation itself gives, found by a few substitutions.
+
+    The NVSS sweep holds the cells in their written state. Where they have not finished
+    flipping when the fire falls (low supply, where the long pull-up raises the other node
+    slowly), the written side's pull-down is still off and the pass gate meets a node that
+    nothing holds, so it follows the bitline and drains almost nothing; the level is then the
+    plain divider, with no drain and no division (k_decay = k_div = 1)."""
     c_total, c_unit = nvss["c_total"], nvss["c_unit"]
     c_couple = equations.coupling_units(code) * c_unit
     t_f = equations.ramp_time(fire["fall"])
+    if not flipped_before(fire):
+        level = equations.v_nbl(fire["v_fh"], c_couple, c_total, 1.0, 1.0, fire["v_start"])
+        return {"level": level, "c_total": c_total, "c_unit": c_unit,
+                "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f,
+                "r_nvss": float("inf"), "r_cells": float("inf"), "k_div": 1.0, "tau": float("inf"),
+                "k_decay": 1.0, "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": False}
     v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
     for _ in range(4):
         current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
@@ -140,7 +160,7 @@ def nbl_parameters(nvss, fire, units_on_nvss, code):
     return {"level": level, "c_total": c_total, "c_unit": c_unit,
             "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f, "r_nvss": r_nvss,
             "r_cells": equations.r_cells(bitline, current), "k_div": k_div, "tau": tau, "k_decay": k_decay,
-            "v_fh": fire["v_fh"], "v_start": fire["v_start"]}
+            "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": True}
 
 
 def column_levels(env):

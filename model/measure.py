@@ -82,6 +82,23 @@ def crossing(time, values, level, rising, start=0):
     return float(time[k] + share * (time[k + 1] - time[k])), k + 1
 
 
+def flip_time(time, node, supply, after):
+    """When the written cell has finished flipping: its storage node on the side not written
+    rises through half the supply, from AFTER on (past the presets). Until then the pull-down
+    on the written side is not on, and the pass gate meets a node that no device holds. None if
+    it has not risen by the end of the run. The node must still hold its old, low state at AFTER."""
+    time, node = np.asarray(time, float), np.asarray(node, float)
+    if time.size != node.size or time.size < 3:
+        raise MeasureError("the cell waveform differs in length from its time or is too short")
+    start = int(np.searchsorted(time, after))
+    if start >= time.size - 1:
+        raise MeasureError(f"the run ends before {after * 1e9:g} ns")
+    if node[start] >= supply / 2:
+        raise MeasureError("the written cell does not hold its old state before the write")
+    found = crossing(time, node, supply / 2, rising=True, start=start)
+    return None if found is None else found[0]
+
+
 def fire_edge(time, gate, fire, nvss, supply):
     """The fire: its driver's gate rising through half the supply after the charge pulse,
     the fire node's top at the start of its fall, NVSS at that top, and the 90 % to 10 %

@@ -149,3 +149,33 @@ def test_recorded_sf_table_agrees_with_its_own_mu_and_sigma():
     # more assist, more margin, at every supply where the fire comes
     for lower, higher in (("code0", "code1"), ("code1", "code2"), ("code2", "code3")):
         assert all(a <= b for a, b in zip(table["mu_mv"][lower], table["mu_mv"][higher]))
+
+
+def test_fire_deck_writes_the_far_cells_falling_node():
+    deck = decks.fire_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 4.0])
+    # code 1 writes DIN = 0: BL and Q of the far cell go low, and QB rises as it flips
+    assert "v(xload.bl14_s3) v(xload.xcell_r15_c14.qb)" in deck
+    assert deck.count("wrdata fire_") == 2
+
+
+NVSS_RUN = {"c_total": 500e-15, "c_unit": 20e-15, "nvss": np.array([-0.4, -0.2, 0.0]),
+            "current": np.array([-80e-6, -40e-6, 0.0]), "bitline": np.array([-0.36, -0.18, 0.0])}
+
+
+def test_cells_not_yet_flipped_give_the_plain_divider():
+    fire = {"v_fh": 1.2, "v_start": 0.01, "fall": 0.1e-9, "fire": 2.7e-9, "flip": 3.5e-9}
+    late = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
+    assert late["level"] == pytest.approx(0.01 - 1.2 * 60 / 500)        # -0.134 V
+    assert late["k_div"] == 1.0 and late["k_decay"] == 1.0 and not late["cells_flipped"]
+    never = flow.nbl_parameters(NVSS_RUN, dict(fire, flip=None), 11, 1)
+    assert never["level"] == pytest.approx(late["level"])
+
+
+def test_flipped_cells_drain_and_divide():
+    fire = {"v_fh": 1.2, "v_start": 0.01, "fall": 0.1e-9, "fire": 2.7e-9, "flip": 2.0e-9}
+    early = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
+    assert early["cells_flipped"]
+    assert early["k_div"] == pytest.approx(0.9)
+    # tau = 500 fF x 5 kohm = 2.5 ns against a 125 ps ramp: about 2.5 % lost to the drain
+    assert early["k_decay"] == pytest.approx(0.975, abs=0.002)
+    assert early["level"] == pytest.approx(0.9 * (0.01 - 1.2 * 60 / 500 * early["k_decay"]), rel=1e-6)

@@ -244,3 +244,23 @@ def test_mim_units_of_two_sizes_or_none_fail():
         measure.mim_unit_size("X1 a b c d sky130_fd_pr__nfet_01v8 w=3 l=0.15\n")
     with pytest.raises(measure.MeasureError, match="without its w and l"):
         measure.mim_unit_size("X1 a b sky130_fd_pr__cap_mim_m3_1 w=3\n")
+
+
+def test_flip_time_of_the_rising_node():
+    time = np.linspace(0, 4e-9, 401)
+    node = np.where(time < 2e-9, 0.0, (time - 2e-9) / 0.5e-9 * 1.5).clip(0, 1.5)
+    # half of 1.5 V is reached 0.25 ns into the 0.5 ns rise that starts at 2 ns
+    assert measure.flip_time(time, node, 1.5, 0.3e-9) == pytest.approx(2.25e-9, abs=1e-12)
+    assert measure.flip_time(time, np.zeros_like(time), 1.5, 0.3e-9) is None
+    # a falling node is not a finished flip
+    assert measure.flip_time(time, 1.5 * (time > 1e-9) * 0 + 0.2 * (time < 3e-9), 1.5, 0.3e-9) is None
+
+
+def test_flip_time_refuses_a_cell_not_in_its_old_state_or_short_run():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(MeasureError, match="old state"):
+        measure.flip_time(time, np.full_like(time, 1.5), 1.5, 0.3e-9)
+    with pytest.raises(MeasureError, match="ends before"):
+        measure.flip_time(time, np.zeros_like(time), 1.5, 5e-9)
+    with pytest.raises(MeasureError, match="length"):
+        measure.flip_time(time, np.zeros(10), 1.5, 0.3e-9)

@@ -1,9 +1,78 @@
 # Write energy
 
 The write energy is the charge drawn from VDD over one write cycle of the energy bench (every
-bit of the word flipped, far row, code 1) times the supply, at 1.8 V tt 25 C. The limit is 3 pJ.
+bit of the word flipped, far row, code 1) times the supply, at 1.8 V tt 25 C. The limit is 3 pJ,
+and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
-## Method
+The resized generator meets the limit: **2.944 pJ** at tt with the extracted write column
+(energy bench, 2026-12-24 16:26 UTC, `python3 scripts/energy_split.py --run`, whose plain run is
+`signoff sim signoff/terneg.toml energy --corner tt`). The design target is missed by about
+0.12 pJ; the lines over their budget are the extracted wiring and the column logic (below).
+
+## Resized generator, line by line
+
+The generator now has five 3 um coupling units and six 3 um ballast units (C_t 513 to 609 fF
+over the corners, c_total_ff of the nbl bench), each unit with one 3 um fire NMOS, a 2.5 um
+charge PMOS and the 2 um diode clamp, and no keeper. It is drawn under the slices
+(doc/write_column_layout.png, 1215.6 um2).
+
+Two split runs give the lines. The extracted one (write column extracted, the rest schematic)
+gives every block and column-control group but cannot split the flat extraction of the write
+column; the schematic one (`--schematic --sections write_column`) splits the write column into
+its slices and the generator. The extracted wiring is the difference between the two totals.
+
+| Line | Groups | Budget | Schematic | Extracted column |
+|---|---|---|---|---|
+| Bitline restore | i_o_slices | 0.70 | 0.700 | in the write column |
+| Generator, fire drivers, charge pulse | nbl_generator, fire_timing, charge_pulse | 0.55 | 0.509 (0.276 + 0.158 + 0.075) | 0.281 of drivers and pulse; generator in the write column |
+| Column logic | phase_buffers, read_select, write_select, write_gates, nvss_clamp_gate, replica_wordline_delay | 0.85 | 0.902 (0.261 + 0.022 + 0.112 + 0.332 + 0.079 + 0.096) | 1.031 (0.367 + 0.022 + 0.112 + 0.348 + 0.086 + 0.096) |
+| Row decoder | row_decoder | 0.40 | 0.347 | 0.347 |
+| Array and sense amplifiers | array, sense_amp | 0.07 | 0.070 | 0.069 |
+| Write column, slices and generator | write_column | | 0.976 | 1.216 |
+| Extracted wiring | extracted total less schematic total | 0.25 | | 0.416 |
+| Total | | 2.82 | 2.528 | **2.944** |
+
+Runs: schematic, `python3 scripts/energy_split.py --run --schematic --sections write_column`,
+started 2026-12-24 16:46 UTC; extracted column, `python3 scripts/energy_split.py --run`, started
+2026-12-24 16:26 UTC. In each, the groups add up to the plain bench's figure within 0.00 %.
+
+Where the extracted wiring goes, from the same two runs: 0.240 pJ in the write column itself
+(bitline tracks of about 3.8 fF a line, the fire nodes with their clamp wells, about 5.4 fF
+each), 0.106 pJ on the phase buffers (the two PCHB rails and their gate bars, 29 fF extracted,
+10.5 fF of it to VDD), 0.048 pJ on the fire and charge lines and
+0.016 pJ on the write gates.
+
+The assist costs 0.60 pJ a write: the bench's second write, with NBLEN low, draws 2.345 pJ
+against 2.944 pJ with the assist (write_off_pj and write_pj, extracted write column, energy bench
+at tt, 2026-12-24 16:54 UTC).
+
+What was changed, in order, each on the extracted column at tt:
+
+| Step | Write energy | Run (2026-12-24, UTC) |
+|---|---|---|
+| Release candidate (4.3 um units, twelve ballast units, 100 um MIM row) | 3.848 pJ | 03:38 |
+| 3 um units with six ballast units, devices scaled, column logic and decoder sized by fanout, generator drawn under the slices | 3.041 pJ | 15:57 |
+| Keeper removed, charge PMOS 3 to 1.5 um | 2.892 pJ (fire node 1414 mV at ss, under 1450) | 16:20 |
+| Charge PMOS 2.5 um | 2.944 pJ | 16:26 |
+| Diode clamp 2 to 1.5 um, write select NAND2 3 / 2 to 1.5 / 1 | 2.932 pJ, reverted (below) | 16:30 |
+| Write select halved alone, clamp at 2 um | 2.938 pJ, reverted | 16:35 |
+
+The keeper was most of the load on each fire driver (1.05 um2 of gate against 0.45 um2 for the
+3 um fire NMOS) and held nothing that needs holding: the fire node floats only for the four gates
+between the end of the charge pulse and the fire. The narrower clamp saved its crowbar current
+with the charge device, but the higher fire node took as much charge again, and fs rose from 1.58
+to 1.63 V against 1.70 V. The smaller write select saved 0.035 pJ in its buffers and gates, but
+the later pull-downs left the written cells fighting their bitlines longer and the write column
+drew about as much more, the same trade as the NOR2 pull-up in doc/failures.md.
+
+What would reach 2.8 pJ: the wiring line is 0.17 pJ over its budget and is the place to look.
+The data-line precharge has its own PCHB rail although the data lines no longer swing in a
+write; a data-line precharge on a read-only phase would take that rail's share of the 0.106 pJ,
+and the coupling of the rails to VDD is the other part to look at. The bitline tracks
+and fire nodes are set by the slice height and the clamp's well. The row decoder (0.347 pJ) and
+the replica chain (0.096 pJ) are already under their shares.
+
+## History: the release candidate's split
 
 The split comes from a copy of the energy deck in which every block, and every group of the
 column control, has its own supply source. Decoder, array and sense amplifiers are split by
@@ -14,7 +83,7 @@ both gave 3.733 pJ.
 
 Every figure in the table is from the schematic.
 
-## Breakdown
+### Breakdown
 
 | Group | First cut | Route (b), untuned | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|---|
@@ -45,7 +114,7 @@ Runs, all with one supply per group except the first cut:
 | Attempt 2 | schematic, energy bench at tt, 2026-12-24 02:47 UTC |
 | Attempt 3 | schematic, energy bench at tt, 2026-12-24 03:08 UTC |
 
-## Attempts
+### Attempts
 
 1. Timing and restore. The write select got its own WREN buffer and NOR2 gates of half the
    PMOS width, the nine precharge and equaliser PMOS of a slice went from 0.84 to 0.42 um, which
@@ -76,7 +145,7 @@ A smaller MIM unit with fewer ballast units keeps the coupling ratio and cuts th
 its drivers roughly in proportion (about 0.15 pJ for a 3.6 um square), and a shorter write
 wordline would cut the half-selected restore. Neither fits in the remaining budget of attempts.
 
-## Extracted write column
+### Extracted write column
 
 With the drawn write column extracted (capacitance only) and the rest of the macro on the
 schematic, the same bench gives 3.848 pJ at tt (extracted write column, energy bench at tt,

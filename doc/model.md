@@ -33,6 +33,14 @@ is changed in three places, because the block runs showed that the circuit needs
   R_cells / k_div (about 8 % above R_cells), not R_cells.
 - V_FH is the fire node's top at the start of its fall. The nbl bench reads fire_high_mv where the
   driver's gate crosses half the supply, which can be after the fall has begun at a fast corner.
+- The NVSS run holds the cells in their written state. At low supply the written cell has not
+  finished flipping when the fire falls: its storage node on the written side is low, but the other
+  node, raised by the long pull-up, has not yet crossed half the supply, so the written side's
+  pull-down is still off and the storage node follows the bitline below ground. Such a cell drains
+  NVSS hardly at all, and the model then takes k_decay = k_div = 1. The fire run records the far
+  cell's rising node for this (at tt with the resized generator, the flip finishes after the fire
+  below about 1.25 V). Without this rule the model read 33.5 mV short of the column at 1.2 V tt
+  (model bench, 2026-12-24 16:56 UTC).
 
 | Parameter | Block run | Measurement |
 |---|---|---|
