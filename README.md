@@ -26,8 +26,8 @@ A write pulls one bitline of the selected column onto the shared NVSS rail throu
 pull-down, so the data lines stay at their precharge. When the far end of the replica wordline
 arrives, the NVSS clamp opens and the fire nodes of the enabled coupling units fall, taking NVSS
 and the written bitlines below ground through cap_mim_m3_1 units. Each fire node is charged by a
-short pulse and held by a weak keeper, so a diode clamp (Vtn + |Vtp|) limits its swing at high
-supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns the assist off.
+short pulse that ends four gates before the fire, and a diode clamp (Vtn + |Vtp|) limits its
+swing at high supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns the assist off.
 
 ## Results
 

@@ -179,3 +179,36 @@ The energy split runs the plain energy bench beside its own copy, and took the b
 exit for a failed run while write_energy was over its limit, so no split was printed. A run now
 fails only on a signoff error, a traceback or an exit without a missed row; the rule has its own
 pytest cases.
+
+## Generator: charge device cut to 1.5 um
+
+With the keeper gone, a 1.5 um charge PMOS left the extracted fire node at 1.414 V at ss 1.5 V
+0 C (nbl bench), under the 1.45 V that fire_high_slow needs: the charge pulse lasts only about
+0.5 ns there, and the device spends most of it in saturation. At 2.5 um the node reaches 1.52 V.
+
+## Generator: clamp narrowed to 1.5 um
+
+A 1.5 um diode clamp drew less current from the charge device in the pulse, but the fire node
+then stood higher and took as much charge again (2.932 against 2.938 pJ with the same write
+select), and fs rose from 1.58 to 1.63 V against 1.70 V. The clamp stays at 2 um.
+
+## Write select halved
+
+A 1.5 / 1 write-select NAND2 with a unit buffer saved 0.035 pJ in the buffers and gates, but the
+later pull-downs left the written cells fighting their bitlines longer; the write column drew
+about 0.03 pJ more and clamp_after_bitline fell from 227 to 167 ps at ff. It stays at 3 / 2.
+
+## Model: coupling unit of the old generator
+
+The model measured C_unit on a 4.3 um MIM square written into its NVSS deck, while the resized
+generator has 3 um units, so the coupling it assumed was about twice the real one. The model now
+reads the units' size from the netlist it simulates and fails if the units differ in size.
+
+## Model: short of the column at low supply
+
+With the resized generator, the model read 33.5 mV short of the column at 1.2 V tt (limit
+25 mV): its NVSS run holds the cells in their written state, but at low supply the written cell
+has not finished flipping when the fire falls, so its pass gate meets a node that nothing holds
+and drains NVSS hardly at all. The fire run now records the far cell's rising node, and where the
+flip finishes after the fire the model drops the drain and the divider; the largest difference
+over the grid is then 10.2 mV.

@@ -40,7 +40,8 @@ is changed in three places, because the block runs showed that the circuit needs
   NVSS hardly at all, and the model then takes k_decay = k_div = 1. The fire run records the far
   cell's rising node for this (at tt with the resized generator, the flip finishes after the fire
   below about 1.25 V). Without this rule the model read 33.5 mV short of the column at 1.2 V tt
-  (model bench, 2026-12-24 16:56 UTC).
+  (model bench at tt, extracted write column, 2026-12-24 16:39 UTC); with it the largest
+  difference over the supply grid at tt is 10.2 mV, at 1.1 V (the same bench, 16:56 UTC).
 
 | Parameter | Block run | Measurement |
 |---|---|---|
