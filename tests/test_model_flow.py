@@ -151,7 +151,7 @@ def test_recorded_sf_table_agrees_with_its_own_mu_and_sigma():
         assert all(a <= b for a, b in zip(table["mu_mv"][lower], table["mu_mv"][higher]))
 
 
-def test_fire_deck_writes_the_far_cells_falling_node():
+def test_fire_deck_writes_the_far_cells_rising_node():
     deck = decks.fire_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 4.0])
     # code 1 writes DIN = 0: BL and Q of the far cell go low, and QB rises as it flips
     assert "v(xload.bl14_s3) v(xload.xcell_r15_c14.qb)" in deck

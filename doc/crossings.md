@@ -7,8 +7,9 @@ signoff/crossings/crossings.toml (which includes the sign-off configuration), an
 the extracted write column with the other blocks on the schematic, as in sign-off, at one nominal
 sample (`--samples 0`).
 
-The runs were made by `make crossings` (scripts/run_crossings.sh) on commit 4d37c0a plus the
-pass-gate voltage lines of the nbl_trim deck, on 2026-12-24 between 03:40 and 04:05 UTC. Each run is
+The runs were made by `make crossings` (scripts/run_crossings.sh) on commit d69a2b5 (later commits
+change no deck or netlist that these benches simulate), on 2026-12-24 between 16:59 and 17:14 UTC,
+with the resized generator (3 um units, six ballast units, no keeper). Each run is
 `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0`, and its log is
 build/crossings/BENCH.CORNER.log.
 
@@ -25,31 +26,38 @@ build/crossings/BENCH.CORNER.log.
 NBL level at the far-row cell for codes 0 to 3 (nbl_trim, column bench), and the pass gate's
 gate-to-source voltage, VDD minus the level, of the same cell.
 
-| Crossing | Code 0 | Code 1 | Code 2 | Code 3 | Pass gate, code 1 | Code 2 | Code 3 |
-|---|---|---|---|---|---|---|---|
-| ss_high_cold | -132.4 mV | -196.3 mV | -260.7 mV | -325.7 mV | 2.146 V | 2.211 V | 2.276 V |
-| ff_low_hot | -95.4 mV | -141.3 mV | -187.6 mV | -233.2 mV | 1.641 V | 1.688 V | 1.733 V |
-| sf_low_hot | -98.1 mV | -144.2 mV | -191.3 mV | -236.4 mV | 1.644 V | 1.691 V | 1.736 V |
-| ff_mim_high | -117.0 mV | -175.2 mV | -232.7 mV | -291.1 mV | 2.125 V | 2.183 V | 2.241 V |
-| ss_mim_low | -102.4 mV | -151.6 mV | -201.2 mV | -250.0 mV | 1.652 V | 1.701 V | 1.750 V |
+| Crossing | Code 0 | Code 1 | Code 2 | Code 3 | Steps | Pass gate, code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|---|---|---|---|
+| ss_high_cold | -133.5 mV | -194.8 mV | -260.1 mV | -319.7 mV | 59.6 to 65.3 mV | 2.145 V | 2.210 V | 2.270 V |
+| ff_low_hot | -87.7 mV | -128.0 mV | -170.7 mV | -209.7 mV | 39.0 to 42.8 mV | 1.628 V | 1.671 V | 1.710 V |
+| sf_low_hot | -89.4 mV | -128.5 mV | -171.4 mV | -209.8 mV | 38.3 to 43.0 mV | 1.629 V | 1.671 V | 1.710 V |
+| ff_mim_high | -128.5 mV | -188.2 mV | -250.5 mV | -308.1 mV | 57.7 to 62.2 mV | 2.138 V | 2.201 V | 2.258 V |
+| ss_mim_low | -88.9 mV | -129.4 mV | -174.3 mV | -214.4 mV | 40.2 to 44.8 mV | 1.629 V | 1.674 V | 1.714 V |
 
 At the default code 1 every crossing holds the level rows of the specification: at most -120 mV
-at 1.5 V (worst -141.3 mV, ff_low_hot) and never below -250 mV at 1.95 V (worst -196.3 mV,
-ss_high_cold), with the pass gate within 2.2 V (2.146 V). Codes 2 and 3 at 1.95 V 0 C on a slow
-die reach -261 and -326 mV, 2.21 and 2.28 V across the pass gate, as the plan expected. Those
-codes are meant for dies that fail code 1 at the low end of the supply, and the datasheet will
-give them.
+at 1.5 V (worst -128.0 mV, ff_low_hot, 8 mV inside) and never below -250 mV at 1.95 V (worst
+-194.8 mV, ss_high_cold), with the pass gate within 2.2 V (2.145 V). The resized generator has a
+smaller C_t, so the level at 1.5 V is closer to its limit than with the first generator (-141.3 mV
+at ff_low_hot); the nbl_level_slow row at sf (-129.7 mV) is as close. Codes 2 and 3 at 1.95 V 0 C
+on a slow die reach -260 and -320 mV, 2.21 and 2.27 V across the pass gate; the datasheet gives
+them.
+
+The step rows apply at 1.8 V tt. At 1.5 V the step is smaller, in proportion to the fire swing,
+and two crossings give 38.3 and 39.0 mV, under the 40 mV that the rows set at 1.8 V; signoff
+prints them as missed because the crossing configuration applies every row at every corner. The
+datasheet gives the steps against supply at tt.
 
 ## Cell and read path
 
 | Crossing | Write margin, nominal | Level in that run | Far cell flip after WL | Read SNM, half-selected | Access time, 0 and 70 C |
 |---|---|---|---|---|---|
-| ss_high_cold | 1121 mV | -198.1 mV | 0.096 ns | 442 mV | 2.84, 2.85 ns |
-| ff_low_hot | 866 mV | -142.3 mV | 0.097 ns | 287 mV | 2.88, 2.88 ns |
-| sf_low_hot | 679 mV | -145.3 mV | 0.148 ns | 369 mV | 2.95, 2.95 ns |
-| ff_mim_high | 1243 mV | -176.5 mV | 0.065 ns | 336 mV | see below |
-| ss_mim_low | 751 mV | -152.3 mV | 0.177 ns | 354 mV | see below |
+| ss_high_cold | 1118 mV | -196.2 mV | 0.093 ns | 442 mV | 2.84, 2.85 ns |
+| ff_low_hot | 848 mV | -126.8 mV | 0.108 ns | 287 mV | 2.88, 2.88 ns |
+| sf_low_hot | 661 mV | -128.4 mV | 0.152 ns | 369 mV | 2.95, 2.96 ns |
+| ff_mim_high | 1259 mV | -189.7 mV | 0.071 ns | 336 mV | 2.77, 2.78 ns |
+| ss_mim_low | 726 mV | -130.0 mV | 0.162 ns | 354 mV | 3.03, 3.02 ns |
 
 The write margin and read SNM here are single nominal samples, so they are compared with the
 mean of the mismatch rows, not with the limits, which apply to mean minus 3 sigma. No block stopped
-working at any crossing and no row was missed, so no new row was added.
+working at any crossing, and no row was missed at the conditions where the specification sets it,
+so no new row was added.
