@@ -120,8 +120,8 @@ to FILE, but the bench's command under signoff has no such argument, and the run
 place a bench may write there. The table holds the corner, the command and date that made it, the
 supply grid (0.9 to 1.95 V in 50 mV steps), P_fail, mu and the NBL level for assist off and codes 0
 to 3 at each supply, and sigma. The recorded table in tests/cases/model_table_sf.json was made by
-`signoff sim signoff/terneg.toml model --corner sf --samples 0` on 2026-12-24 at 07:13 UTC and
-copied by hand from the run folder (build/signoff/terneg.sim.model/spec/model/sf/). It must be made again in the same way
+`signoff sim signoff/terneg.toml model --corner sf --samples 0` within `make datasheet` on
+2026-12-24 at 17:23 UTC (resized generator) and copied from build/datasheet/model_sf.json. It must be made again in the same way
 whenever the write column, the bitcell or the model changes.
 
 ## Results
