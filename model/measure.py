@@ -192,8 +192,9 @@ def mim_unit_size(netlist_text):
 
 
 def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
-    """MIM units of CELL with a plate on NVSS, counted in the netlist that is simulated: a flat
-    extraction, or the schematic's hierarchy followed down through each instance's ports."""
+    """MIM units of CELL with one plate on NVSS, counted in the netlist that is simulated: a flat
+    extraction, or the schematic's hierarchy followed down through each instance's ports. A
+    dummy with both plates on NVSS is not counted."""
     cells = subcircuits(netlist_text)
     if cell not in cells:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
@@ -205,7 +206,9 @@ def units_on_nvss(netlist_text, cell="write_column", node="nvss"):
         for line in cells[name][1]:
             match = MIM_ON_NVSS.match(line)
             if match:
-                total += net in (match.group(1).lower(), match.group(2).lower())
+                # A dummy square with both plates on NVSS adds nothing to C_t.
+                plates = (match.group(1).lower(), match.group(2).lower())
+                total += plates.count(net) == 1
                 continue
             words = [word.lower() for word in line.split() if "=" not in word]
             if len(words) > 2 and words[0].startswith("x") and words[-1] in cells:

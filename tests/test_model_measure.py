@@ -150,6 +150,17 @@ Xspare spare VSS generator
         measure.units_on_nvss(text.replace("Xgenerator nvss", "Xgenerator elsewhere"))
 
 
+def test_units_on_nvss_leaves_out_dummies_with_both_plates_on_nvss():
+    extracted = """.subckt write_column nvss VSS
+X2 nvss VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X6 nvss nvss sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X15 nvss fire1a sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X16 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+.ends write_column
+"""
+    assert measure.units_on_nvss(extracted) == 2
+
+
 def test_units_on_nvss_fails_without_the_cell_or_units():
     with pytest.raises(MeasureError):
         measure.units_on_nvss(NETLIST.replace("write_column", "other"))

@@ -122,18 +122,19 @@ NVSS (about 0.56 pF at tt) sets the step, and both follow the MIM corner togethe
 
 The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
 extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
-commit 1a8f8de:
+2026-12-24 at 17:15 UTC, on the netlists and decks of commit d69a2b5:
 
 | VDD | Code 0 | Code 1 | Code 2 | Code 3 | Steps |
 |---|---|---|---|---|---|
-| 1.2 V | -82.7 mV | -122.8 mV | -163.1 mV | -202.7 mV | 39.7 to 40.3 mV |
-| 1.35 V | -92.8 mV | -138.0 mV | -183.2 mV | -227.8 mV | 44.6 to 45.2 mV |
-| 1.5 V | -102.0 mV | -151.6 mV | -201.3 mV | -250.1 mV | 48.8 to 49.7 mV |
-| 1.65 V | -110.1 mV | -163.8 mV | -217.4 mV | -270.0 mV | 52.6 to 53.7 mV |
-| 1.8 V | -117.3 mV | -174.7 mV | -232.1 mV | -288.0 mV | 55.9 to 57.4 mV |
-| 1.95 V | -124.6 mV | -184.3 mV | -245.0 mV | -306.1 mV | 59.8 to 61.0 mV |
+| 1.2 V | -75.4 mV | -109.8 mV | -148.2 mV | -182.1 mV | 33.9 to 38.4 mV |
+| 1.35 V | -86.4 mV | -126.0 mV | -169.4 mV | -208.9 mV | 39.5 to 43.3 mV |
+| 1.5 V | -96.1 mV | -140.6 mV | -188.5 mV | -232.3 mV | 43.8 to 47.9 mV |
+| 1.65 V | -104.8 mV | -153.7 mV | -205.8 mV | -253.1 mV | 47.3 to 52.1 mV |
+| 1.8 V | -113.3 mV | -165.7 mV | -221.8 mV | -272.9 mV | 51.2 to 56.0 mV |
+| 1.95 V | -121.2 mV | -177.4 mV | -237.2 mV | -291.5 mV | 54.3 to 59.9 mV |
 
-The step limits (40 to 80 mV) apply at 1.8 V, and the step falls to about 40 mV at 1.2 V.
+The step limits (40 to 80 mV) apply at 1.8 V tt. The step follows the fire swing, so it is about
+44 mV at 1.5 V and 34 mV at 1.2 V.
 
 Every code's level and the pass gate's gate-to-source voltage (VDD minus the level) at 1.95 V,
 from the column bench (nbl_trim, extracted write column, one nominal sample). The ff and fs rows
@@ -262,21 +263,24 @@ amplifiers are schematics with estimated wire loads.
 
 ## Plots
 
-The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on commit
-1a8f8de (build/datasheet), and the layout picture by scripts/layout/plot_layout.py. The
-probability plot was drawn again from the same runs with one colour a setting, as the script now
-draws it.
+The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on
+2026-12-24 between 17:15 and 17:29 UTC (build/datasheet), on the netlists, decks and model of
+commit d69a2b5, and the layout picture by scripts/layout/plot_layout.py.
 
 - doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
-  bench (points) and from the model (lines). The model takes the assist as absent below its lowest
-  block run that fires (1.25 V at tt), while the column bench still fires in time at 1.2 V, so the
-  model's step at 1.2 V is its own limit, not the circuit's.
+  bench (points) and from the model (lines). The model fires from 1.05 V at tt. In its own fire
+  run the written cell has not finished flipping when the fire falls at 1.2 V and below, so it
+  drops the cells' drain there (doc/model.md), and its line dips at 1.2 V. Against that run's
+  bitline it is within 10.2 mV over the grid (model_nbl_agreement_supply), but the column bench,
+  which writes five cycles in sequence, gives -109.8 mV at code 1 and 1.2 V, 33 mV less negative
+  than the model. In the model's run the flip ends 0.7 ns after the fire at 1.2 V; the column
+  bench's timing at that supply was not traced. From 1.35 V up the two agree within 5 mV.
 - doc/write_fail_probability.png: the model's write-fail probability a cell against supply, for
   assist off and codes 0 to 3, at sf and ss. The grey line is 1/256.
 - doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C, with the extracted write column
   (the nbl_trim deck's code-1 cycle). The far cell flips before the fire, and the NBL pulse takes
-  the written bitline to -160.8 mV. After the wordline has closed, the bitline dips once more to
-  about -95 mV for 0.2 ns as the write pull-down turns off, before the precharge restores it.
+  the written bitline to -153.3 mV. After the wordline has closed, the bitline dips once more to
+  about -100 mV as the write pull-down turns off, before the precharge restores it.
 - doc/write_column_layout.png: the drawn write column.
 
 ![NBL level against supply](nbl_level_supply.png)

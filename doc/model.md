@@ -48,16 +48,25 @@ is changed in three places, because the block runs showed that the circuit needs
 | V_FH, V_start, t_f | fire run: the nbl_trim column without sense amplifiers, one write at code 1, at each block supply | fire node (`xcolumn.fire0a`) at the last local maximum before its fall; NVSS at that instant; t_f = (t10 - t90) / 0.8, the fall of a linear ramp with the same 10 to 90 % time |
 | C_t | NVSS run: write column and far-row load held in the written state after the fire (DIN = 0, A0 = 0, wordline high, fire drivers on, NVSS clamp off) | 1 V AC at 10 MHz on NVSS, C_t = Im(Y) / omega |
 | C_unit | one cap_mim_m3_1 of the units' size, read from the simulated netlist (all units must be one size), in the same deck | the same AC reading |
-| C_fixed | none | C_t minus the MIM units on NVSS, counted in the extracted netlist (17) |
+| C_fixed | none | C_t minus the MIM units with one plate on NVSS, counted in the extracted netlist (11: five coupling and six ballast units; the four dummies have both plates on NVSS) |
 | R_nvss, R_cells, k_div | NVSS run, DC sweep of NVSS from 0 to -0.4 V in 0.1 V steps | current and far-row bitline (`xload.bl14_s3`) read at the NVSS level the equation gives, found by four substitutions |
 
-The block supplies are 1.0, 1.25, 1.5, 1.65, 1.8 and 1.95 V, so the corner's own supply is always
-one of them. The fire run stops at 3 ns at 1.4 V and above, and at 4 ns (where the wordline falls)
-below. When the fire does not finish inside that window, the assist comes after the wordline has
-closed, and the model gives V_NBL = 0 at that supply and at every table supply below it. Between
-block supplies the level is interpolated linearly in supply. The table reaches down to 0.9 V, below
-the lowest block supply, with the assist taken as absent there, because that is where a cell write
-at sf starts to fail at about 1/256.
+The block supplies are 1.0 to 1.25 V in 50 mV steps, then 1.35, 1.5, 1.65, 1.8 and 1.95 V, so the
+corner's own supply is always one of them and the grid reaches the lowest supply at which the
+column fires. The fire run stops at 3 ns at 1.4 V and above, and at 5 ns below, so that a fire
+started before WREN falls at 4.5 ns finishes in the run. A fire whose driver switches after 4.5 ns
+counts as none, and the level table gives V_NBL = 0 there and at every table supply below; one
+that switches after the wordline falls at 4 ns still takes the bitline below ground, and the level
+table follows it, but the write-fail table takes the assist as absent there. Between block
+supplies the level is interpolated linearly in supply. The table reaches down to 0.9 V, below the
+lowest block supply, with the assist taken as absent there, because that is where a cell write at
+sf starts to fail at about 1/256.
+
+Over the block supplies at tt, the model's code 1 level is held against the written bitline of
+its own fire run (row model_nbl_agreement_supply, at most 25 mV, tt only). At the other corners
+the same figure is printed but not held: at ss 1.0 V the bitline has not even been pulled to
+ground by the end of the run (+60.7 mV), so there is no write to compare, and the figure reads
+60.7 mV (model bench at ss in `make datasheet`, 2026-12-24 17:21 UTC); at sf it is 7.0 mV.
 
 The transistor levels come from the column bench of nbl_trim (decoder, column control, extracted
 write column, far-row load, sense amplifiers) at the same corner. To keep the bench to about one
@@ -65,10 +74,10 @@ CPU minute, each code's 10 ns cycle of the nbl_trim stimulus is run alone for 3.
 operating point, with the far-row cells preset to the data of the cycle before (1 mA into one
 storage node for 50 ps, released long before the wordline). The level is the minimum of the written
 bitline at the far-row cell, as in nbl_trim, and the run fails if that minimum falls in the last
-0.5 ns. At tt this gives -118.15, -175.23, -232.68 and -289.80 mV for codes 0 to 3, against -117.35,
--174.72, -232.10 and -288.02 mV from the whole nbl_trim deck (`signoff sim signoff/terneg.toml
-nbl_trim --corner tt --samples 0`, 2026-12-24 at 06:50 UTC, extracted write column), within
-1.8 mV.
+0.5 ns. At tt this gives -113.80, -165.20, -221.15 and -272.84 mV for codes 0 to 3 (model bench,
+2026-12-24 16:56 UTC), against -113.30, -165.72, -221.77 and -272.93 mV from the whole nbl_trim deck
+(`signoff sim signoff/terneg.toml nbl_trim --corner tt`, 2026-12-24 at 16:39 UTC, extracted write
+column), within 0.7 mV.
 
 ## Write-fail probability
 
