@@ -103,8 +103,8 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - low
      - Energy per write budget left out the half-selected bitlines and the precharge buffer.
      - Budget of 2.5 pJ, itemised.
-     - Now: write_energy at tt, which is still missed after three recorded attempts and listed
-       with its breakdown (doc/energy.md).
+     - Now: write_energy at tt, met at 2.944 pJ with the resized generator (D1), with its
+       breakdown beside the budget in doc/energy.md.
    * - M1
      - high
      - The model is only the NBL equation. Asked for a write-fail probability at tt, 1.6 V,
@@ -167,8 +167,8 @@ changed as the fix says.
      - Write energy 4.64 pJ against 3 pJ, with the driver and mux already at the k_div floor.
      - Route (b): write pull-downs on the bitlines, gated by the column select, and the read mux
        open on reads only, so the data lines do not swing in a write.
-     - Now: write_energy at tt, still missed after three recorded attempts (doc/energy.md), and
-       listed with its best figure.
+     - Now: write_energy at tt, met at 2.944 pJ after the generator was resized (D1,
+       doc/energy.md).
    * - C6
      - medium
      - The NVSS clamp could open while the written lines still dump charge into NVSS.
@@ -195,9 +195,9 @@ changed as the fix says.
      - Now: model_nbl_agreement at every corner; the model's pytest cases; the sequencer's
        cocotb cases, drawn where P is about 1/256 a cell at sf. The planted trim fault
        (tests/faults/trim_segments_swapped.patch) moves the model's figure too: its second fault
-       entry fails model_nbl_agreement at every corner (nbl_error_mv from 57.1 mV at sf to
-       70.0 mV at fs, 64.3 mV at tt, in the fault's run within the full sign-off of commit
-       1a8f8de), because the model keeps the designed units while the column fires the swapped
+       entry fails model_nbl_agreement at every corner (nbl_error_mv from 45.6 mV at sf to
+       65.0 mV at fs, 57.1 mV at tt, in the fault's run within the full sign-off of commit
+       47a7e55), because the model keeps the designed units while the column fires the swapped
        ones.
    * - C10
      - low
@@ -210,10 +210,9 @@ Review of the release candidate
 
 The release candidate (every row met but write_energy) was read as netlists, waveforms and its
 sign-off run, and the revised plan was given to one reviewer. The cases and their fixes are the
-plan's; the last column names the row or run that covers each in this design. Figures marked
-"16:26 runs" are from the extracted write column, one bench at one corner each, on
-2026-12-24 from 16:26 UTC (`signoff sim signoff/terneg.toml BENCH --corner C`); the full
-sign-off run is in the README.
+plan's; the last column names the row or run that covers each in this design. Figures are from
+the full sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone, 2026-12-24, from 18:18
+UTC, extracted write column) unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +231,8 @@ sign-off run is in the README.
      - Five 3 um coupling units and six 3 um ballast units (C_t about 0.56 pF at tt), each unit's
        devices scaled with it and its keeper removed, column logic and decoder sized by fanout,
        generator and MIM drawn under the slices.
-     - Now: write_energy at tt on the extracted column, 2.944 pJ in the 16:26 runs; the split
-       beside its budget in doc/energy.md.
+     - Now: write_energy at tt on the extracted column, 2.944 pJ; the split beside its budget in
+       doc/energy.md.
    * - D2
      - high
      - The write column was 5760 um2, several times the array it serves.
@@ -267,15 +266,17 @@ sign-off run is in the README.
      - low
      - The plan described the bit drivers on the data lines and a C_fixed with eight data lines.
      - Plan revised.
-     - Now: c_fixed_ff from the nbl bench at every corner (328 to 352 fF in the 16:26 runs).
+     - Now: c_fixed_ff from the nbl bench at every corner (about 330 to 350 fF on the extracted
+       column, one nbl run at each corner on 2026-12-24 from 16:26 UTC).
    * - D7
      - high
      - The reviewer's equation put one or two ballast units at the right ratio; trial runs gave
        -270.6 mV at fs with one.
      - 3 um units with six ballast units, devices scaled with the unit.
-     - Now: nbl_level_slow at ss and sf (-153.8 and -129.7 mV, at most -120), nbl_level_fast at
-       ff and fs (-161.5 and -189.2 mV, at least -250), the steps at tt and both column_nbl rows
-       of write_column, the crossing at ff_mim_high, and weak_cell_flip at sf.
+     - Now: nbl_level_slow at ss and sf (worst -129.7 mV at sf, at most -120), nbl_level_fast at
+       ff and fs (worst -189.2 mV at fs, at least -250), the steps at tt (51.2 to 56.0 mV) and
+       both column_nbl rows of write_column, the crossing at ff_mim_high (-188.2 mV,
+       doc/crossings.md), and weak_cell_flip at sf (0.192 ns).
    * - D8
      - high
      - The read SNM bench builds its butterfly from half_cell instances, which Magic's flat
@@ -290,12 +291,13 @@ sign-off run is in the README.
      - Budget rewritten from those floors (2.82 pJ design target against 3 pJ); the decoder and
        the replica chain named as the next places to look.
      - Now: write_energy and the split in doc/energy.md, each line beside its budget. The
-       design target is missed by about 0.12 pJ; the lines over budget are named there.
+       2.8 pJ design target is missed by 0.14 pJ; the lines over budget are named there.
    * - D10
      - medium
      - CI time near 30 minutes on 8 cores.
      - Time steps and the project's own rows revisited first; locked rows stay in CI.
-     - Now: the CI log and doc/benches.md.
+     - Now: the CI log and doc/benches.md: the full run of commit 47a7e55 took 27.7 minutes on
+       8 cores (29.7 minutes for the run before it); every locked row stays in CI.
    * - D11
      - low
      - Thirteen 3 um units cannot share one row inside the array's width, and met3 buses must

@@ -31,31 +31,31 @@ swing at high supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns
 
 ## Results
 
-The figures come from the full sign-off run of commit 1a8f8de, made by `.ci/run` on a fresh clone
-with an empty HOME on 2026-12-24 (07:37 to 08:04 UTC), which runs `signoff run` on
-signoff/terneg.toml and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg (only
-write_energy fails, and it is on the pending list) and SIGNOFF PASS for write_column, caught all
-five planted faults, passed 193 tests and took 26.6 minutes on 8 cores. Later commits change only
-documents, plots and the datasheet's scripts and their tests.
+The figures come from the full sign-off run of commit 47a7e55, made by `.ci/run` on a fresh clone
+with an empty HOME on 2026-12-24 (from 18:18 UTC), which runs `signoff run` on signoff/terneg.toml
+and signoff/write_column.toml. It ended with SIGNOFF PASS for both, caught all five planted faults
+and passed 231 tests; its time is in doc/benches.md. Later commits change only documents.
 
 In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
-and the other blocks are schematics. Mismatch rows give mean minus 3 sigma (or plus, for a
-maximum) over 30 fixed-seed samples. The margin is the distance from the worst figure to the
-limit. The table is typed out by scripts/datasheet_table.py from the run's spec/table.md files.
+and the row decoder, column control, array, bitcell and sense amplifiers are schematics; the cell,
+the array and the sense amplifier are drawn in the next step (signoff/pending). Mismatch rows give
+mean minus 3 sigma (or plus, for a maximum) over 30 fixed-seed samples. The margin is the distance
+from the worst figure to the limit. The table is typed out by scripts/datasheet_table.py from the
+run's spec/table.md files.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
 | function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -149.9 mV | 29.89 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -178.6 mV | 71.39 mV | extracted column | met |
-| nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 511.8 mV | 361.8 mV | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -129.7 mV | 9.69 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -189.2 mV | 60.76 mV | extracted column | met |
+| nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 475 mV | 325 mV | extracted column | met |
 | read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
 | access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |
-| model_nbl_agreement | at most 25 mV | fs | 8.149 mV | 16.85 mV | model on extracted column | met |
+| write_energy | at most 3 pJ | tt | 2.944 pJ | 0.0561 pJ | extracted column | met |
+| model_nbl_agreement | at most 25 mV | ff | 14.4 mV | 10.6 mV | model on extracted column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -66,22 +66,27 @@ limit. The table is typed out by scripts/datasheet_table.py from the run's spec/
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
 | write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| fire_high_slow | at least 1450 mV | ss | 1570 mV | 119.7 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1629 mV | 71.2 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 216.2 ps | 166.2 ps | extracted column | met |
-| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.196 ns | 3.304 ns | extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -178 mV | 71.98 mV | extracted | met |
-| column_nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted | met |
+| fire_high_slow | at least 1450 mV | ss | 1519 mV | 69.3 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1581 mV | 118.6 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 226.4 ps | 176.4 ps | extracted column | met |
+| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.192 ns | 3.308 ns | extracted column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 10.18 mV | 14.82 mV | model on extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -129.3 mV | 9.27 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -188.8 mV | 61.23 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted | met |
 
-The write energy is 3.37 pJ with the schematic column, and the extraction adds about 0.48 pJ of
-wiring (doc/energy.md). The write column is DRC-clean in Magic and in the kit's KLayout deck and
-matches its schematic in netgen, with 5760 um2 of area. The planted faults are a trim-segment slip
-(caught by nbl_step_min and by the model row), a decoder input slip (function_typical), a mux gate
-bar cut short in the layout (LVS) and the sequencer's inverse pass left unchecked
-(sequencer_bench). The datasheet is doc/datasheet.md, the model doc/model.md and the crossing runs
-doc/crossings.md.
+The write energy is 2.944 pJ at tt with the extracted column, against the limit of 3 pJ and the
+design target of 2.8 pJ; the assist's share is 0.60 pJ (2.345 pJ with NBLEN low). doc/energy.md
+gives the split beside its budget: the extracted wiring (0.42 pJ against 0.25) and the column
+logic (0.90 pJ against 0.85) are the lines over their budgets. The write column, with the NBL
+generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72 um, 1215.6 um2
+(write_column.area_um2 of its sign-off run; 5760 um2 with the earlier 100 um MIM row). It is
+DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in netgen. The planted
+faults are a trim-segment slip (caught by nbl_step_min and by the model row), a decoder input slip
+(function_typical), a mux gate bar cut short in the layout (LVS) and the sequencer's inverse pass
+left unchecked (sequencer_bench). The datasheet is doc/datasheet.md, the model doc/model.md, the
+crossing runs doc/crossings.md and the design review doc/design_review.rst.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.

@@ -8,30 +8,32 @@ eight sense amplifiers, and drops the other rows' decoder outputs.
 
 | Bench | Circuit | Runs in CI | Wall time each | Run time total |
 |---|---|---|---|---|
-| function | macro, 32 cycles | 5 corners | 266 to 295 s | 23 min |
-| nbl | macro, 2 cycles | 5 corners | 110 to 130 s | 10 min |
-| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 105 to 114 s | 2 min + 9 min |
-| access | macro, 5 cycles | ss at 0 and 70 C | 135 s | 4.5 min |
-| energy | macro, 3 cycles | tt | 146 s | 2.4 min |
-| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 48 to 77 s | 62 min |
-| weak_cell | column, 3 cycles | sf, 30 samples | 47 to 59 s | 26 min |
-| read_snm | two half cells, DC | ff and fs, 30 samples each | under 1 s | 0.4 min |
-| vmin | column, 6 supplies of 3 cycles | ss | 114 s | 1.9 min |
-| leakage | array_full, 3 ns | ff | 6 s | 0.1 min |
-| model | block runs of the column and the bitcell, the column bench's four writes | 5 corners | 101 to 108 s (100 to 106 s of ngspice CPU) | 8.7 min |
-| sequencer | cocotb on Icarus, 32 cases | once | 4 s | 0.1 min |
+| function | macro, 32 cycles | 5 corners | 288 to 335 s | 26 min |
+| nbl | macro, 2 cycles | 5 corners | 106 to 142 s | 11 min |
+| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 146 s; 91 to 116 s | 2.4 min + 8.9 min |
+| access | macro, 5 cycles | ss at 0 and 70 C | 136 to 146 s | 4.7 min |
+| energy | macro, 4 cycles (assist on and off) | tt | 192 s | 3.2 min |
+| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 37 to 75 s | 55 min |
+| weak_cell | column, 3 cycles | sf, 30 samples | 33 to 54 s | 22 min |
+| read_snm | two half cells, DC | ff and fs, 30 samples each | under 1 s | 0.5 min |
+| vmin | column, 6 supplies of 3 cycles | ss | 100 s | 1.7 min |
+| leakage | array_full, 3 ns | ff | 7 s | 0.1 min |
+| model | block runs of the column over 11 supplies and of the bitcell, the column bench's four writes | 5 corners | 116 to 138 s (132 to 150 s of ngspice CPU) | 10.6 min |
+| sequencer | cocotb on Icarus, 32 cases | once | 5 s | 0.1 min |
 | sequencer_reset | Icarus | once | under 1 s | 0 min |
-| flow | OpenROAD flow on the sequencer, two timing sessions | once, 2 threads | 96 s | 1.6 min |
-| write column DRC, LVS, extraction | Magic, KLayout, netgen | once | 6 s | 0.1 min |
-| faults: trim segments (nbl_trim at tt, and the model at 5 corners), decoder slip (function at tt), sequencer (sequencer bench), mux gate bar (LVS) | | one row each | | 281 s of wall time for the group |
+| flow | OpenROAD flow on the sequencer, two timing sessions | once, 2 threads | 100 s | 1.7 min |
+| write column DRC, LVS, extraction | Magic, KLayout, netgen | once | 9 s | 0.2 min |
+| faults: trim segments (nbl_trim at tt, and the model at 5 corners), decoder slip (function at tt), sequencer (sequencer bench), mux gate bar (LVS) | | one row each | | 362 s of wall time for the group |
 
-The times are the wall time of each run folder in the full sign-off run of commit 1a8f8de, made
-by `.ci/run` on a fresh clone with an empty HOME (2026-12-24, 07:37 to 08:04 UTC), with each
-ngspice run one thread and eight at a time on 8 cores, so a run is slower than alone. The macro
-benches simulate the extracted write column, which has about 870 parasitic capacitors. The whole of
-`.ci/run` took 1598 s (26.6 minutes), within the 30 minutes aimed at: the spec group took 1102 s
-and the faults 281 s. The largest items are write_margin, weak_cell and function, which together
-are about three quarters of the simulation time.
+The times are the wall time of each run folder (from its first file to its last) in the full
+sign-off run of commit 47a7e55, made by `.ci/run` on a fresh clone with an empty HOME
+(2026-12-24, 18:18:08 to 18:45:49 UTC), with each ngspice run one thread and eight at a time on 8
+cores, so a run is slower than alone. The macro benches simulate the extracted write column, which
+has about 870 parasitic capacitors. The whole of `.ci/run` took 1661 s (27.7 minutes), within the
+30 minutes aimed at: terneg's spec group took 1075 s and its faults 362 s, write_column's spec
+118 s, and the tests 57 s. The largest items are write_margin, function and weak_cell, which
+together are about two thirds of the simulation time. The run before it, on commit 89d2d5a (the
+same design but for the model's count of MIM units), took 1783 s (29.7 minutes).
 
 The previous full run (commit 44c195c) took about 47 minutes. Since then the write margin's DC
 sweeps were cut from 132 to about 57 points (a 50 mV coarse sweep up to the supply, then 4 mV
@@ -56,4 +58,4 @@ one nominal sample, four runs at a time):
 | access | ss, 0 C | 10 to 20 ps | 3.0258 ns | 3.0269 ns | 222 to 158 s |
 
 nbl_trim at tt was tried at 20 ps too, but its code-3 level moved by 3.8 mV (-288.0 to -291.8 mV),
-so it stays at 10 ps, as does energy, whose row is still missed.
+so it stays at 10 ps, as does energy, whose figure is 0.056 pJ inside its limit.

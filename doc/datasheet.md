@@ -70,8 +70,8 @@ precharge, and the wordline falls before the write drivers release.
 
 ## Electrical characteristics
 
-Every row of the limits, from the full sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone
-with an empty HOME, 2026-12-24, 07:37 to 08:04 UTC). The table is typed out by
+Every row of the limits, from the full sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone
+with an empty HOME, 2026-12-24, from 18:18 UTC). The table is typed out by
 scripts/datasheet_table.py from that run's spec/table.md files. "Extracted column" means the
 extracted write column with every other block on its schematic; "extracted" rows are the write
 column alone (signoff/write_column.toml). Mismatch rows give mean minus 3 sigma (plus, for a
@@ -82,15 +82,15 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
 | function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -149.9 mV | 29.89 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -178.6 mV | 71.39 mV | extracted column | met |
-| nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 511.8 mV | 361.8 mV | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -129.7 mV | 9.69 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -189.2 mV | 60.76 mV | extracted column | met |
+| nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 475 mV | 325 mV | extracted column | met |
 | read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
 | access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |
-| model_nbl_agreement | at most 25 mV | fs | 8.149 mV | 16.85 mV | model on extracted column | met |
+| write_energy | at most 3 pJ | tt | 2.944 pJ | 0.0561 pJ | extracted column | met |
+| model_nbl_agreement | at most 25 mV | ff | 14.4 mV | 10.6 mV | model on extracted column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -101,17 +101,19 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
 | write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| fire_high_slow | at least 1450 mV | ss | 1570 mV | 119.7 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1629 mV | 71.2 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 216.2 ps | 166.2 ps | extracted column | met |
-| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.196 ns | 3.304 ns | extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -149.6 mV | 29.6 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -178 mV | 71.98 mV | extracted | met |
-| column_nbl_step_min | at least 40 mV | tt | 55.92 mV | 15.92 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 57.38 mV | 22.62 mV | extracted | met |
+| fire_high_slow | at least 1450 mV | ss | 1519 mV | 69.3 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1581 mV | 118.6 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 226.4 ps | 176.4 ps | extracted column | met |
+| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.192 ns | 3.308 ns | extracted column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 10.18 mV | 14.82 mV | model on extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -129.3 mV | 9.27 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -188.8 mV | 61.23 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted | met |
 
-The write energy is over its limit after three recorded attempts (3.37 pJ with the schematic
-column, doc/energy.md) and stays on the pending list. The access time is from the clock to the
+The write energy, 2.944 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but
+0.14 pJ above the 2.8 pJ design target (doc/energy.md); 2.345 pJ of it is the write without the
+assist. The access time is from the clock to the
 slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
 
 ## Write assist
@@ -138,21 +140,19 @@ The step limits (40 to 80 mV) apply at 1.8 V tt. The step follows the fire swing
 
 Every code's level and the pass gate's gate-to-source voltage (VDD minus the level) at 1.95 V,
 from the column bench (nbl_trim, extracted write column, one nominal sample). The ff and fs rows
-are from the write column's configuration in the full sign-off run of commit 1a8f8de, tt from the
-datasheet runs, and the two crossings from `signoff sim signoff/crossings/crossings.toml nbl_trim
---corner CORNER --samples 0` on commit 1a8f8de (2026-12-24), which gave the same figures as the
-crossing runs of doc/crossings.md.
+are from the write column's configuration in the full sign-off run of commit 47a7e55, tt from the
+datasheet runs, and the two crossings from the crossing runs of doc/crossings.md.
 
 | Corner | Temp | Code 0 | Code 1 | Code 2 | Code 3 | Pass gate, codes 0 to 3 |
 |---|---|---|---|---|---|---|
-| tt | 25 C | -124.6 mV | -184.3 mV | -245.0 mV | -306.1 mV | 2.075, 2.134, 2.195, 2.256 V |
-| ff | 70 C | -117.7 mV | -173.7 mV | -231.2 mV | -285.6 mV | 2.068, 2.124, 2.181, 2.236 V |
-| fs | 70 C | -118.8 mV | -178.0 mV | -236.6 mV | -297.4 mV | 2.069, 2.128, 2.187, 2.247 V |
-| ss, MIM high (crossing ss_high_cold) | 0 C | -132.4 mV | -196.3 mV | -260.7 mV | -325.7 mV | 2.082, 2.146, 2.211, 2.276 V |
-| ff, MIM high (crossing ff_mim_high) | 70 C | -117.0 mV | -175.2 mV | -232.7 mV | -291.1 mV | 2.067, 2.125, 2.183, 2.241 V |
+| tt | 25 C | -121.2 mV | -177.4 mV | -237.2 mV | -291.5 mV | 2.071, 2.127, 2.187, 2.242 V |
+| ff | 70 C | -111.2 mV | -161.0 mV | -214.6 mV | -263.8 mV | 2.061, 2.111, 2.165, 2.214 V |
+| fs | 70 C | -128.2 mV | -188.8 mV | -251.9 mV | -309.7 mV | 2.078, 2.139, 2.202, 2.260 V |
+| ss, MIM high (crossing ss_high_cold) | 0 C | -133.5 mV | -194.8 mV | -260.1 mV | -319.7 mV | 2.084, 2.145, 2.210, 2.270 V |
+| ff, MIM high (crossing ff_mim_high) | 70 C | -128.5 mV | -188.2 mV | -250.5 mV | -308.1 mV | 2.079, 2.138, 2.201, 2.258 V |
 
-Code 1 keeps the pass gate within 2.2 V everywhere (2.146 V at most, on a slow die at 0 C). Codes 2
-and 3 reach 2.18 to 2.28 V at 1.95 V (design review, case C4). They are meant for dies that fail
+Code 1 keeps the pass gate within 2.2 V everywhere (2.145 V at most, on a slow die at 0 C). Codes 2
+and 3 reach 2.17 to 2.27 V at 1.95 V (design review, case C4). They are meant for dies that fail
 code 1 at the low end of the supply, and a system that runs such a die at 1.95 V must take that
 stress into account.
 
@@ -204,7 +204,7 @@ its registers and settle up to about 3.9 ns after the clock at the slow corner (
 must retime them into its phase generator. The flow gives them a 2 ns output budget and dout a
 6 ns input budget from the clock.
 
-In the full sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone, 2026-12-24), the cocotb
+In the full sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone, 2026-12-24), the cocotb
 testbench (tests/sequencer, 32 cases with 895 checks against the model's expected result) found no
 failed check, and the Icarus reset test found no unknown output after reset. Ten of the cases are
 dies drawn from the model's table at sf at 0.933 V, where a cell write fails at about 1/256. The
@@ -228,15 +228,15 @@ threshold sensitivity and measured mismatch (doc/model.md). The NBL level agains
 block runs of the extracted write column.
 
 The model's write-fail probability a cell at 1.5 V, as log10, from the model bench of the full
-sign-off run of commit 1a8f8de (`.ci/run` on a fresh clone, 2026-12-24, extracted write column):
+sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone, 2026-12-24, extracted write column):
 
 | Corner | Assist off | Code 0 | Code 1 | Code 2 | Code 3 | Margin sigma |
 |---|---|---|---|---|---|---|
-| tt | -28.7 | -39.1 | -45.7 | -53.1 | -61.4 | 57.0 mV |
-| ss | -23.1 | -33.5 | -40.2 | -47.6 | -56.4 | 56.9 mV |
-| ff | -34.7 | -45.6 | -51.6 | -58.5 | -66.1 | 56.9 mV |
-| sf | -17.6 | -25.7 | -30.8 | -36.4 | -42.9 | 57.6 mV |
-| fs | -42.0 | -50.5 | -58.2 | -66.6 | -76.1 | 57.4 mV |
+| tt | -28.8 | -39.2 | -44.9 | -51.2 | -58.1 | 57.0 mV |
+| ss | -23.2 | -33.8 | -39.8 | -46.3 | -53.9 | 56.8 mV |
+| ff | -34.4 | -44.7 | -49.7 | -55.1 | -61.2 | 57.2 mV |
+| sf | -17.6 | -25.0 | -29.0 | -33.4 | -38.2 | 57.6 mV |
+| fs | -39.2 | -54.9 | -64.7 | -75.8 | -88.1 | 59.6 mV |
 
 At sf, the write corner, a cell write fails at about 1/256 near 0.93 V, where every setting is alike
 because the fire comes too late. The probability against supply is in doc/write_fail_probability.png.
@@ -244,8 +244,9 @@ because the fire comes too late. The probability against supply is in doc/write_
 The cell has a large write margin even with the assist off, so by the model a write at 1.5 V
 practically never fails. The screen and the codes are there for cells that defects make weaker
 than the kit's mismatch statistics, which the model does not cover. With
-the fixed phase table the fire comes in time from about 1.25 V at every corner but ff, and below
-that the codes give no assist.
+the fixed phase table the fire comes in time from 1.1 V at tt, 1.2 V at ss, 1.0 V at ff, 1.15 V at
+sf and 1.05 V at fs (the model's fire runs in the same sign-off run), and below that the codes give
+no assist.
 
 ## Layout
 

@@ -6,8 +6,9 @@ and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
 The resized generator meets the limit: **2.944 pJ** at tt with the extracted write column
 (energy bench, 2026-12-24 16:26 UTC, `python3 scripts/energy_split.py --run`, whose plain run is
-`signoff sim signoff/terneg.toml energy --corner tt`). The design target is missed by about
-0.12 pJ; the lines over their budget are the extracted wiring and the column logic (below).
+`signoff sim signoff/terneg.toml energy --corner tt`), and the full sign-off run gives the same
+figure (commit 47a7e55). The design target is missed by 0.14 pJ (0.12 pJ over the 2.82 pJ budget); the lines over
+their budget are the extracted wiring and the column logic (below).
 
 ## Resized generator, line by line
 
@@ -33,7 +34,7 @@ its slices and the generator. The extracted wiring is the difference between the
 | Total | | 2.82 | 2.528 | **2.944** |
 
 Runs: schematic, `python3 scripts/energy_split.py --run --schematic --sections write_column`,
-started 2026-12-24 16:46 UTC; extracted column, `python3 scripts/energy_split.py --run`, started
+started 2026-12-24 16:39 UTC; extracted column, `python3 scripts/energy_split.py --run`, started
 2026-12-24 16:26 UTC. In each, the groups add up to the plain bench's figure within 0.00 %.
 
 Where the extracted wiring goes, from the same two runs: 0.240 pJ in the write column itself

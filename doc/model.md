@@ -135,85 +135,88 @@ whenever the write column, the bitcell or the model changes.
 
 ## Results
 
-Each corner was run with `signoff sim signoff/terneg.toml model --corner CORNER --samples 0` on
-2026-12-24 between 06:56 and 07:06 UTC, one corner after another, with the write column extracted
-and the other blocks on the schematic. All figures are the model's, except the column levels,
-which are the transistors' (column bench). The CPU time is that of the ngspice runs, about 2 s
-more for Python.
+Each corner's figures come from the model bench of the full sign-off run of commit 47a7e55
+(`.ci/run` on a fresh clone with an empty HOME, 2026-12-24, from 18:18 UTC), with the write column
+extracted and the other blocks on the schematic. All figures are the model's, except the column
+levels, which are the transistors' (column bench). The CPU time is that of the ngspice runs, about
+2 s more for Python, with eight runs sharing 8 cores.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| nbl_error_mv (limit 25) | 4.8 | 7.3 | 0.8 | 6.2 | 8.1 |
-| worst code | 0 | 0 | 2 | 0 | 3 |
-| model, codes 0 to 3 (mV) | -113.3, -172.7, -232.1, -291.5 | -101.3, -157.7, -213.9, -270.1 | -118.0, -174.5, -231.2, -287.8 | -95.6, -145.8, -196.1, -246.2 | -112.4, -177.0, -241.7, -306.0 |
-| column, codes 0 to 3 (mV) | -118.2, -175.2, -232.7, -289.8 | -108.6, -161.1, -213.9, -266.0 | -117.8, -174.4, -232.0, -287.1 | -101.8, -149.8, -198.5, -246.3 | -118.8, -178.5, -237.6, -297.9 |
-| V_FH (mV) | 1718 | 1570 | 1725 | 1566 | 1762 |
-| V_start (mV) | 5.5 | 12.4 | -5.5 | 5.6 | 18.0 |
-| C_t, C_fixed, C_unit (fF) | 965, 292, 39.6 | 1086, 303, 46.1 | 856, 282, 33.8 | 884, 310, 33.8 | 1059, 275, 46.1 |
-| R_cells, R_nvss (ohm) | 404, 435 | 538, 575 | 370, 401 | 504, 539 | 398, 431 |
-| k_div | 0.927 | 0.936 | 0.922 | 0.935 | 0.923 |
-| t_f, tau (ps) | 84, 420 | 126, 624 | 74, 343 | 102, 476 | 86, 456 |
-| k_decay | 0.907 | 0.905 | 0.900 | 0.900 | 0.911 |
-| lowest block supply that fires (V) | 1.25 | 1.25 | 1 | 1.25 | 1.25 |
-| effective sigma: pass, down, up (mV) | 61.4, 26.5, 13.4 | 61.2, 26.5, 13.3 | 61.5, 26.5, 13.5 | 62.1, 26.5, 13.0 | 60.7, 26.5, 13.8 |
-| margin per volt: pass, BL-side up | -0.92, 0.32 | -0.92, 0.32 | -0.92, 0.28 | -0.92, 0.28 | -0.94, 0.30 |
-| sigma at 1.5 V code 1; at 1.0 V off (mV) | 57.0; 57.3 | 56.9; 57.2 | 56.9; 55.1 | 57.6; 55.7 | 57.4; 56.7 |
-| mu at 1.5 V: off, code 1 (mV) | 639, 813 | 569, 759 | 704, 864 | 499, 669 | 784, 927 |
-| log10 P_fail at 1.5 V: off, 0, 1, 2, 3 | -28.7, -39.1, -45.7, -53.1, -61.4 | -23.1, -33.5, -40.2, -47.6, -56.4 | -34.7, -45.6, -51.6, -58.5, -66.1 | -17.6, -25.7, -30.8, -36.4, -42.9 | -42.0, -50.5, -58.2, -66.6, -76.1 |
-| CPU time of the simulations (s) | 127 | 109 | 120 | 118 | 121 |
+| nbl_error_mv (limit 25) | 3.9 | 1.6 | 14.4 | 3.8 | 7.3 |
+| worst code | 1 | 2 | 2 | 2 | 3 |
+| model, codes 0 to 3 (mV) | -116.8, -169.1, -221.4, -273.6 | -103.3, -153.9, -204.4, -254.5 | -101.1, -150.4, -199.6, -248.8 | -87.9, -129.0, -170.1, -211.0 | -130.4, -193.1, -255.8, -317.3 |
+| column, codes 0 to 3 (mV) | -113.8, -165.2, -221.2, -272.8 | -104.8, -153.4, -205.9, -253.8 | -111.7, -160.5, -214.0, -263.1 | -89.5, -129.4, -173.9, -213.2 | -128.8, -188.2, -251.7, -310.1 |
+| V_FH (mV) | 1662 | 1522 | 1841 | 1505 | 1818 |
+| V_start (mV) | -13.3 | -1.4 | -2.9 | -5.5 | -5.4 |
+| C_t, C_fixed, C_unit (fF) | 487, 269, 19.8 | 539, 280, 23.5 | 442, 259, 16.6 | 470, 287, 16.6 | 511, 252, 23.5 |
+| R_cells, R_nvss (ohm) | 404, 435 | 539, 575 | 370, 402 | 507, 542 | 397, 430 |
+| k_div | 0.927 | 0.936 | 0.922 | 0.934 | 0.923 |
+| t_f, tau (ps) | 80, 212 | 128, 310 | 97, 177 | 98, 255 | 94, 220 |
+| k_decay | 0.832 | 0.819 | 0.771 | 0.831 | 0.813 |
+| lowest block supply that fires; in time (V) | 1.05; 1.1 | 1.2; 1.2 | 1.0; 1.0 | 1.1; 1.15 | 1.05; 1.05 |
+| grid difference, printed, held at tt only (mV at V) | 10.2 at 1.1 | 60.7 at 1.0 | 10.2 at 1.95 | 7.0 at 1.05 | 26.4 at 1.5 |
+| effective sigma: pass, down, up (mV) | 61.4, 26.6, 13.4 | 61.2, 26.5, 13.3 | 61.5, 26.4, 13.5 | 62.1, 26.6, 13.0 | 60.6, 26.5, 13.8 |
+| margin per volt: pass, BL-side up | -0.92, 0.28 | -0.92, 0.32 | -0.92, 0.28 | -0.92, 0.28 | -0.98, 0.31 |
+| sigma at 1.5 V code 1; at 1.0 V off (mV) | 57.0; 57.3 | 56.8; 57.2 | 57.2; 55.1 | 57.6; 55.7 | 59.6; 56.6 |
+| mu at 1.5 V: off, code 1 (mV) | 639, 805 | 569, 754 | 704, 852 | 499, 649 | 784, 1015 |
+| log10 P_fail at 1.5 V: off, 0, 1, 2, 3 | -28.8, -39.2, -44.9, -51.2, -58.1 | -23.2, -33.8, -39.8, -46.3, -53.9 | -34.4, -44.7, -49.7, -55.1, -61.2 | -17.6, -25.0, -29.0, -33.4, -38.2 | -39.2, -54.9, -64.7, -75.8, -88.1 |
+| CPU time of the simulations (s) | 147 | 132 | 147 | 143 | 150 |
 
-The model is within 8.1 mV of the transistors at every corner and code. Its step per code is 0.4 to
-8 % larger than the column's (59.4 against 57.2 mV at tt, 64.5 against 59.7 mV at fs), and it reads
-5 to 7 mV less negative than the column at code 0 except at ff. We have not traced the step
-difference to a part of the circuit. It stays well inside the limit, so the equation has no further
-term.
+The model is within 14.4 mV of the transistors at every corner and code (ff, code 2). With the
+smaller C_t of the resized generator the decay factor k_decay is 0.77 to 0.83 (0.90 to 0.91 with
+the first generator), so the drain during the fall matters more. At ff the model reads 10.1 to
+14.4 mV less negative than the column at every code, and its decay is largest there (t_f / tau
+0.55), which points at the drain term; at fs it reads 1.6 to 7.3 mV more negative. We have not
+traced either to a part of the circuit; both stay inside the limit, so the equation has no
+further term.
+
+The supply-grid difference is held at tt only. At ss 1.0 V the written bitline has not been pulled
+to ground by the end of the run, so there is no level to compare; at fs the 26.4 mV at 1.5 V is
+the run of the model's fire deck at 1.5 V against its own bitline, outside the row.
 
 At sf the write fails with probability 7.5e-4 a cell at 1.0 V with the assist off, and the fire
-comes only from about 1.25 V (the fire run at 1.0 V does not finish before the wordline falls). So
-where P_fail is about 1/256 a cell (0.93 V in the recorded table), the codes give no assist at all,
-and at 1.25 V and above even assist off fails less than 5e-9 a cell. The sequencer's drawn dies
-therefore either pass at every setting or fail at every setting, and its constructed dies cover the
-dies that need a code (tests/sequencer).
+comes in time only from 1.15 V. So where P_fail is about 1/256 a cell (0.93 V in the recorded
+table), the codes give no assist at all, and at 1.25 V and above even assist off fails less than
+5e-9 a cell. The sequencer's drawn dies therefore either pass at every setting or fail at every
+setting, and its constructed dies cover the dies that need a code (tests/sequencer).
 
 ## Sigma against the write_margin row
 
-The write_margin row and the model bench of the full sign-off run of commit 1a8f8de (`.ci/run` on
-a fresh clone, 2026-12-24, extracted write column, 30 fixed seeds at each corner) give, from the
-row's 30 per-sample margins:
+The write_margin row and the model bench of the same sign-off run (30 fixed seeds at each corner)
+give, from the row's 30 per-sample margins:
 
 | Corner | Row mean | Row sigma | Row mean - 3 sigma | Model mu, 1.5 V code 1 | Model sigma |
 |---|---|---|---|---|---|
-| ss | 754.5 mV | 51.8 mV | 599.1 mV | 758.6 mV | 56.9 mV |
-| sf | 665.5 mV | 51.2 mV | 511.8 mV | 669.1 mV | 57.6 mV |
+| ss | 739.3 mV | 55.4 mV | 573.2 mV | 754.1 mV | 56.8 mV |
+| sf | 636.3 mV | 53.8 mV | 475.0 mV | 648.9 mV | 57.6 mV |
 
-The run before it (commit 44c195c) gave 753.8 and 664.9 mV with sigmas of 51.9 and 51.4 mV. The
-sign-off table lists the mean plus 3 sigma beside the mean minus 3 sigma (909.8 and 599.1 mV at
-ss), not the mean.
+The sign-off table lists the mean plus 3 sigma beside the mean minus 3 sigma (905.4 and 573.2 mV
+at ss), not the mean.
 
-The means agree within 5 mV, well inside the standard error of a 30-sample mean (about 9.5 mV).
-The bitline levels are not the reason: each sample applies its own transistor level (-161 mV at
-ss, -150 mV at sf), a few millivolts more negative than the model's code 1 level, which would
-raise the model's mu by about 4 mV rather than lower it.
+The model's mean is 12.6 to 14.8 mV above the row's, 1.2 to 1.5 standard errors of a 30-sample
+mean (about 10 mV). Each sample applies its own transistor level (-151.9 mV at ss, -128.6 mV at sf on
+average), within 2 mV of the model's code 1 level, so the bitline level is not the reason. The
+first generator gave within 4 mV with the same cell; the resized generator's level decays faster after
+the fire, and the row's sweep applies the level that the written bitline holds, which we have not
+compared with the model's static level in the sweep.
 
-The model's sigma is 10 to 13 % above the row's. The sensitivities are slopes at the nominal cell,
+The model's sigma is 3 to 7 % above the row's. The sensitivities are slopes at the nominal cell,
 while the pass gate's effective sigma is about 60 mV, so a linear sum is only an estimate where the
 margin bends over that range. The effective sigma is read at one bias, the flip point, while a
 device sees a range of biases during the sweep. And 30 samples pin a sigma only to about 13 % (one
 standard error), so the difference is within what the row itself can tell. The row also varies the
-generator's devices, but its NBL level moves by only 1.3 mV (sf) and 2.0 mV (ss) sigma over the
-samples, which adds nothing visible to the margin's sigma.
+generator's devices, but its NBL level moves by only 2.5 mV (ss) and 2.6 mV (sf) sigma over the
+samples.
 
 ## Trim fault
 
-With tests/faults/trim_segments_swapped.patch applied to a scratch copy of the project (the one-unit
-and two-unit segments swap their enables), `signoff sim signoff/terneg.toml model --corner tt
---samples 0` gives nbl_error_mv = 64.3 (limit 25), at code 1. The run was made on 2026-12-24 at
-06:45 UTC, before the margin sweeps were made to start below ground, which does not touch the NBL
-figures. The column reads -118.2, -232.1,
--175.7 and -289.8 mV for codes 0 to 3, while the model keeps its designed units and reads -108.2,
--167.8, -227.5 and -287.2 mV, so the model row fails on the slip. The model's own levels move by
-about 5 mV too, because its fire run at code 1 now fires four units and starts from 11.7 mV on
-NVSS instead of 5.5 mV.
+With tests/faults/trim_segments_swapped.patch applied (the one-unit and two-unit segments swap
+their enables), the fault's model run in the same sign-off run gives nbl_error_mv from 45.6 mV (sf)
+to 65.0 mV (fs), 57.1 mV at tt (limit 25). At tt the column reads -113.8, -220.4, -165.7 and
+-272.8 mV for codes 0 to 3, while the model keeps its designed units and reads -118.1, -170.5,
+-222.9 and -275.3 mV, so the model row fails on the slip. The model's own levels move by a few
+millivolts too, because its fire run at code 1 now fires four units.
 
 ## What is not covered
 
