@@ -49,14 +49,17 @@ with its nodes at least half the supply apart.
 The DC sweep makes a new plot, so the transient's level and supply were no longer visible to the
 margin's measure and the run was void. The values are carried over in control-language variables.
 
-## Energy per write over its limit (open)
+## Energy per write over its limit
 
 The first cut drew 4.64 pJ a write at tt against 3 pJ. The restore of eight data lines and
 bitlines took 1.49 pJ and the bit drivers and generator control 1.33 pJ, because every write
-swung a data line of about 33 fF through an 8 um driver and a 4 um mux. We moved the write
-pull-downs onto the bitlines, one a column side, and opened the read mux on reads only, so a
-write no longer swings the data lines. The schematic then drew 3.73 pJ, and three recorded
-attempts brought it to 3.37 pJ (doc/energy.md). The row stays on the pending list.
+swung a data line of about 33 fF through an 8 um driver and a 4 um mux. The write
+pull-downs moved onto the bitlines, one a column side, and the read mux opens on reads only, so
+a write no longer swings the data lines. The schematic then drew 3.73 pJ, and three recorded
+attempts brought it to 3.37 pJ, 3.85 pJ with the extracted column. The row was met only by
+changing the structure: 3 um MIM units with six ballast units and the devices scaled with them,
+no keeper, the column logic sized by fanout, and the generator drawn under the slices, 2.944 pJ
+with the extracted column (doc/energy.md).
 
 ## NVSS clamp opened before the written bitlines had settled
 
