@@ -146,7 +146,8 @@ changed as the fix says.
      - Fire node charged by a pulse and held by a 0.42/4 keeper (0.04 of the clamp current at
        fs); the clamp is a diode PMOS over a diode NMOS, knee Vtn + abs(Vtp).
      - Now: fire_high_slow (at least 1450 mV at ss) and fire_high_fast (at most 1700 mV at ff and
-       fs), both on the nbl bench at the fire instant.
+       fs), both on the nbl bench at the fire instant. The resized generator has no keeper: the
+       node floats only for the four gates between the charge pulse and the fire (D1).
    * - C3
      - high
      - A static weak pull-up cannot both hold 1.70 V at fs and reach VDD - 50 mV at ss in time,
