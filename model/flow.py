@@ -79,8 +79,9 @@ def environment(variables=None):
 
 # BLOCK RUNS OF THE WRITE COLUMN
 
-def nvss_runs(env, supplies):
-    unit = measure.mim_unit_size(env.netlist.read_text())
+def nvss_runs(env, supplies, unit):
+    """C_t and the unit's capacitance, and the NVSS sweep, at each supply; UNIT is the MIM
+    square's width and length in um."""
     text = decks.nvss_deck(env.header, env.netlist, supplies, NVSS_SWEEP, unit)
     output = run_deck(env.folder, "nvss", text)
     names = [f"{kind}_{index}" for index in range(len(supplies)) for kind in ("c_total", "c_unit")]
@@ -139,28 +140,29 @@ def nbl_parameters(nvss, fire, units_on_nvss, code):
     c_total, c_unit = nvss["c_total"], nvss["c_unit"]
     c_couple = equations.coupling_units(code) * c_unit
     t_f = equations.ramp_time(fire["fall"])
-    if not flipped_before(fire):
-        level = equations.v_nbl(fire["v_fh"], c_couple, c_total, 1.0, 1.0, fire["v_start"])
-        return {"level": level, "c_total": c_total, "c_unit": c_unit,
-                "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f,
-                "r_nvss": float("inf"), "r_cells": float("inf"), "k_div": 1.0, "tau": float("inf"),
-                "k_decay": 1.0, "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": False}
-    v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
-    for _ in range(4):
-        current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
-        bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
-        r_nvss = equations.r_nvss(v_nvss, current)
-        k_div = equations.k_div(bitline, v_nvss)
-        tau = equations.tau(c_total, r_nvss)
-        k_decay = equations.k_decay(tau, t_f)
+    flipped = flipped_before(fire)
+    if flipped:
+        v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
+        for _ in range(4):
+            current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
+            bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
+            r_nvss = equations.r_nvss(v_nvss, current)
+            k_div = equations.k_div(bitline, v_nvss)
+            tau = equations.tau(c_total, r_nvss)
+            k_decay = equations.k_decay(tau, t_f)
+            level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, fire["v_start"])
+            v_nvss = level / k_div
+        if r_nvss <= 0 or not 0 < k_div <= 1:
+            raise measure.MeasureError(f"R = {r_nvss:g} ohm, k_div = {k_div:g}: not a divider")
+        r_cells = equations.r_cells(bitline, current)
+    else:
+        r_nvss = r_cells = tau = float("inf")
+        k_div = k_decay = 1.0
         level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, fire["v_start"])
-        v_nvss = level / k_div
-    if r_nvss <= 0 or not 0 < k_div <= 1:
-        raise measure.MeasureError(f"R = {r_nvss:g} ohm, k_div = {k_div:g}: not a divider")
     return {"level": level, "c_total": c_total, "c_unit": c_unit,
             "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f, "r_nvss": r_nvss,
-            "r_cells": equations.r_cells(bitline, current), "k_div": k_div, "tau": tau, "k_decay": k_decay,
-            "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": True}
+            "r_cells": r_cells, "k_div": k_div, "tau": tau, "k_decay": k_decay,
+            "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": flipped}
 
 
 def column_levels(env):
@@ -267,10 +269,11 @@ def table_levels(levels_at, fired_supplies, supplies):
 
 def run(env):
     write_spiceinit(env.folder)
-    units = measure.units_on_nvss(env.netlist.read_text())
+    netlist = env.netlist.read_text()
+    units = measure.units_on_nvss(netlist)
     supplies = sorted(set(BLOCK_SUPPLIES) | {round(env.vdd, 3)})
 
-    nvss = nvss_runs(env, supplies)
+    nvss = nvss_runs(env, supplies, measure.mim_unit_size(netlist))
     fire, bitline = fire_runs(env, supplies)
     if not in_time(fire.get(round(env.vdd, 3))):
         raise SimulationError(f"fire: no fire within the wordline at the corner's own {env.vdd:g} V")

@@ -4,6 +4,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -304,9 +305,10 @@ def check_run_text(deck, library, split_cells, library_cells, top, log):
     for name in [f"{cell}_split" for cell in split_cells] + [f"{top}_split"]:
         if not re.search(rf"^\.subckt {name} ", deck, re.M | re.I):
             raise SplitError(f"signoff dropped {name} from the run's deck")
-    start, end, _ = find_subckt(logical_lines(deck), f"{top}_split")
+    lines = logical_lines(deck)
+    start, end, _ = find_subckt(lines, f"{top}_split")
     called = set()
-    for line in logical_lines(deck)[start + 1:end]:
+    for line in lines[start + 1:end]:
         words = line.split()
         if words and words[0][:1].lower() == "x":
             called.add(nodes_and_model(words)[1].lower())
@@ -321,10 +323,10 @@ def check_run_text(deck, library, split_cells, library_cells, top, log):
 
 
 def library_cells(config_text):
-    match = re.search(r"^cells\s*=\s*\[([^\]]*)\]", config_text, re.M)
-    if not match:
+    cells = tomllib.loads(config_text).get("library", {}).get("cells")
+    if not cells:
         raise SplitError("the configuration names no library cells")
-    return re.findall(r'"([^"]+)"', match.group(1))
+    return cells
 
 
 def verify_run(folder, corner, split_cells, cells, top):
