@@ -103,6 +103,12 @@ picture in doc/write_column_layout.png (with KLayout's Python module, `$PYTHON_E
     make layout
     $PYTHON_EXE scripts/layout/plot_layout.py
 
+The write energy split of doc/energy.md, one supply per block and column control group (about
+5 minutes; scripts/energy_split.py, with --schematic and --sections write_column for the slices
+and the generator on the schematic):
+
+    make energy-split
+
 The crossing runs of doc/crossings.md, outside CI (about 25 minutes on 8 cores):
 
     make crossings
