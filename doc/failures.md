@@ -214,4 +214,13 @@ With the resized generator, the model read 33.5 mV short of the column at 1.2 V 
 has not finished flipping when the fire falls, so its pass gate meets a node that nothing holds
 and drains NVSS hardly at all. The fire run now records the far cell's rising node, and where the
 flip finishes after the fire the model drops the drain and the divider; the largest difference
-over the grid is then 10.2 mV.
+over the grid is then 10.2 mV. The first version of the rule watched the written side's node
+falling, which at 1.2 V crosses half the supply 1.2 ns before the fire, so it changed nothing:
+the flip is finished only when the other node has risen.
+
+## Model: dummies counted in C_fixed
+
+The model counted every MIM square with a plate on NVSS, so the four dummies of the drawn column,
+which have both plates on NVSS, were taken as units and C_fixed read about 80 fF low (189.7
+against 269.1 fF at tt). Only squares with one plate on NVSS are counted now. C_fixed is a
+reported parameter, so no level or row moved.
