@@ -1,15 +1,23 @@
 from dataclasses import dataclass, field
 
-CYCLE_NS = 10.0
 EDGE_NS = 0.1
 
+
 # PHASE TABLE
-# One table for every corner, set at ss. Times in ns from the cycle's clock edge.
-PRECHARGE_OFF = (0.0, 5.0)                      # PCHB high
-WORDLINE_READ = (0.3, 2.5)
-WORDLINE_WRITE = (0.3, 4.0)
-SENSE = (2.5, 4.5)
-WRITE_ENABLE = (0.3, 4.5)
+# Times in ns from the cycle's clock edge. The 1.5 to 1.95 V band has one table for every
+# corner, set at ss.
+@dataclass(frozen=True)
+class PhaseTable:
+    cycle_ns: float = 10.0
+    precharge_off: tuple = (0.0, 5.0)           # PCHB high
+    wordline_read: tuple = (0.3, 2.5)
+    wordline_write: tuple = (0.3, 4.0)
+    sense: tuple = (2.5, 4.5)
+    write_enable: tuple = (0.3, 4.5)
+
+
+NOMINAL = PhaseTable()
+CYCLE_NS = NOMINAL.cycle_ns
 
 PHASE_OHM = 200
 INPUT_OHM = 500
@@ -23,6 +31,7 @@ class Cycle:
     word: int = 0                               # data in, for a write
     trim: int = 1
     assist: bool = True
+    wren_skew_ns: float = 0.0                   # WREN's rise after the table's, for skew runs
 
     @property
     def row(self):
@@ -76,13 +85,13 @@ class Waveform:
         return "pwl(" + " ".join(words) + ")"
 
 
-def waveforms(sequence):
+def waveforms(sequence, table=NOMINAL):
     """Every bench-driven input of the macro over a sequence of cycles."""
     names = ["PCHB", "WLEN", "SAE", "WREN", "NBLEN", "TRIM0", "TRIM1"]
     names += [f"A{k}" for k in range(5)] + [f"DIN{k}" for k in range(8)]
     signals = {name: Waveform() for name in names}
     for index, cycle in enumerate(sequence):
-        start = index * CYCLE_NS
+        start = index * table.cycle_ns
         for k in range(5):
             signals[f"A{k}"].set(start, (cycle.address >> k) & 1)
         for k in range(8):
@@ -90,19 +99,23 @@ def waveforms(sequence):
         signals["NBLEN"].set(start, int(cycle.assist))
         signals["TRIM0"].set(start, cycle.trim & 1)
         signals["TRIM1"].set(start, (cycle.trim >> 1) & 1)
-        wordline = WORDLINE_WRITE if cycle.write else WORDLINE_READ
-        pulses = [("PCHB", PRECHARGE_OFF), ("WLEN", wordline)]
-        pulses.append(("WREN", WRITE_ENABLE) if cycle.write else ("SAE", SENSE))
+        wordline = table.wordline_write if cycle.write else table.wordline_read
+        pulses = [("PCHB", table.precharge_off), ("WLEN", wordline)]
+        if cycle.write:
+            rise, fall = table.write_enable
+            pulses.append(("WREN", (rise + cycle.wren_skew_ns, fall)))
+        else:
+            pulses.append(("SAE", table.sense))
         for name, (rise, fall) in pulses:
             signals[name].set(start + rise, 1)
             signals[name].set(start + fall, 0)
     return signals
 
 
-def source_cards(sequence, static=None):
+def source_cards(sequence, static=None, table=NOMINAL):
     """Sources with their series resistance, one per macro input; static inputs stay at 0 or vdd."""
     cards = []
-    for name, wave in waveforms(sequence).items():
+    for name, wave in waveforms(sequence, table).items():
         node = name.lower()
         ohm = PHASE_OHM if name in ("PCHB", "WLEN", "SAE", "WREN") else INPUT_OHM
         if static and name in static:
