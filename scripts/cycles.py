@@ -15,9 +15,40 @@ class PhaseTable:
     sense: tuple = (2.5, 4.5)
     write_enable: tuple = (0.3, 4.5)
 
+    def scaled(self, factor):
+        """The same table with every time stretched by FACTOR."""
+        def stretch(window):
+            return tuple(round(time * factor, 3) for time in window)
+        return PhaseTable(round(self.cycle_ns * factor, 3), stretch(self.precharge_off), stretch(self.wordline_read),
+                          stretch(self.wordline_write), stretch(self.sense), stretch(self.write_enable))
+
 
 NOMINAL = PhaseTable()
 CYCLE_NS = NOMINAL.cycle_ns
+
+# LOW-VOLTAGE BAND
+# Below 1.5 V the gates are two to three times slower. The fire must still land inside the
+# wordline, and the read select (WLRF, then four gates) must open before SAE, so the wordline
+# and SAE move out while WLEN keeps its 0.3 ns start. Each table holds from its supply up to
+# the next band's.
+NOMINAL_FLOOR = 1.5
+LOW_BAND = (
+    (1.3, PhaseTable(cycle_ns=15.0, precharge_off=(0.0, 7.5), wordline_read=(0.3, 4.5),
+                     wordline_write=(0.3, 6.0), sense=(4.5, 7.0), write_enable=(0.3, 6.5))),
+    (1.05, PhaseTable(cycle_ns=25.0, precharge_off=(0.0, 12.5), wordline_read=(0.3, 8.0),
+                      wordline_write=(0.3, 10.0), sense=(8.0, 11.5), write_enable=(0.3, 11.0))),
+)
+LOW_BAND_FLOOR = LOW_BAND[-1][0]
+
+
+def band_table(supply):
+    """The phase table that holds at SUPPLY in volts."""
+    if supply >= NOMINAL_FLOOR:
+        return NOMINAL
+    for lowest, table in LOW_BAND:
+        if supply >= lowest:
+            return table
+    raise ValueError(f"no phase table below {LOW_BAND_FLOOR:g} V: {supply:g} V")
 
 PHASE_OHM = 200
 INPUT_OHM = 500

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cycles import NOMINAL, Cycle, checkerboard, function_sequence, macro_instance, source_cards
+from cycles import LOW_BAND_FLOOR, NOMINAL, Cycle, band_table, checkerboard, function_sequence, macro_instance, source_cards
 
 FAR_ROW_EVEN = 30                               # row 15, A0 = 0: bit 7 sits in column 14
 NBL_LINE = {1: "xdut.xarray.blb14_s3", 0: "xdut.xarray.bl14_s3"}   # line pulled low when writing DIN
@@ -96,22 +96,30 @@ def nbl_measures(index, line, tag="", wordline=FAR_WORDLINE, fire=FIRE_NODE, tab
 
 # FUNCTION
 
-def function_deck():
+def function_deck(table=NOMINAL, title="Terneg function: checkerboard and inverse over eight addresses"):
     sequence = function_sequence()
-    lines = header("Terneg function: checkerboard and inverse over eight addresses", sequence)
+    lines = header(title, sequence, table=table)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{k})" for k in range(8)),
-              f"tran 0.1n {stop(sequence)}"] + supply_half() + ["let bit_errors = 0"]
+              f"tran 0.1n {stop(sequence, table)}"] + supply_half() + ["let bit_errors = 0"]
     for index, cycle in enumerate(sequence):
         if cycle.write:
             continue
-        sample = f"{index * NOMINAL.cycle_ns + 9.5:g}n"
+        # DOUT is read at the end of its cycle, after SAE has fallen and the output latch holds
+        sample = f"{(index + 1) * table.cycle_ns - 0.5:g}n"
         for bit in range(8):
             name = f"dout_c{index}_b{bit}"
             expected_one = (cycle.word >> bit) & 1
             lines.append(f"meas tran {name} find v(dout{bit}) at={sample}")
             lines.append(f"let bit_errors = bit_errors + ({name} {'lt' if expected_one else 'gt'} half)")
-    lines += finished(len(sequence) * NOMINAL.cycle_ns, "bit_errors") + [".endc", ".end", ""]
+    lines += finished(len(sequence) * table.cycle_ns, "bit_errors") + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def function_low_band_deck():
+    """The function test on the low band's own phase table, for its lowest supply."""
+    table = band_table(LOW_BAND_FLOOR)
+    title = f"Terneg function on the low band's {table.cycle_ns:g} ns table: checkerboard and inverse over eight addresses"
+    return function_deck(table, title)
 
 
 # NBL LEVEL AND TIMING
@@ -416,7 +424,7 @@ def leakage_deck():
     return "\n".join(lines)
 
 
-DECKS = {"function": function_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
+DECKS = {"function": function_deck, "function_low": function_low_band_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
          "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck}
 
