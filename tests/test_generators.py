@@ -184,3 +184,35 @@ def test_relocated_deck_reaches_the_spice_folder(tmp_path):
     assert (out / path).resolve() == gen_benches.SPICE / "terneg.spice"
     bench = gen_benches.SPICE.parent / "bench"
     assert gen_benches.relocated(".include ../spice/terneg.spice\n", bench) == ".include ../spice/terneg.spice\n"
+
+
+# LOW-VOLTAGE BAND
+
+def test_band_table_picks_each_band():
+    assert cycles.band_table(1.8) is cycles.NOMINAL
+    assert cycles.band_table(1.5) is cycles.NOMINAL
+    assert cycles.band_table(1.49).cycle_ns == 15.0
+    assert cycles.band_table(1.3).cycle_ns == 15.0
+    assert cycles.band_table(1.29).cycle_ns == 25.0
+    assert cycles.band_table(cycles.LOW_BAND_FLOOR).cycle_ns == 25.0
+
+
+def test_band_table_below_floor_fails():
+    with pytest.raises(ValueError):
+        cycles.band_table(cycles.LOW_BAND_FLOOR - 0.01)
+
+
+def test_band_tables_keep_the_phase_order():
+    for _, table in cycles.LOW_BAND:
+        assert table.wordline_write[1] < table.write_enable[1] < table.precharge_off[1]
+        assert table.sense[1] < table.precharge_off[1] <= table.cycle_ns
+        assert table.wordline_read[1] <= table.sense[0]
+
+
+def test_low_band_function_reads_at_the_end_of_each_cycle():
+    deck = gen_benches.function_low_band_deck()
+    reads = re.findall(r"^meas tran dout_c(\d+)_b0 find v\(dout0\) at=(\S+)n", deck, re.M)
+    assert ("8", "224.5") in reads
+    assert "tran 0.1n 800n" in deck
+    # the first write's WREN rises with WLEN, 0.3 ns into the 25 ns cycle
+    assert "0.3n 0 0.4n {vdd}" in deck
