@@ -92,6 +92,17 @@ def function_sequence():
     return sequence
 
 
+def row_pair_sequence():
+    """The real rows in pairs that differ only in A4 (0 and 8, 7 and 15), each with its own word
+    holding both levels, all written and then all read: two addresses that reach one row, or one
+    that reaches none, read back wrong."""
+    addresses = [0, 16, 15, 31]                 # rows 0 and 8 at A0 = 0, rows 7 and 15 at A0 = 1
+    words = [0x0F, 0xF0, 0x3C, 0xC3]
+    sequence = [Cycle(True, address, word) for address, word in zip(addresses, words)]
+    sequence += [Cycle(False, address, word) for address, word in zip(addresses, words)]
+    return sequence
+
+
 @dataclass
 class Waveform:
     """A logic signal as (time in ns, level 0 or 1) corners, with finite edges."""

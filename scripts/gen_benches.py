@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cycles import LOW_BAND_FLOOR, NOMINAL, Cycle, band_table, checkerboard, function_sequence, macro_instance, source_cards
+from cycles import LOW_BAND_FLOOR, NOMINAL, Cycle, row_pair_sequence, band_table, checkerboard, function_sequence, macro_instance, source_cards
 
 FAR_ROW_EVEN = 30                               # row 15, A0 = 0: bit 7 sits in column 14
 NBL_LINE = {1: "xdut.xarray.blb14_s3", 0: "xdut.xarray.bl14_s3"}   # line pulled low when writing DIN
@@ -96,8 +96,8 @@ def nbl_measures(index, line, tag="", wordline=FAR_WORDLINE, fire=FIRE_NODE, tab
 
 # FUNCTION
 
-def function_deck(table=NOMINAL, title="Terneg function: checkerboard and inverse over eight addresses"):
-    sequence = function_sequence()
+def readback_deck(title, sequence, table=NOMINAL):
+    """Bit errors of every read in SEQUENCE against the word that it expects."""
     lines = header(title, sequence, table=table)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{k})" for k in range(8)),
               f"tran 0.1n {stop(sequence, table)}"] + supply_half() + ["let bit_errors = 0"]
@@ -113,6 +113,14 @@ def function_deck(table=NOMINAL, title="Terneg function: checkerboard and invers
             lines.append(f"let bit_errors = bit_errors + ({name} {'lt' if expected_one else 'gt'} half)")
     lines += finished(len(sequence) * table.cycle_ns, "bit_errors") + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def function_deck(table=NOMINAL, title="Terneg function: checkerboard and inverse over eight addresses"):
+    return readback_deck(title, function_sequence(), table)
+
+
+def row_pairs_deck():
+    return readback_deck("Terneg row pairs: rows 0 and 8, 7 and 15 written and read back", row_pair_sequence())
 
 
 def function_low_band_deck():
@@ -424,7 +432,7 @@ def leakage_deck():
     return "\n".join(lines)
 
 
-DECKS = {"function": function_deck, "function_low": function_low_band_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
+DECKS = {"function": function_deck, "function_low": function_low_band_deck, "row_pairs": row_pairs_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
          "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck}
 

@@ -216,3 +216,23 @@ def test_low_band_function_reads_at_the_end_of_each_cycle():
     assert "tran 0.1n 800n" in deck
     # the first write's WREN rises with WLEN, 0.3 ns into the 25 ns cycle
     assert "0.3n 0 0.4n {vdd}" in deck
+
+
+def test_row_pairs_differ_in_a4_alone_and_hold_both_levels():
+    sequence = cycles.row_pair_sequence()
+    writes = [cycle for cycle in sequence if cycle.write]
+    reads = [cycle for cycle in sequence if not cycle.write]
+    assert [(cycle.address, cycle.word) for cycle in writes] == [(cycle.address, cycle.word) for cycle in reads]
+    rows = [cycle.row for cycle in writes]
+    assert rows == [0, 8, 7, 15]
+    assert rows[0] ^ rows[1] == 8 and rows[2] ^ rows[3] == 8
+    assert all(0 < cycle.word < 0xFF for cycle in writes)
+    assert len({cycle.word for cycle in writes}) == len(writes)
+
+
+def test_row_pairs_deck_expects_row_8s_word():
+    deck = gen_benches.row_pairs_deck()
+    # cycle 5 reads row 8, which holds 0xF0
+    assert "let bit_errors = bit_errors + (dout_c5_b0 gt half)" in deck
+    assert "let bit_errors = bit_errors + (dout_c5_b7 lt half)" in deck
+    assert "tran 0.1n 80n" in deck
