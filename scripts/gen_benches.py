@@ -96,11 +96,11 @@ def nbl_measures(index, line, tag="", wordline=FAR_WORDLINE, fire=FIRE_NODE, tab
 
 # FUNCTION
 
-def readback_deck(title, sequence, table=NOMINAL):
+def readback_deck(title, sequence, table=NOMINAL, step_ns=0.1):
     """Bit errors of every read in SEQUENCE against the word that it expects."""
     lines = header(title, sequence, table=table)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{k})" for k in range(8)),
-              f"tran 0.1n {stop(sequence, table)}"] + supply_half() + ["let bit_errors = 0"]
+              f"tran {step_ns:g}n {stop(sequence, table)}"] + supply_half() + ["let bit_errors = 0"]
     for index, cycle in enumerate(sequence):
         if cycle.write:
             continue
@@ -115,8 +115,8 @@ def readback_deck(title, sequence, table=NOMINAL):
     return "\n".join(lines)
 
 
-def function_deck(table=NOMINAL, title="Terneg function: checkerboard and inverse over eight addresses"):
-    return readback_deck(title, function_sequence(), table)
+def function_deck(table=NOMINAL, title="Terneg function: checkerboard and inverse over eight addresses", step_ns=0.1):
+    return readback_deck(title, function_sequence(), table, step_ns)
 
 
 def row_pairs_deck():
@@ -127,7 +127,8 @@ def function_low_band_deck():
     """The function test on the low band's own phase table, for its lowest supply."""
     table = band_table(LOW_BAND_FLOOR)
     title = f"Terneg function on the low band's {table.cycle_ns:g} ns table: checkerboard and inverse over eight addresses"
-    return function_deck(table, title)
+    # Edges below 1.1 V take two to three times as long as at 1.5 V, so the largest step doubles.
+    return function_deck(table, title, step_ns=0.2)
 
 
 # NBL LEVEL AND TIMING

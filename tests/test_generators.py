@@ -213,7 +213,7 @@ def test_low_band_function_reads_at_the_end_of_each_cycle():
     deck = gen_benches.function_low_band_deck()
     reads = re.findall(r"^meas tran dout_c(\d+)_b0 find v\(dout0\) at=(\S+)n", deck, re.M)
     assert ("8", "224.5") in reads
-    assert "tran 0.1n 800n" in deck
+    assert "tran 0.2n 800n" in deck
     # the first write's WREN rises with WLEN, 0.3 ns into the 25 ns cycle
     assert "0.3n 0 0.4n {vdd}" in deck
 
