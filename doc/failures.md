@@ -224,3 +224,19 @@ The model counted every MIM square with a plate on NVSS, so the four dummies of 
 which have both plates on NVSS, were taken as units and C_fixed read about 80 fF low (189.7
 against 269.1 fF at tt). Only squares with one plate on NVSS are counted now. C_fixed is a
 reported parameter, so no level or row moved.
+
+## Low band: read select shut before it opened (ss, 1.1 V)
+
+The first low-band table was the 10 ns table stretched by two. The function test on it gave 5 bit
+errors at ss 1.1 V 0 C and none at sf. The writes were sound (fire 3.9 ns after the far wordline,
+well inside it), but in every read the select lines never rose: the select opens four gates after
+WLRF, and at 1.1 V on a slow die those gates took about 2 ns, so SAE, which closes the select, came
+first. The latch then resolved on its own offset. Stretching WLEN's start with the rest gained
+nothing. The band's tables now keep WLEN at 0.3 ns and put SAE 8 ns into a 25 ns cycle
+(function_low_band, 0 errors at ss and sf, 1.05 V), and 4.5 ns into a 15 ns cycle from 1.3 V.
+
+## Address walk on rows of load cells
+
+A first short bench for the decoder walked each address bit alone from address 0, but rows 1, 2
+and 4 hold load cells (pass gates only), so the clean macro read back 12 errors. The bench uses
+only the real rows now, in the pairs that differ in A4 alone (rows 0 and 8, 7 and 15).
