@@ -9,11 +9,10 @@ CYCLE_NS = 10.0
 COLUMNS = 16
 FAR_COLUMN = 14                                 # bit 7, A0 = 0
 WRITTEN_LINE = {0: "bl", 1: "blb"}              # side pulled low when writing DIN
-RISING_NODE = {0: "qb", 1: "q"}                 # storage node on the other side, which rises
-FAR_CELL = f"xload.xcell_r15_c{FAR_COLUMN}"
 NVSS = "xcolumn.nvss"
 FIRE_NODE = "xcolumn.fire0a"
 FIRE_GATE = "fire0_b"
+CLAMP_GATE = "clamp_g"
 
 # The nbl_trim bench writes DIN = 1, 0, 1, 0 at codes 0 to 3 in cycles 1 to 4.
 TRIM_CYCLES = {0: (1, 1), 1: (2, 0), 2: (3, 1), 3: (4, 0)}    # code: (cycle, DIN)
@@ -127,15 +126,17 @@ def source_alters(sources):
     return [f"alter @{name.lower()}[pwl] = [ {pwl_vector(points)} ]" for name, _, points in sources]
 
 
-# A preset pushes PRESET_A into one storage node of a far-row cell and pulls it from the
-# other until PRESET_S, then lets go long before the wordline rises. It leaves the latch a
-# single operating point, and unlike a nodeset it can be altered between runs of one deck.
+# A preset pushes PRESET_A into the high storage node of each far-row cell until PRESET_S
+# and lets go long before the wordline rises. It leaves the latch a single operating point,
+# and unlike a nodeset it can be altered between runs of one deck. Never pull the low node
+# instead: below ground it turns its pass gate on and drags the bitline pair down at the
+# operating point, and the precharge ends 0.1 ns into the run, before it has restored them.
 PRESET_A = 1e-3
 PRESET_S = 50e-12
 
 
-def preset_points(high):
-    current = PRESET_A if high else -PRESET_A
+def preset_points(push):
+    current = PRESET_A if push else 0.0
     return [(0.0, current), (PRESET_S, current), (2 * PRESET_S, 0.0)]
 
 
@@ -174,53 +175,74 @@ def trim_circuit(trim_text, sense_amps=True):
     return sources, circuit
 
 
-def column_deck(header, netlist, supply, stop_ns=3.5, trim_text=None):
-    """The nbl_trim bench's column, one write at each code in turn. Each write is that code's
-    cycle of the bench, begun from the operating point with the cells preset to the data of
-    the cycle before."""
-    sources, circuit = trim_circuit(trim_text)
-    deck = ["Terneg model: column writes at codes 0 to 3"]
-    deck += include_lines(header, netlist, ["row_decoder", "column_control", "column_load", "sense_amp"])
+def column_deck(header, netlist, runs, trim_text=None):
+    """The nbl_trim bench's column without its sense amplifiers, one write for each of RUNS,
+    a list of (supply, code, stop in ns, step in ps). Each write is that code's cycle of the
+    bench, begun from the operating point with the cells preset to the data of the cycle
+    before. The sense amplifiers only load the data lines, which a write never opens onto."""
+    if not runs:
+        raise DeckError("no column runs")
+    sources, circuit = trim_circuit(trim_text, sense_amps=False)
+    supply, code, stop, _ = runs[0]
+    deck = ["Terneg model: column writes, the transistors' NBL level"]
+    deck += include_lines(header, netlist, ["row_decoder", "column_control", "column_load"])
     deck += [f"Vsupply vdd 0 {supply:.6g}", "", "* INPUTS"]
-    deck += source_cards(cycle_sources(sources, TRIM_CYCLES[0][0], stop_ns, supply))
+    deck += source_cards(cycle_sources(sources, TRIM_CYCLES[code][0], stop, supply))
     deck += circuit + ["* CELL PRESETS"] + preset_cards() + ["", ".control"]
     lines = sorted({f"xload.{side}{FAR_COLUMN}_s3" for side in WRITTEN_LINE.values()})
     deck.append("save " + " ".join(f"v({line})" for line in lines))
-    for code, (cycle, din) in sorted(TRIM_CYCLES.items()):
+    for index, (supply, code, stop, step) in enumerate(runs):
+        cycle, din = TRIM_CYCLES[code]
         line = f"xload.{WRITTEN_LINE[din]}{FAR_COLUMN}_s3"
-        deck += source_alters(cycle_sources(sources, cycle, stop_ns, supply))
+        deck.append(f"alter vsupply dc={supply:.6g}")
+        deck += source_alters(cycle_sources(sources, cycle, stop, supply))
         deck += preset_alters(1 - din)
-        deck += [f"tran 10p {stop_ns:g}n",
-                 f"meas tran level min v({line}) from=0 to={stop_ns:g}n",
-                 f"meas tran t_level min_at v({line}) from=0 to={stop_ns:g}n",
-                 f"let column_code{code}_mv = level * 1000",
-                 f"let column_code{code}_at_ns = t_level * 1e9",
-                 f"let column_code{code}_end_ns = time[length(time) - 1] * 1e9",
-                 f"print column_code{code}_mv column_code{code}_at_ns column_code{code}_end_ns"]
+        deck += [f"tran {step:g}p {stop:.6g}n",
+                 f"meas tran level min v({line}) from=0 to={stop:.6g}n",
+                 f"meas tran t_level min_at v({line}) from=0 to={stop:.6g}n",
+                 f"let level_{index}_mv = level * 1000",
+                 f"let level_{index}_at_ns = t_level * 1e9",
+                 f"let level_{index}_end_ns = time[length(time) - 1] * 1e9",
+                 f"print level_{index}_mv level_{index}_at_ns level_{index}_end_ns"]
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
 
 
-def fire_deck(header, netlist, supplies, stop_ns, code=1, trim_text=None):
-    """The nbl_trim bench's column without the sense amplifiers, one write at CODE at each
-    supply, for the fire node's level and fall and the NVSS level at the fire. The sense
-    amplifiers only see the data lines, which the write never opens onto."""
+def without_cells(load_text, name="column_wires"):
+    """The column load as subcircuit NAME without the far row's cells: the bitline and
+    wordline wires, the other rows' pass gates and the replica row stay."""
+    body = subckt_body(load_text, "column_load")
+    ports = body[0].split()[2:]
+    kept = [line for line in body[1:-1] if not (line[:1].upper() == "X" and line.split()[-1] == "bitcell")]
+    if len(kept) == len(body) - 2:
+        raise DeckError("the column load has no cells to take out")
+    return [f".subckt {name} " + " ".join(ports)] + kept + [f".ends {name}"]
+
+
+def generator_deck(header, netlist, supplies, stop_ns, code=1, trim_text=None, load_text=None):
+    """The NBL generator as the nbl_trim bench drives it, without the array's cells: the
+    decoder, the column control and the write column, with the column load's wires, the
+    other rows' pass gates and the replica row on the bitlines. One write at CODE at each
+    supply, for the fire node's level and fall, NVSS at the fire and the clamp's release."""
     sources, circuit = trim_circuit(trim_text, sense_amps=False)
-    cycle, din = TRIM_CYCLES[code]
-    line = f"xload.{WRITTEN_LINE[din]}{FAR_COLUMN}_s3"
-    node = f"{FAR_CELL}.{RISING_NODE[din]}"
-    deck = [f"Terneg model: fire node and NVSS at code {code}"]
-    deck += include_lines(header, netlist, ["row_decoder", "column_control", "column_load"])
+    loads = [line for line in circuit if line.startswith("Xload ")]
+    if len(loads) != 1 or loads[0].split()[-1] != "column_load":
+        raise DeckError("the nbl_trim bench has no single column_load instance")
+    circuit = [line.rsplit(" ", 1)[0] + " column_wires" if line.startswith("Xload ") else line
+               for line in circuit]
+    load_text = load_text if load_text is not None else (SPICE / "column_load.spice").read_text()
+    cycle, _ = TRIM_CYCLES[code]
+    deck = [f"Terneg model: NBL generator without the cells, code {code}"]
+    deck += include_lines(header, netlist, ["row_decoder", "column_control"])
+    deck += without_cells(load_text)
     deck += [f"Vsupply vdd 0 {supplies[0]:.6g}", "", "* INPUTS"]
     deck += source_cards(cycle_sources(sources, cycle, stop_ns[0], supplies[0]))
-    deck += circuit + ["* CELL PRESETS"] + preset_cards() + ["", ".control",
-             f"save v({FIRE_NODE}) v({FIRE_GATE}) v({NVSS}) v({line}) v({node})"]
+    waves = f"v({FIRE_GATE}) v({FIRE_NODE}) v({NVSS}) v({CLAMP_GATE})"
+    deck += circuit + ["", ".control", f"save {waves}"]
     for index, (supply, stop) in enumerate(zip(supplies, stop_ns)):
         deck.append(f"alter vsupply dc={supply:.6g}")
         deck += source_alters(cycle_sources(sources, cycle, stop, supply))
-        deck += preset_alters(1 - din)
-        deck += [f"tran 20p {stop:g}n",
-                 f"wrdata fire_{index}.txt v({FIRE_GATE}) v({FIRE_NODE}) v({NVSS}) v({line}) v({node})"]
+        deck += [f"tran 20p {stop:g}n", f"wrdata generator_{index}.txt {waves}"]
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
 

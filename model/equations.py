@@ -53,6 +53,15 @@ def k_decay(tau_s, t_f):
     return float(-np.expm1(-ratio) / ratio)
 
 
+def v_start_drained(v_start, held, tau_s):
+    """NVSS at the top of the fire node with the cells on it. The offset that the generator
+    alone shows there is left by the clamp's release, and the cells drain it for HELD, the
+    time from the release to the top."""
+    if tau_s <= 0 or held < 0:
+        raise ValueError("tau must be positive and the release must come before the top")
+    return v_start * float(np.exp(-held / tau_s))
+
+
 def v_nbl(v_fh, c_couple, c_total, k_div_ratio, k_decay_ratio, v_start=0.0):
     """Bitline level at the written cell. V_START is NVSS at the top of the fire node, just
     before the fall: a bitline not yet fully discharged leaves it a few millivolts high."""

@@ -20,20 +20,25 @@ MU_LEVELS = tuple(round(-0.45 + 0.05 * k, 2) for k in range(10))
 SIGMA_SUPPLY = 1.5
 LOW_SUPPLY = 1.0
 
-# Runs at or above this supply stop at 3 ns. The others run to 5 ns, so that a fire started
-# before WREN falls at 4.5 ns finishes in the run. A fire whose driver switches after WLEN
-# falls at 4 ns no longer helps the write, and the write-fail table takes the assist as absent
-# there, but the bitline still goes below ground and the level table follows it.
+# Generator runs at or above this supply stop at 3 ns. The others run to 5 ns, so that a fire
+# started before WREN falls at 4.5 ns finishes in the run. A fire whose driver switches after
+# WLEN falls at 4 ns no longer helps the write, and the write-fail table takes the assist as
+# absent there, but the bitline still goes below ground and the level table follows it.
 FAST_SUPPLY = 1.4
+FAST_STOP_NS = 3.0
 SLOW_STOP_NS = 5.0
 WRITE_END_NS = 4.5
 WORDLINE_END_NS = 4.0
-FIRE_SETTLED_NS = 0.2
-CELL_HELD_NS = 0.3                              # presets released, wordline not yet up
 NVSS_SWEEP = tuple(round(-0.6 + 0.1 * k, 2) for k in range(7))   # code 3 at 1.95 V takes NVSS past -0.4 V
 
-COLUMN_STOP_NS = 3.5
-LEVEL_SETTLED_NS = 0.5                          # the minimum must lie this far before the end
+# Each column write runs until this long after the generator's fire at its supply, and its
+# lowest bitline level must lie at least LEVEL_SETTLED_NS before the end.
+COLUMN_AFTER_FIRE_NS = 1.2
+LEVEL_SETTLED_NS = 0.5
+# The corner's own supply is held by the locked row at the nbl_trim bench's 10 ps step. The
+# other grid supplies take 20 ps.
+OWN_STEP_PS = 10
+GRID_STEP_PS = 20
 
 MARGIN_STEP = 0.005
 SENSITIVITY_STEP = 0.002
@@ -98,85 +103,91 @@ def nvss_runs(env, supplies, unit):
     return runs
 
 
-def fire_runs(env, supplies):
-    """The fire at each supply (None where it does not come within the write) and the written
-    bitline's lowest level in the same run, which is the transistors' level there."""
-    stops = [3.0 if supply >= FAST_SUPPLY else SLOW_STOP_NS for supply in supplies]
-    run_deck(env.folder, "fire", decks.fire_deck(env.header, env.netlist, supplies, stops))
-    runs, bitline = {}, {}
-    for index, supply in enumerate(supplies):
-        time, waves = read_table(env.folder / f"fire_{index}.txt", 5)
-        if time[-1] < stops[index] * 1e-9 * 0.999:
-            raise SimulationError(f"fire: the run at {supply:g} V stopped at {time[-1] * 1e9:.3g} ns")
+def generator_runs(env, supplies):
+    """The fire at each supply from the generator without the cells, None where it does not
+    come within the write."""
+    stops = [FAST_STOP_NS if supply >= FAST_SUPPLY else SLOW_STOP_NS for supply in supplies]
+    run_deck(env.folder, "generator", decks.generator_deck(env.header, env.netlist, supplies, stops))
+    runs = {}
+    for index, (supply, stop) in enumerate(zip(supplies, stops)):
+        time, waves = read_table(env.folder / f"generator_{index}.txt", 4)
+        if time[-1] < stop * 1e-9 * 0.999:
+            raise SimulationError(f"generator: the run at {supply:g} V stopped at {time[-1] * 1e9:.3g} ns")
         edge = measure.fire_edge(time, waves[:, 0], waves[:, 1], waves[:, 2], supply)
         if edge is not None:
-            edge["flip"] = measure.flip_time(time, waves[:, 4], supply, CELL_HELD_NS * 1e-9)
+            edge["release"] = measure.release_time(time, waves[:, 3], supply, edge["fire"])
+        if edge is None and stop < WRITE_END_NS:
+            raise SimulationError(f"generator: no fire by the end of the {stop:g} ns run at {supply:g} V")
         runs[supply] = edge if edge is not None and edge["fire"] <= WRITE_END_NS * 1e-9 else None
-        lowest = int(np.argmin(waves[:, 3]))
-        if runs[supply] is not None and time[lowest] > time[-1] - FIRE_SETTLED_NS * 1e-9:
-            raise SimulationError(f"fire: the bitline at {supply:g} V is still falling at the end of the run")
-        bitline[supply] = float(waves[lowest, 3])
-    return runs, bitline
+    return runs
 
 
 def in_time(fire):
     return fire is not None and fire["fire"] <= WORDLINE_END_NS * 1e-9
 
 
-def flipped_before(fire):
-    """The written cells have finished flipping by the time the fire node starts to fall."""
-    return fire.get("flip") is not None and fire["flip"] <= fire["fire"]
+def column_plan(supplies, own, fire):
+    """The column writes to run: code 1 at every supply and the other codes at the corner's
+    own, each until COLUMN_AFTER_FIRE_NS after the generator's fire there. Where the generator
+    did not fire within the write, the write runs as long as its generator run did."""
+    plan = []
+    for supply in supplies:
+        if fire[supply] is not None:
+            stop = fire[supply]["fire"] * 1e9 + COLUMN_AFTER_FIRE_NS
+        else:
+            stop = FAST_STOP_NS if supply >= FAST_SUPPLY else SLOW_STOP_NS
+        codes = equations.CODES if supply == own else (1,)
+        step = OWN_STEP_PS if supply == own else GRID_STEP_PS
+        plan += [(supply, code, round(stop, 3), step) for code in codes]
+    return plan
 
 
 def nbl_parameters(nvss, fire, units_on_nvss, code):
     """The equation's parameters at one supply and code. R and k_div are read from the NVSS
-    sweep at the NVSS level that the equation itself gives, found by a few substitutions.
-
-    The NVSS sweep holds the cells in their written state. Where they have not finished
-    flipping when the fire falls (low supply, where the long pull-up raises the other node
-    slowly), the written side's pull-down is still off and the pass gate meets a node that
-    nothing holds, so it follows the bitline and drains almost nothing; the level is then the
-    plain divider, with no drain and no division (k_decay = k_div = 1)."""
+    sweep at the NVSS level that the equation itself gives, found by a few substitutions. The
+    generator run has no cells, so V_start is its NVSS at the top drained over the time from
+    the clamp's release."""
     c_total, c_unit = nvss["c_total"], nvss["c_unit"]
+    # Near the clamp knee the fire node only droops from the end of the charge pulse, so its
+    # top comes before the NVSS clamp lets go, and nothing has yet been left on NVSS to drain.
+    held = max(0.0, fire["top"] - fire["release"])
     c_couple = equations.coupling_units(code) * c_unit
     t_f = equations.ramp_time(fire["fall"])
-    flipped = flipped_before(fire)
-    if flipped:
-        v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
-        for _ in range(4):
-            current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
-            bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
-            r_nvss = equations.r_nvss(v_nvss, current)
-            k_div = equations.k_div(bitline, v_nvss)
-            tau = equations.tau(c_total, r_nvss)
-            k_decay = equations.k_decay(tau, t_f)
-            level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, fire["v_start"])
-            v_nvss = level / k_div
-        if r_nvss <= 0 or not 0 < k_div <= 1:
-            raise measure.MeasureError(f"R = {r_nvss:g} ohm, k_div = {k_div:g}: not a divider")
-        r_cells = equations.r_cells(bitline, current)
-    else:
-        r_nvss = r_cells = tau = float("inf")
-        k_div = k_decay = 1.0
-        level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, fire["v_start"])
+    v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
+    for _ in range(4):
+        current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
+        bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
+        r_nvss = equations.r_nvss(v_nvss, current)
+        k_div = equations.k_div(bitline, v_nvss)
+        tau = equations.tau(c_total, r_nvss)
+        k_decay = equations.k_decay(tau, t_f)
+        v_start = equations.v_start_drained(fire["v_start"], held, tau)
+        level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, v_start)
+        v_nvss = level / k_div
+    if r_nvss <= 0 or not 0 < k_div <= 1:
+        raise measure.MeasureError(f"R = {r_nvss:g} ohm, k_div = {k_div:g}: not a divider")
     return {"level": level, "c_total": c_total, "c_unit": c_unit,
             "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f, "r_nvss": r_nvss,
-            "r_cells": r_cells, "k_div": k_div, "tau": tau, "k_decay": k_decay,
-            "v_fh": fire["v_fh"], "v_start": fire["v_start"], "cells_flipped": flipped}
+            "r_cells": equations.r_cells(bitline, current), "k_div": k_div, "tau": tau, "k_decay": k_decay,
+            "v_fh": fire["v_fh"], "v_alone": fire["v_start"], "v_start": v_start,
+            "held": held}
 
 
-def column_levels(env):
-    output = run_deck(env.folder, "column", decks.column_deck(env.header, env.netlist, env.vdd, COLUMN_STOP_NS))
-    names = [f"column_code{code}_{kind}" for code in equations.CODES for kind in ("mv", "at_ns", "end_ns")]
+def column_levels(env, plan, fire):
+    """The written bitline's lowest level at the far-row cell, as nbl_trim measures it, for
+    each write of PLAN, keyed by (supply, code)."""
+    output = run_deck(env.folder, "column", decks.column_deck(env.header, env.netlist, plan))
+    names = [f"level_{index}_{kind}" for index in range(len(plan)) for kind in ("mv", "at_ns", "end_ns")]
     figures = read_figures(output, names, "column")
     levels = {}
-    for code in equations.CODES:
-        end, at = figures[f"column_code{code}_end_ns"], figures[f"column_code{code}_at_ns"]
-        if end < COLUMN_STOP_NS - 0.01:
-            raise SimulationError(f"column: the write at code {code} stopped at {end:g} ns")
-        if at > end - LEVEL_SETTLED_NS:
-            raise SimulationError(f"column: the level at code {code} is still falling at {at:g} ns")
-        levels[code] = figures[f"column_code{code}_mv"] / 1000
+    for index, (supply, code, stop, _) in enumerate(plan):
+        end, at = figures[f"level_{index}_end_ns"], figures[f"level_{index}_at_ns"]
+        if end < stop - 0.01:
+            raise SimulationError(f"column: the write at {supply:g} V code {code} stopped at {end:g} ns")
+        # With no fire the line only settles towards ground, so its lowest point may be the last.
+        if fire[supply] is not None and at > end - LEVEL_SETTLED_NS:
+            raise SimulationError(f"column: the level at {supply:g} V code {code} is still falling at {at:g} ns")
+        levels[(supply, code)] = figures[f"level_{index}_mv"] / 1000
     return levels
 
 
@@ -271,24 +282,28 @@ def run(env):
     write_spiceinit(env.folder)
     netlist = env.netlist.read_text()
     units = measure.units_on_nvss(netlist)
-    supplies = sorted(set(BLOCK_SUPPLIES) | {round(env.vdd, 3)})
+    own = round(env.vdd, 3)
+    supplies = sorted(set(BLOCK_SUPPLIES) | {own})
 
     nvss = nvss_runs(env, supplies, measure.mim_unit_size(netlist))
-    fire, bitline = fire_runs(env, supplies)
-    if not in_time(fire.get(round(env.vdd, 3))):
-        raise SimulationError(f"fire: no fire within the wordline at the corner's own {env.vdd:g} V")
+    fire = generator_runs(env, supplies)
+    if not in_time(fire.get(own)):
+        raise SimulationError(f"generator: no fire within the wordline at the corner's own {env.vdd:g} V")
     fired = [supply for supply in supplies if fire[supply] is not None]
     timely = [supply for supply in supplies if in_time(fire[supply])]
 
     parameters = {(supply, code): nbl_parameters(nvss[supply], fire[supply], units, code)
                   for supply in fired for code in equations.CODES}
-    corner = {code: parameters[(round(env.vdd, 3), code)] for code in equations.CODES}
+    corner = {code: parameters[(own, code)] for code in equations.CODES}
     model_levels = {code: corner[code]["level"] for code in equations.CODES}
-    transistor = column_levels(env)
-    error, worst_code = equations.worst_error(model_levels, transistor)
 
-    # Over the supply grid the model's default-code level, zero where its block run saw no
-    # fire, is held against the written bitline of the same run.
+    # The transistors' levels come from column writes, which the model never reads for its
+    # parameters: every code at the corner's own supply, and code 1 over the supply grid,
+    # where the model is zero if its generator run saw no fire.
+    column = column_levels(env, column_plan(supplies, own, fire), fire)
+    transistor = {code: column[(own, code)] for code in equations.CODES}
+    error, worst_code = equations.worst_error(model_levels, transistor)
+    bitline = {supply: column[(supply, 1)] for supply in supplies}
     grid_model = {supply: parameters[(supply, 1)]["level"] if supply in fired else 0.0 for supply in supplies}
     grid_error, grid_worst = equations.worst_error(grid_model, bitline)
 

@@ -82,27 +82,10 @@ def crossing(time, values, level, rising, start=0):
     return float(time[k] + share * (time[k + 1] - time[k])), k + 1
 
 
-def flip_time(time, node, supply, after):
-    """When the written cell has finished flipping: its storage node on the side not written
-    rises through half the supply, from AFTER on (past the presets). Until then the pull-down
-    on the written side is not on, and the pass gate meets a node that no device holds. None if
-    it has not risen by the end of the run. The node must still hold its old, low state at AFTER."""
-    time, node = np.asarray(time, float), np.asarray(node, float)
-    if time.size != node.size or time.size < 3:
-        raise MeasureError("the cell waveform differs in length from its time or is too short")
-    start = int(np.searchsorted(time, after))
-    if start >= time.size - 1:
-        raise MeasureError(f"the run ends before {after * 1e9:g} ns")
-    if node[start] >= supply / 2:
-        raise MeasureError("the written cell does not hold its old state before the write")
-    found = crossing(time, node, supply / 2, rising=True, start=start)
-    return None if found is None else found[0]
-
-
 def fire_edge(time, gate, fire, nvss, supply):
     """The fire: its driver's gate rising through half the supply after the charge pulse,
-    the fire node's top at the start of its fall, NVSS at that top, and the 90 % to 10 %
-    fall time. None if the fire does not come, or does not finish falling, in the run.
+    the fire node's top at the start of its fall and its time, NVSS at that top, and the 90 %
+    to 10 % fall time. None if the fire does not come, or does not finish falling, in the run.
 
     The top is the last local maximum before the fall. The clamp pulls the node down after
     the charge pulse and the driver's gate kicks it up again just before the fall, so
@@ -132,7 +115,23 @@ def fire_edge(time, gate, fire, nvss, supply):
     t_10 = crossing(time, fire, 0.1 * v_top, rising=False, start=top)
     if t_90 is None or t_10 is None:
         return None
-    return {"v_fh": float(v_top), "v_start": float(nvss[top]), "fall": t_10[0] - t_90[0], "fire": t_gate}
+    return {"v_fh": float(v_top), "v_start": float(nvss[top]), "fall": t_10[0] - t_90[0], "fire": t_gate,
+            "top": float(time[top])}
+
+
+def release_time(time, clamp, supply, before):
+    """When the NVSS clamp lets go: its gate's last fall through half the supply before
+    BEFORE, the fire driver's switching."""
+    time, clamp = np.asarray(time, float), np.asarray(clamp, float)
+    if time.size != clamp.size or time.size < 3:
+        raise MeasureError("the clamp gate differs in length from its time or is too short")
+    half = supply / 2
+    hits = np.nonzero((clamp[:-1] >= half) & (clamp[1:] < half) & (time[1:] <= before))[0]
+    if hits.size == 0:
+        raise MeasureError(f"the NVSS clamp never lets go before the fire at {before * 1e9:.3g} ns")
+    k = int(hits[-1])
+    share = (half - clamp[k]) / (clamp[k + 1] - clamp[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
 
 
 def at_level(sweep, values, level):

@@ -33,6 +33,20 @@ def test_v_nbl_start_offset_raises_the_level():
     assert level == pytest.approx(0.9 * (0.01 - 0.2052), abs=1e-6)
 
 
+def test_v_start_drained_known_answer():
+    # one time constant leaves exp(-1) of the offset, with its sign
+    assert equations.v_start_drained(-0.02, 0.2e-9, 0.2e-9) == pytest.approx(-0.0073576, abs=1e-7)
+    assert equations.v_start_drained(0.01, 0.1e-9, 0.2e-9) == pytest.approx(0.0060653, abs=1e-7)
+    assert equations.v_start_drained(-0.02, 0.0, 0.2e-9) == pytest.approx(-0.02)
+
+
+def test_v_start_drained_rejects_a_release_after_the_top_or_no_tau():
+    with pytest.raises(ValueError):
+        equations.v_start_drained(-0.02, -0.1e-9, 0.2e-9)
+    with pytest.raises(ValueError):
+        equations.v_start_drained(-0.02, 0.1e-9, 0.0)
+
+
 def test_coupling_units_follow_the_code():
     assert [equations.coupling_units(code) for code in equations.CODES] == [2, 3, 4, 5]
     with pytest.raises(ValueError):

@@ -50,18 +50,53 @@ def test_trim_cycles_match_the_bench_stimulus():
         assert (levels["Vdin0"] > 0.9) == bool(din)
 
 
-def test_column_deck_runs_each_code_on_its_written_line():
-    deck = decks.column_deck("/h.spice", "/n.spice", 1.8)
-    assert deck.count("tran 10p 3.5n") == 4
+COLUMN_RUNS = [(1.8, 0, 2.5, 10), (1.8, 1, 2.5, 10), (1.2, 1, 3.9, 20)]
+
+
+def test_column_deck_runs_each_write_on_its_written_line():
+    deck = decks.column_deck("/h.spice", "/n.spice", COLUMN_RUNS)
+    assert deck.count("tran 10p 2.5n") == 2 and deck.count("tran 20p 3.9n") == 1
     assert ".include /h.spice" in deck and ".include /n.spice" in deck
-    assert "min v(xload.blb14_s3)" in deck and "min v(xload.bl14_s3)" in deck
-    assert "Xsense0 " in deck
+    # code 0 writes DIN = 1 (BLB low), code 1 writes DIN = 0 (BL low)
+    assert deck.count("min v(xload.blb14_s3)") == 1 and deck.count("min v(xload.bl14_s3)") == 2
+    assert "alter vsupply dc=1.2" in deck and "print level_2_mv" in deck
+    assert "Xsense0 " not in deck and "Xcolumn " in deck and "Xload_cell" not in deck
 
 
-def test_fire_deck_has_no_sense_amplifiers():
-    deck = decks.fire_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 4.0])
-    assert "Xsense0 " not in deck and "Xcolumn " in deck
-    assert "alter vsupply dc=1" in deck
+def test_column_deck_needs_a_run():
+    with pytest.raises(DeckError):
+        decks.column_deck("/h.spice", "/n.spice", [])
+
+
+def test_presets_never_pull_a_node_below_ground():
+    lines = decks.preset_alters(1)
+    assert "alter @ipreset_q14[pwl] = [ 0 0.001 5e-11 0.001 1e-10 0 ]" in lines
+    assert "alter @ipreset_qb14[pwl] = [ 0 0 5e-11 0 1e-10 0 ]" in lines
+    # half-selected cells hold 0, so their QB is pushed
+    assert "alter @ipreset_qb15[pwl] = [ 0 0.001 5e-11 0.001 1e-10 0 ]" in lines
+    assert not any("-0.001" in line for line in lines + decks.preset_alters(0))
+
+
+def test_generator_deck_has_no_cells():
+    deck = decks.generator_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 5.0])
+    assert ".subckt column_wires " in deck and "bitcell" not in deck and "Ipreset" not in deck
+    xload = [line for line in deck.splitlines() if line.startswith("Xload ")]
+    assert len(xload) == 1 and xload[0].endswith(" column_wires")
+    assert "Xcontrol " in deck and "Xdecoder " in deck and "Xsense0 " not in deck
+    # the column load's wires and the other rows' pass gates stay
+    assert "Rbl14_3 " in deck and "Xload_s3_c14_l " in deck
+    assert deck.count("wrdata generator_") == 2 and "v(clamp_g)" in deck
+
+
+def test_generator_deck_fails_on_a_load_without_cells_or_a_bench_without_one():
+    with pytest.raises(DeckError, match="no cells"):
+        decks.without_cells(".subckt column_load BL VSS\nR1 BL VSS 1\n.ends column_load\n")
+    with pytest.raises(DeckError, match="no subcircuit"):
+        decks.without_cells("* empty\n")
+    bench = decks.TRIM_BENCH.read_text()
+    no_load = "\n".join(line for line in bench.splitlines() if not line.startswith("Xload "))
+    with pytest.raises(DeckError, match="column_load"):
+        decks.generator_deck("/h.spice", "/n.spice", [1.5], [3.0], trim_text=no_load)
 
 
 def test_shifted_cell_weakens_each_device_type_its_own_way():
@@ -151,31 +186,89 @@ def test_recorded_sf_table_agrees_with_its_own_mu_and_sigma():
         assert all(a <= b for a, b in zip(table["mu_mv"][lower], table["mu_mv"][higher]))
 
 
-def test_fire_deck_writes_the_far_cells_rising_node():
-    deck = decks.fire_deck("/h.spice", "/n.spice", [1.5, 1.0], [3.0, 4.0])
-    # code 1 writes DIN = 0: BL and Q of the far cell go low, and QB rises as it flips
-    assert "v(xload.bl14_s3) v(xload.xcell_r15_c14.qb)" in deck
-    assert deck.count("wrdata fire_") == 2
-
-
 NVSS_RUN = {"c_total": 500e-15, "c_unit": 20e-15, "nvss": np.array([-0.4, -0.2, 0.0]),
             "current": np.array([-80e-6, -40e-6, 0.0]), "bitline": np.array([-0.36, -0.18, 0.0])}
 
 
-def test_cells_not_yet_flipped_give_the_plain_divider():
-    fire = {"v_fh": 1.2, "v_start": 0.01, "fall": 0.1e-9, "fire": 2.7e-9, "flip": 3.5e-9}
-    late = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
-    assert late["level"] == pytest.approx(0.01 - 1.2 * 60 / 500)        # -0.134 V
-    assert late["k_div"] == 1.0 and late["k_decay"] == 1.0 and not late["cells_flipped"]
-    never = flow.nbl_parameters(NVSS_RUN, dict(fire, flip=None), 11, 1)
-    assert never["level"] == pytest.approx(late["level"])
-
-
-def test_flipped_cells_drain_and_divide():
-    fire = {"v_fh": 1.2, "v_start": 0.01, "fall": 0.1e-9, "fire": 2.7e-9, "flip": 2.0e-9}
-    early = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
-    assert early["cells_flipped"]
-    assert early["k_div"] == pytest.approx(0.9)
+def test_cells_drain_and_divide():
+    fire = {"v_fh": 1.2, "v_start": -0.01, "fall": 0.1e-9, "fire": 2.7e-9, "top": 2.65e-9, "release": 2.15e-9}
+    level = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
+    assert level["k_div"] == pytest.approx(0.9)
     # tau = 500 fF x 5 kohm = 2.5 ns against a 125 ps ramp: about 2.5 % lost to the drain
-    assert early["k_decay"] == pytest.approx(0.975, abs=0.002)
-    assert early["level"] == pytest.approx(0.9 * (0.01 - 1.2 * 60 / 500 * early["k_decay"]), rel=1e-6)
+    assert level["k_decay"] == pytest.approx(0.975, abs=0.002)
+    # and 0.5 ns from the release to the top drains exp(-0.2) of the offset
+    assert level["held"] == pytest.approx(0.5e-9)
+    assert level["v_start"] == pytest.approx(-0.01 * 0.818731, rel=1e-4)
+    assert level["v_alone"] == pytest.approx(-0.01)
+    assert level["level"] == pytest.approx(0.9 * (level["v_start"] - 1.2 * 60 / 500 * level["k_decay"]), rel=1e-6)
+
+
+def test_a_top_before_the_release_is_not_drained():
+    fire = {"v_fh": 1.2, "v_start": -0.01, "fall": 0.1e-9, "fire": 2.7e-9, "top": 2.0e-9, "release": 2.15e-9}
+    level = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
+    assert level["held"] == 0.0 and level["v_start"] == pytest.approx(-0.01)
+
+
+def test_column_plan_runs_every_code_at_the_own_supply_only():
+    fire = {1.0: None, 1.2: {"fire": 2.669e-9}, 1.8: {"fire": 1.256e-9}}
+    plan = flow.column_plan([1.0, 1.2, 1.8], 1.8, fire)
+    assert plan[0] == (1.0, 1, flow.SLOW_STOP_NS, flow.GRID_STEP_PS)
+    assert plan[1] == (1.2, 1, pytest.approx(3.869), flow.GRID_STEP_PS)
+    assert [run[1] for run in plan[2:]] == [0, 1, 2, 3]
+    assert all(run[0] == 1.8 and run[2] == pytest.approx(2.456) and run[3] == flow.OWN_STEP_PS for run in plan[2:])
+
+
+def column_output(levels):
+    return "".join(f"level_{index}_mv = {mv}\nlevel_{index}_at_ns = {at}\nlevel_{index}_end_ns = {end}\n"
+                   for index, (mv, at, end) in enumerate(levels))
+
+
+def test_column_levels_are_keyed_by_supply_and_code(monkeypatch, tmp_path):
+    env = flow.Environment("tt", "tt", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    plan = [(1.0, 1, 5.0, 20), (1.8, 1, 2.5, 10)]
+    fire = {1.0: None, 1.8: {"fire": 1.3e-9}}
+    # with no fire the lowest point may be the last; with a fire it must have settled
+    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 1.4, 2.5)]))
+    assert flow.column_levels(env, plan, fire) == {(1.0, 1): pytest.approx(-0.007), (1.8, 1): pytest.approx(-0.1655)}
+    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 2.2, 2.5)]))
+    with pytest.raises(SimulationError, match="still falling"):
+        flow.column_levels(env, plan, fire)
+    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 1.4, 2.0)]))
+    with pytest.raises(SimulationError, match="stopped"):
+        flow.column_levels(env, plan, fire)
+    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0)]))
+    with pytest.raises(SimulationError, match="no figure"):
+        flow.column_levels(env, plan, fire)
+
+
+def generator_file(path, fire_at, stop):
+    time = np.arange(0.0, stop + 1e-12, 10e-12)
+    gate = np.where((time > 0.5e-9) & (time < fire_at), 0.0, 1.5)
+    fire = np.interp(time, [0, 0.6e-9, 0.8e-9, fire_at - 0.05e-9, fire_at, fire_at + 0.1e-9, 10e-9],
+                     [0, 0, 1.55, 1.45, 1.50, 0.0, 0.0])
+    nvss = np.where(time < fire_at + 0.02e-9, -0.01, -0.2)
+    clamp = np.where(time < fire_at - 0.4e-9, 1.5, 0.0)
+    np.savetxt(path, np.column_stack([time, gate, fire, nvss, clamp]))
+
+
+def test_generator_runs_read_the_fire_and_the_release(monkeypatch, tmp_path):
+    env = flow.Environment("tt", "tt", 1.5, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    monkeypatch.setattr(flow, "run_deck", lambda *args: "")
+    generator_file(tmp_path / "generator_0.txt", 4.7e-9, 5.0e-9)
+    generator_file(tmp_path / "generator_1.txt", 1.5e-9, 3.0e-9)
+    runs = flow.generator_runs(env, [1.0, 1.5])
+    assert runs[1.0] is None                     # after WREN falls
+    assert runs[1.5]["fire"] == pytest.approx(1.5e-9, abs=11e-12)
+    assert runs[1.5]["release"] == pytest.approx(1.1e-9, abs=11e-12)
+    assert runs[1.5]["v_start"] == pytest.approx(-0.01)
+
+
+def test_generator_runs_fail_on_a_short_run_without_a_fire(monkeypatch, tmp_path):
+    env = flow.Environment("tt", "tt", 1.5, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    monkeypatch.setattr(flow, "run_deck", lambda *args: "")
+    generator_file(tmp_path / "generator_0.txt", 3.5e-9, 3.0e-9)
+    with pytest.raises(SimulationError, match="no fire"):
+        flow.generator_runs(env, [1.5])
+    generator_file(tmp_path / "generator_0.txt", 1.5e-9, 2.0e-9)
+    with pytest.raises(SimulationError, match="stopped"):
+        flow.generator_runs(env, [1.5])

@@ -101,6 +101,7 @@ def test_fire_edge_takes_the_top_after_the_kick():
     assert edge["v_start"] == pytest.approx(0.01)
     assert edge["fall"] == pytest.approx(80e-12, abs=2e-12)
     assert edge["fire"] == pytest.approx(1.5e-9, abs=6e-12)
+    assert edge["top"] == pytest.approx(1.5e-9, abs=6e-12)
 
 
 def test_fire_edge_is_none_without_a_fire():
@@ -257,21 +258,29 @@ def test_mim_units_of_two_sizes_or_none_fail():
         measure.mim_unit_size("X1 a b sky130_fd_pr__cap_mim_m3_1 w=3\n")
 
 
-def test_flip_time_of_the_rising_node():
-    time = np.linspace(0, 4e-9, 401)
-    node = np.where(time < 2e-9, 0.0, (time - 2e-9) / 0.5e-9 * 1.5).clip(0, 1.5)
-    # half of 1.5 V is reached 0.25 ns into the 0.5 ns rise that starts at 2 ns
-    assert measure.flip_time(time, node, 1.5, 0.3e-9) == pytest.approx(2.25e-9, abs=1e-12)
-    assert measure.flip_time(time, np.zeros_like(time), 1.5, 0.3e-9) is None
-    # a falling node is not a finished flip
-    assert measure.flip_time(time, 1.5 * (time > 1e-9) * 0 + 0.2 * (time < 3e-9), 1.5, 0.3e-9) is None
+# CLAMP RELEASE
+
+def clamp_gate(falls):
+    time = np.arange(0.0, 3.0e-9, 5e-12)
+    gate = np.full(time.size, SUPPLY)
+    for start, stop in falls:
+        gate = np.where((time >= start) & (time < stop), 0.0, gate)
+    return time, gate
 
 
-def test_flip_time_refuses_a_cell_not_in_its_old_state_or_short_run():
-    time = np.linspace(0, 4e-9, 401)
-    with pytest.raises(MeasureError, match="old state"):
-        measure.flip_time(time, np.full_like(time, 1.5), 1.5, 0.3e-9)
-    with pytest.raises(MeasureError, match="ends before"):
-        measure.flip_time(time, np.zeros_like(time), 1.5, 5e-9)
+def test_release_time_is_the_last_fall_before_the_fire():
+    time, gate = clamp_gate([(0.5e-9, 0.7e-9), (1.2e-9, 2.5e-9)])
+    assert measure.release_time(time, gate, SUPPLY, 1.5e-9) == pytest.approx(1.2e-9, abs=5e-12)
+    # the earlier dip when the fire comes before the second fall
+    assert measure.release_time(time, gate, SUPPLY, 1.0e-9) == pytest.approx(0.5e-9, abs=5e-12)
+
+
+def test_release_time_fails_without_a_release_or_on_garbled_input():
+    time, gate = clamp_gate([])
+    with pytest.raises(MeasureError, match="never lets go"):
+        measure.release_time(time, gate, SUPPLY, 2e-9)
+    time, gate = clamp_gate([(1.2e-9, 2.5e-9)])
+    with pytest.raises(MeasureError, match="never lets go"):
+        measure.release_time(time, gate, SUPPLY, 1.0e-9)
     with pytest.raises(MeasureError, match="length"):
-        measure.flip_time(time, np.zeros(10), 1.5, 0.3e-9)
+        measure.release_time(time, gate[:-1], SUPPLY, 2e-9)
