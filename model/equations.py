@@ -53,10 +53,16 @@ def k_decay(tau_s, t_f):
     return float(-np.expm1(-ratio) / ratio)
 
 
+def nvss_offset(v_nvss, v_fh, share, c_couple, c_total):
+    """NVSS apart from the fire node's coupling, from V_NVSS read once the node has fallen by
+    SHARE of V_FH onto C_COUPLE of the total C_TOTAL."""
+    return v_nvss + share * v_fh * c_couple / c_total
+
+
 def v_start_drained(v_start, held, tau_s):
-    """NVSS at the top of the fire node with the cells on it. The offset that the generator
-    alone shows there is left by the clamp's release, and the cells drain it for HELD, the
-    time from the release to the top."""
+    """NVSS at the start of the fall with the cells on it. The offset that the generator alone
+    shows there is left by the clamp's release, and the cells drain it for HELD, the time from
+    the release to the start of the fall."""
     if tau_s <= 0 or held < 0:
         raise ValueError("tau must be positive and the release must come before the top")
     return v_start * float(np.exp(-held / tau_s))

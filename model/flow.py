@@ -103,11 +103,14 @@ def nvss_runs(env, supplies, unit):
     return runs
 
 
+GENERATOR_CODE = 1
+
+
 def generator_runs(env, supplies):
     """The fire at each supply from the generator without the cells, None where it does not
     come within the write."""
     stops = [FAST_STOP_NS if supply >= FAST_SUPPLY else SLOW_STOP_NS for supply in supplies]
-    run_deck(env.folder, "generator", decks.generator_deck(env.header, env.netlist, supplies, stops))
+    run_deck(env.folder, "generator", decks.generator_deck(env.header, env.netlist, supplies, stops, GENERATOR_CODE))
     runs = {}
     for index, (supply, stop) in enumerate(zip(supplies, stops)):
         time, waves = read_table(env.folder / f"generator_{index}.txt", 4)
@@ -145,15 +148,19 @@ def column_plan(supplies, own, fire):
 def nbl_parameters(nvss, fire, units_on_nvss, code):
     """The equation's parameters at one supply and code. R and k_div are read from the NVSS
     sweep at the NVSS level that the equation itself gives, found by a few substitutions. The
-    generator run has no cells, so V_start is its NVSS at the top drained over the time from
-    the clamp's release."""
+    generator run has no cells, so V_start is the offset on its NVSS at the start of the fall
+    drained over the time from the clamp's release."""
     c_total, c_unit = nvss["c_total"], nvss["c_unit"]
-    # Near the clamp knee the fire node only droops from the end of the charge pulse, so its
-    # top comes before the NVSS clamp lets go, and nothing has yet been left on NVSS to drain.
-    held = max(0.0, fire["top"] - fire["release"])
+    # The fall is taken to start at its 90 % point. Near the clamp knee the fire node droops
+    # from the end of the charge pulse, so its top comes before the NVSS clamp lets go, and the
+    # release's offset builds up during the droop; the coupling of the first tenth of the fall
+    # comes off the reading.
+    c_generator = equations.coupling_units(GENERATOR_CODE) * c_unit
+    v_alone = equations.nvss_offset(fire["nvss_90"], fire["v_fh"], 1 - measure.FALL_START, c_generator, c_total)
+    held = max(0.0, fire["t_90"] - fire["release"])
     c_couple = equations.coupling_units(code) * c_unit
     t_f = equations.ramp_time(fire["fall"])
-    v_nvss = fire["v_start"] - fire["v_fh"] * c_couple / c_total
+    v_nvss = v_alone - fire["v_fh"] * c_couple / c_total
     for _ in range(4):
         current = measure.at_level(nvss["nvss"], nvss["current"], v_nvss)
         bitline = measure.at_level(nvss["nvss"], nvss["bitline"], v_nvss)
@@ -161,7 +168,7 @@ def nbl_parameters(nvss, fire, units_on_nvss, code):
         k_div = equations.k_div(bitline, v_nvss)
         tau = equations.tau(c_total, r_nvss)
         k_decay = equations.k_decay(tau, t_f)
-        v_start = equations.v_start_drained(fire["v_start"], held, tau)
+        v_start = equations.v_start_drained(v_alone, held, tau)
         level = equations.v_nbl(fire["v_fh"], c_couple, c_total, k_div, k_decay, v_start)
         v_nvss = level / k_div
     if r_nvss <= 0 or not 0 < k_div <= 1:
@@ -169,7 +176,7 @@ def nbl_parameters(nvss, fire, units_on_nvss, code):
     return {"level": level, "c_total": c_total, "c_unit": c_unit,
             "c_fixed": equations.c_fixed(c_total, c_unit, units_on_nvss), "t_f": t_f, "r_nvss": r_nvss,
             "r_cells": equations.r_cells(bitline, current), "k_div": k_div, "tau": tau, "k_decay": k_decay,
-            "v_fh": fire["v_fh"], "v_alone": fire["v_start"], "v_start": v_start,
+            "v_fh": fire["v_fh"], "v_alone": v_alone, "v_start": v_start,
             "held": held}
 
 

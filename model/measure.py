@@ -82,10 +82,13 @@ def crossing(time, values, level, rising, start=0):
     return float(time[k] + share * (time[k + 1] - time[k])), k + 1
 
 
+FALL_START = 0.9                                # share of the top at which the fall counts as begun
+
+
 def fire_edge(time, gate, fire, nvss, supply):
     """The fire: its driver's gate rising through half the supply after the charge pulse,
-    the fire node's top at the start of its fall and its time, NVSS at that top, and the 90 %
-    to 10 % fall time. None if the fire does not come, or does not finish falling, in the run.
+    the fire node's top at the start of its fall and its time, NVSS at that top and at the
+    fall's 90 % point, and the 90 % to 10 % fall time. None if the fire does not come, or does not finish falling, in the run.
 
     The top is the last local maximum before the fall. The clamp pulls the node down after
     the charge pulse and the driver's gate kicks it up again just before the fall, so
@@ -111,12 +114,15 @@ def fire_edge(time, gate, fire, nvss, supply):
     while top > 0 and fire[top - 1] >= fire[top]:
         top -= 1
     v_top = fire[top]
-    t_90 = crossing(time, fire, 0.9 * v_top, rising=False, start=top)
+    t_90 = crossing(time, fire, FALL_START * v_top, rising=False, start=top)
     t_10 = crossing(time, fire, 0.1 * v_top, rising=False, start=top)
     if t_90 is None or t_10 is None:
         return None
+    k = t_90[1]
+    share = (t_90[0] - time[k - 1]) / (time[k] - time[k - 1])
+    nvss_90 = nvss[k - 1] + share * (nvss[k] - nvss[k - 1])
     return {"v_fh": float(v_top), "v_start": float(nvss[top]), "fall": t_10[0] - t_90[0], "fire": t_gate,
-            "top": float(time[top])}
+            "top": float(time[top]), "t_90": t_90[0], "nvss_90": float(nvss_90)}
 
 
 def release_time(time, clamp, supply, before):

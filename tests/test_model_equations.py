@@ -33,6 +33,12 @@ def test_v_nbl_start_offset_raises_the_level():
     assert level == pytest.approx(0.9 * (0.01 - 0.2052), abs=1e-6)
 
 
+def test_nvss_offset_takes_off_the_coupled_share():
+    # a tenth of 1.8 V through 60 fF of 500 fF took NVSS down by 21.6 mV
+    assert equations.nvss_offset(-0.05, 1.8, 0.1, 60e-15, 500e-15) == pytest.approx(-0.0284)
+    assert equations.nvss_offset(-0.05, 1.8, 0.0, 60e-15, 500e-15) == pytest.approx(-0.05)
+
+
 def test_v_start_drained_known_answer():
     # one time constant leaves exp(-1) of the offset, with its sign
     assert equations.v_start_drained(-0.02, 0.2e-9, 0.2e-9) == pytest.approx(-0.0073576, abs=1e-7)

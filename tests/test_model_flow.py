@@ -190,23 +190,31 @@ NVSS_RUN = {"c_total": 500e-15, "c_unit": 20e-15, "nvss": np.array([-0.4, -0.2, 
             "current": np.array([-80e-6, -40e-6, 0.0]), "bitline": np.array([-0.36, -0.18, 0.0])}
 
 
+# The generator's three units of 20 fF on 500 fF take NVSS down by 0.1 x 1.2 V x 0.12 = 14.4 mV
+# in the first tenth of the fall, so -24.4 mV at the 90 % point is an offset of -10 mV.
+FIRE = {"v_fh": 1.2, "v_start": -0.012, "nvss_90": -0.0244, "fall": 0.1e-9, "fire": 2.7e-9,
+        "top": 2.65e-9, "t_90": 2.66e-9, "release": 2.16e-9}
+
+
 def test_cells_drain_and_divide():
-    fire = {"v_fh": 1.2, "v_start": -0.01, "fall": 0.1e-9, "fire": 2.7e-9, "top": 2.65e-9, "release": 2.15e-9}
-    level = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
+    level = flow.nbl_parameters(NVSS_RUN, FIRE, 11, 1)
     assert level["k_div"] == pytest.approx(0.9)
     # tau = 500 fF x 5 kohm = 2.5 ns against a 125 ps ramp: about 2.5 % lost to the drain
     assert level["k_decay"] == pytest.approx(0.975, abs=0.002)
-    # and 0.5 ns from the release to the top drains exp(-0.2) of the offset
+    # and 0.5 ns from the release to the fall drains exp(-0.2) of the offset
+    assert level["v_alone"] == pytest.approx(-0.01)
     assert level["held"] == pytest.approx(0.5e-9)
     assert level["v_start"] == pytest.approx(-0.01 * 0.818731, rel=1e-4)
-    assert level["v_alone"] == pytest.approx(-0.01)
     assert level["level"] == pytest.approx(0.9 * (level["v_start"] - 1.2 * 60 / 500 * level["k_decay"]), rel=1e-6)
 
 
-def test_a_top_before_the_release_is_not_drained():
-    fire = {"v_fh": 1.2, "v_start": -0.01, "fall": 0.1e-9, "fire": 2.7e-9, "top": 2.0e-9, "release": 2.15e-9}
-    level = flow.nbl_parameters(NVSS_RUN, fire, 11, 1)
-    assert level["held"] == 0.0 and level["v_start"] == pytest.approx(-0.01)
+def test_the_offset_is_drained_from_the_release_only():
+    # near the knee the top comes before the release, and only the time after it counts
+    knee = flow.nbl_parameters(NVSS_RUN, dict(FIRE, top=2.0e-9, t_90=2.31e-9), 11, 1)
+    assert knee["held"] == pytest.approx(0.15e-9)
+    assert knee["v_start"] == pytest.approx(-0.01 * 0.941765, rel=1e-4)
+    early = flow.nbl_parameters(NVSS_RUN, dict(FIRE, top=2.0e-9, t_90=2.1e-9), 11, 1)
+    assert early["held"] == 0.0 and early["v_start"] == pytest.approx(-0.01)
 
 
 def test_column_plan_runs_every_code_at_the_own_supply_only():
@@ -260,7 +268,7 @@ def test_generator_runs_read_the_fire_and_the_release(monkeypatch, tmp_path):
     assert runs[1.0] is None                     # after WREN falls
     assert runs[1.5]["fire"] == pytest.approx(1.5e-9, abs=11e-12)
     assert runs[1.5]["release"] == pytest.approx(1.1e-9, abs=11e-12)
-    assert runs[1.5]["v_start"] == pytest.approx(-0.01)
+    assert runs[1.5]["v_start"] == pytest.approx(-0.01) and runs[1.5]["nvss_90"] == pytest.approx(-0.01)
 
 
 def test_generator_runs_fail_on_a_short_run_without_a_fire(monkeypatch, tmp_path):

@@ -102,6 +102,9 @@ def test_fire_edge_takes_the_top_after_the_kick():
     assert edge["fall"] == pytest.approx(80e-12, abs=2e-12)
     assert edge["fire"] == pytest.approx(1.5e-9, abs=6e-12)
     assert edge["top"] == pytest.approx(1.5e-9, abs=6e-12)
+    # the 100 ps ramp from 1.50 V passes 90 % 10 ps after the top, before NVSS steps
+    assert edge["t_90"] == pytest.approx(1.51e-9, abs=1e-12)
+    assert edge["nvss_90"] == pytest.approx(0.01)
 
 
 def test_fire_edge_is_none_without_a_fire():
