@@ -26,7 +26,7 @@ def figures(result):
         "v_fh_mv": 1000 * code1["v_fh"],
         "nvss_start_mv": 1000 * code1["v_start"],
         "nvss_alone_mv": 1000 * code1["v_alone"],
-        "release_to_top_ps": 1e12 * code1["held"],
+        "release_to_fall_ps": 1e12 * code1["held"],
         "c_total_ff": 1e15 * code1["c_total"],
         "c_fixed_ff": 1e15 * code1["c_fixed"],
         "c_unit_ff": 1e15 * code1["c_unit"],

@@ -33,8 +33,8 @@ NVSS_SWEEP = tuple(round(-0.6 + 0.1 * k, 2) for k in range(7))   # code 3 at 1.9
 
 # Each column write runs until this long after the generator's fire at its supply, and its
 # lowest bitline level must lie at least LEVEL_SETTLED_NS before the end.
-COLUMN_AFTER_FIRE_NS = 1.2
-LEVEL_SETTLED_NS = 0.5
+COLUMN_AFTER_FIRE_NS = 0.8
+LEVEL_SETTLED_NS = 0.3
 # The corner's own supply is held by the locked row at the nbl_trim bench's 10 ps step. The
 # other grid supplies take 20 ps.
 OWN_STEP_PS = 10

@@ -221,9 +221,9 @@ def test_column_plan_runs_every_code_at_the_own_supply_only():
     fire = {1.0: None, 1.2: {"fire": 2.669e-9}, 1.8: {"fire": 1.256e-9}}
     plan = flow.column_plan([1.0, 1.2, 1.8], 1.8, fire)
     assert plan[0] == (1.0, 1, flow.SLOW_STOP_NS, flow.GRID_STEP_PS)
-    assert plan[1] == (1.2, 1, pytest.approx(3.869), flow.GRID_STEP_PS)
+    assert plan[1] == (1.2, 1, pytest.approx(3.469), flow.GRID_STEP_PS)
     assert [run[1] for run in plan[2:]] == [0, 1, 2, 3]
-    assert all(run[0] == 1.8 and run[2] == pytest.approx(2.456) and run[3] == flow.OWN_STEP_PS for run in plan[2:])
+    assert all(run[0] == 1.8 and run[2] == pytest.approx(2.056) and run[3] == flow.OWN_STEP_PS for run in plan[2:])
 
 
 def column_output(levels):
@@ -238,7 +238,7 @@ def test_column_levels_are_keyed_by_supply_and_code(monkeypatch, tmp_path):
     # with no fire the lowest point may be the last; with a fire it must have settled
     monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 1.4, 2.5)]))
     assert flow.column_levels(env, plan, fire) == {(1.0, 1): pytest.approx(-0.007), (1.8, 1): pytest.approx(-0.1655)}
-    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 2.2, 2.5)]))
+    monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 2.3, 2.5)]))
     with pytest.raises(SimulationError, match="still falling"):
         flow.column_levels(env, plan, fire)
     monkeypatch.setattr(flow, "run_deck", lambda *args: column_output([(-7.0, 5.0, 5.0), (-165.5, 1.4, 2.0)]))
