@@ -224,3 +224,29 @@ The model counted every MIM square with a plate on NVSS, so the four dummies of 
 which have both plates on NVSS, were taken as units and C_fixed read about 80 fF low (189.7
 against 269.1 fF at tt). Only squares with one plate on NVSS are counted now. C_fixed is a
 reported parameter, so no level or row moved.
+
+## Model: cell presets dragged the bitline pair
+
+The model's column runs preset each far-row cell by pushing 1 mA into one storage node and pulling
+1 mA from the other. The pulled node sat at -0.8 V at the operating point, which turned its pass
+gate on and held BLB14 at -0.29 V (and BL14 at 1.02 V through the equaliser), and the precharge
+ends 0.1 ns into the run, before it could restore them. At 1.2 V tt the written cell then flipped
+on its pull-up alone, 0.71 ns after the fire, and the bitline reached -136.3 mV against -109.8 mV
+in the whole nbl_trim deck. This was the 33 mV by which the column deck parted from the model at
+1.2 V, and the flip rule ("Model: short of the column at low supply") had been fitted to it. A
+preset now only pushes the high node (-109.76 mV in the same run), and the flip rule is gone.
+
+## Model: generator run read NVSS without the cells' drain
+
+Taken from the generator without the cells, V_start was the NVSS offset that the clamp's release
+leaves (-27.4 mV at tt 1.8 V). In the column the written cells drain it before the fire (the old
+fire run, with its cells, read -13.3 mV there). The model read up to 16.1 mV deeper than the column
+at tt (1.8 V). The offset is now drained with tau from the clamp's release to the fall, and the
+model came within 2.4 mV.
+
+## Model: NVSS offset read at the top near the clamp knee
+
+At ff 1.95 V the fire node droops from the end of the charge pulse, so its top (0.87 ns) came
+before the clamp let go (0.89 ns), and NVSS at the top (-2.0 mV) held none of the release's offset.
+The model read 17.7 mV less negative than the column at code 3. The offset is now read at the 90 %
+point of the fall, less the coupling of its first tenth, and the difference is 9.6 mV.
