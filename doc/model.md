@@ -59,8 +59,8 @@ the generator with their capacitance but drain nothing, and the NVSS run brings 
 The block supplies are 1.0 to 1.25 V in 50 mV steps, then 1.35, 1.5, 1.65, 1.8 and 1.95 V, so the
 corner's own supply is always one of them and the grid reaches the lowest supply at which the
 column fires. The generator run stops at 3 ns at 1.4 V and above, and at 5 ns below, so that a fire
-started before WREN falls at 4.5 ns finishes in the run; a 3 ns run without a fire fails, since a
-later fire would be missed. A fire whose driver switches after 4.5 ns counts as none, and the level
+started before WREN falls at 4.5 ns finishes in the run. A 3 ns run without a fire fails, because
+a later fire would be missed. A fire whose driver switches after 4.5 ns counts as none, and the level
 table gives V_NBL = 0 there and at every table supply below; one that switches after the wordline
 falls at 4 ns still takes the bitline below ground, and the level table follows it, but the
 write-fail table takes the assist as absent there. Between block supplies the level is
@@ -196,12 +196,12 @@ Python.
 The model is within 9.6 mV of the transistors at every corner and code (ff, code 3). At code 1 it
 is within 9.1 mV wherever the generator fires, over the whole grid at every corner (4.0 mV at
 tt). Its error still grows with the code at ff and fs (ff 4.2 to 9.6 mV less negative than the
-column from code 0 to 3, fs 3.0 to 8.0 mV more negative), which points at the drain term; we have
+column from code 0 to 3, fs 3.0 to 8.0 mV more negative), which points at the drain term. We have
 not traced it further.
 
 Where the generator does not fire within the write, the model takes the assist as absent, and the
 grid difference is the column's own bitline there. At tt 1.0 V the column reaches -7.1 mV and at fs
-1.0 V -17.0 mV, which is the clamp's release with no fire behind it; at ss 1.0 V the bitline has not
+1.0 V -17.0 mV, which is the clamp's release with no fire behind it. At ss 1.0 V the bitline has not
 even been pulled to ground by the end of the write (+75.4 mV), and at ss 1.15 V a fire after WREN
 falls takes it to -37.7 mV. The grid row is held at tt only, so these stand as printed figures.
 
