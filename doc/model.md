@@ -200,8 +200,10 @@ column from code 0 to 3, fs 3.0 to 8.0 mV more negative), which points at the dr
 not traced it further.
 
 Where the generator does not fire within the write, the model takes the assist as absent, and the
-grid difference is the column's own bitline there. At tt 1.0 V the column reaches -7.1 mV and at fs
-1.0 V -17.0 mV, which is the clamp's release with no fire behind it. At ss 1.0 V the bitline has not
+grid difference is the column's own bitline there. At tt 1.0 V the column reaches -7.1 mV as the
+clamp lets go (4.33 ns in the generator run) with no fire before WREN falls, and at fs 1.0 V
+-17.0 mV, where the clamp lets go at 3.61 ns and the fire driver starts to switch only at 4.83 ns,
+after WREN has fallen. At ss 1.0 V the bitline has not
 even been pulled to ground by the end of the write (+75.4 mV), and at ss 1.15 V a fire after WREN
 falls takes it to -37.7 mV. The grid row is held at tt only, so these stand as printed figures.
 
@@ -279,6 +281,5 @@ well (56.1 mV at 1.95 V).
 - Below 1.0 V the table has no block run and takes the assist as absent. With the fixed phase
   table the fire already misses the wordline at 1.0 V at every corner but ff.
 - The model takes the assist as absent where its generator does not fire within the write, while
-  the column's bitline there still goes a few millivolts below ground as the clamp lets go (7.1 mV
-  at tt 1.0 V, 17.0 mV at fs 1.0 V), or further where a fire comes after WREN falls (37.7 mV at ss
-  1.15 V).
+  the column's bitline there still goes below ground as the clamp lets go or a fire comes after
+  WREN falls (7.1 mV at tt 1.0 V, 17.0 mV at fs 1.0 V, 37.7 mV at ss 1.15 V).
