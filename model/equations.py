@@ -53,6 +53,21 @@ def k_decay(tau_s, t_f):
     return float(-np.expm1(-ratio) / ratio)
 
 
+def nvss_offset(v_nvss, v_fh, share, c_couple, c_total):
+    """NVSS apart from the fire node's coupling, from V_NVSS read once the node has fallen by
+    SHARE of V_FH onto C_COUPLE of the total C_TOTAL."""
+    return v_nvss + share * v_fh * c_couple / c_total
+
+
+def v_start_drained(v_start, held, tau_s):
+    """NVSS at the start of the fall with the cells on it. The offset that the generator alone
+    shows there is left by the clamp's release, and the cells drain it for HELD, the time from
+    the release to the start of the fall."""
+    if tau_s <= 0 or held < 0:
+        raise ValueError("tau must be positive and the release must come before the top")
+    return v_start * float(np.exp(-held / tau_s))
+
+
 def v_nbl(v_fh, c_couple, c_total, k_div_ratio, k_decay_ratio, v_start=0.0):
     """Bitline level at the written cell. V_START is NVSS at the top of the fire node, just
     before the fall: a bitline not yet fully discharged leaves it a few millivolts high."""
