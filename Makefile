@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists benches build generated-clean function energy-split signoff crossings datasheet test layout clean
+.PHONY: all tables netlists benches build generated-clean function energy-split signoff crossings datasheet assist-gain test layout clean
 
 all: build
 
@@ -46,6 +46,10 @@ crossings: build layout
 # DATASHEET PLOTS, outside CI: the runs behind doc/*.png (build/datasheet)
 datasheet: build layout
 	scripts/run_datasheet.sh
+
+# WRITE VMIN AT 6 SIGMA, outside CI: the runs behind doc/write_level_supply.png (build/assist_gain)
+assist-gain: build layout
+	scripts/run_assist_gain.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

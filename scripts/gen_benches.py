@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cycles import NOMINAL, Cycle, checkerboard, function_sequence, macro_instance, source_cards
+from cycles import NOMINAL, Cycle, PhaseTable, checkerboard, function_sequence, macro_instance, source_cards
 
 FAR_ROW_EVEN = 30                               # row 15, A0 = 0: bit 7 sits in column 14
 NBL_LINE = {1: "xdut.xarray.blb14_s3", 0: "xdut.xarray.bl14_s3"}   # line pulled low when writing DIN
@@ -357,27 +357,184 @@ def vmin_deck():
 # WEAK CELL WRITTEN IN TRANSIENT
 
 WEAK_CELL = "xload.xcell_r15_c14"               # far row, far even column: bit 7
-WEAK_CELL_STOP_NS = 25.0
+WEAK_CELL_CODE = 3
+# Low-band timing at sf 1.2 V: the far wordline is up 1.4 ns into the cycle and the fire comes
+# 1.6 ns later. WLEN falls at 5 ns, so the far wordline stays up about 3 ns past the fire, and the
+# precharge returns 1.5 ns after WLEN, once the far wordline is down.
+WEAK_CELL_TABLE = PhaseTable(cycle_ns=9.0, precharge_off=(0.0, 6.5), wordline_read=(0.3, 4.0),
+                             wordline_write=(0.3, 5.0), sense=(4.0, 6.5), write_enable=(0.3, 5.5))
+WEAK_CELL_STEP_PS = 20
+
+# The weak cell, bench only: Q's pull-up made stronger and its pass gate weaker, so that writing
+# a 0 on BL needs a bitline level near the 6 sigma point of the measured mismatch (write_level).
+# The BLB side keeps the cell's sizes, so the restoring write of a 1 is an ordinary one.
+WEAK_BITCELL = """\
+.subckt bitcell_weak BL BLB WL VDD VSS
+* Pass gate: L = 0.5 for about half the cell's current at sf (on-current table)
+Xpass BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.061 as=0.088 pd=0.71 ps=0.84
+Xdown Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.122 pd=1.26 ps=1.13
+* Pull-up: 1.68 / 0.15, twenty times the cell's current at sf. Sized so that its needed level at
+* 1.2 V sits near the 6 sigma point of the cell's samples.
+Xup Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xpass_b BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.088 pd=0.71 ps=0.84
+Xdown_b QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.122 pd=1.26 ps=1.13
+Xup_b QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.088 as=0.061 pd=0.84 ps=0.71
+.ends bitcell_weak
+"""
+COLUMN_LOAD = Path(__file__).resolve().parent.parent / "spice" / "column_load.spice"
+
+
+def weak_column_load():
+    """column_load with the weak cell in place of the far cell of bit 7."""
+    text = COLUMN_LOAD.read_text()
+    body = text[text.index(".subckt column_load "):text.index(".ends column_load")]
+    cell = f"X{WEAK_CELL.split('.')[1][1:]} "
+    lines = []
+    for line in body.splitlines():
+        if line.startswith(".subckt column_load "):
+            line = line.replace(".subckt column_load ", ".subckt column_load_weak ")
+        elif line.lower().startswith(cell.lower()):
+            if not line.endswith(" bitcell"):
+                raise ValueError(f"unexpected far cell line: {line}")
+            line = line[:-len("bitcell")] + "bitcell_weak"
+        lines.append(line)
+    if not any(line.endswith("bitcell_weak") for line in lines):
+        raise ValueError(f"no {cell.strip()} in column_load")
+    return WEAK_BITCELL.splitlines() + [""] + lines + [".ends column_load_weak"]
 
 
 def weak_cell_deck():
-    """The far cell written both ways by the generator's own pulse, one mismatch sample a run;
-    the flip is the crossing of its two nodes, timed from the far wordline."""
-    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF),
-                Cycle(True, FAR_ROW_EVEN, 0x00)]
-    lines = column_header("Terneg far cell written by the NBL pulse, flip time, column bench", sequence)
-    lines += [".control", f"save v(vdd) v({COLUMN_FAR_WORDLINE}) v({WEAK_CELL}.q) v({WEAK_CELL}.qb)",
-              f"tran 20p {WEAK_CELL_STOP_NS:g}n"] + supply_half()
-    lines.append(f"let split = v({WEAK_CELL}.q) - v({WEAK_CELL}.qb)")
-    for index, edge in ((1, "rise"), (2, "fall")):
-        begin, end = index * NOMINAL.cycle_ns, index * NOMINAL.cycle_ns + 4.5
-        lines += [f"meas tran t_wl{index} when v({COLUMN_FAR_WORDLINE})=half rise=1 from={begin:g}n to={end:g}n",
-                  f"meas tran t_wl_fall{index} when v({COLUMN_FAR_WORDLINE})=half fall=1 from={begin:g}n to={end + 1:g}n",
-                  f"meas tran t_flip{index} when split=0 {edge}=1 from={begin:g}n to={end:g}n",
-                  f"let flip{index} = (t_flip{index} - t_wl{index}) * 1e9"]
-    lines += ["let flip_ns = flip1", "if flip2 > flip1", "  let flip_ns = flip2", "end",
-              "let wordline_ns = (t_wl_fall1 - t_wl1) * 1e9"]
-    lines += finished(WEAK_CELL_STOP_NS, "flip_ns wordline_ns flip1 flip2") + [".endc", ".end", ""]
+    """The weak far cell written with 0 on BL with NBLEN low, then set to 1 again and written with
+    0 by the NBL pulse; one mismatch sample a run. The first cycle sets the word from the
+    operating point and is not measured."""
+    table = WEAK_CELL_TABLE
+    code = WEAK_CELL_CODE
+    sequence = [Cycle(True, FAR_ROW_EVEN, 0xFF, trim=code),
+                Cycle(True, FAR_ROW_EVEN, 0x00, trim=code, assist=False),
+                Cycle(True, FAR_ROW_EVEN, 0xFF, trim=code), Cycle(True, FAR_ROW_EVEN, 0x00, trim=code)]
+    lines = column_header("Terneg weak far cell, assist off and then written by the NBL pulse, column bench",
+                          sequence, table)
+    lines = [line.replace(" column_load", " column_load_weak") if line.startswith("Xload ") else line
+             for line in lines]
+    lines += ["* WEAK CELL"] + weak_column_load() + [""]
+    cycle = table.cycle_ns
+    stop_ns = len(sequence) * cycle
+    line = COLUMN_NBL_LINE[0]
+    begin, end = 3 * cycle, 4 * cycle
+    lines += [".control", f"save v(vdd) v({COLUMN_FAR_WORDLINE}) v({COLUMN_FIRE_NODE}) v({line}) "
+              f"v({WEAK_CELL}.q) v({WEAK_CELL}.qb)",
+              f"tran {WEAK_CELL_STEP_PS}p {stop_ns:g}n"] + supply_half()
+    lines += [
+        f"let split = v({WEAK_CELL}.q) - v({WEAK_CELL}.qb)",
+        "* Assist off: the cell has failed if Q is still the high node at the end of the cycle",
+        f"meas tran split_off find split at={2 * cycle - 0.5:g}n",
+        "let unassisted_fail = split_off gt 0",
+        "* Assisted write of the same 0, timed from the fire",
+        f"meas tran t_wl when v({COLUMN_FAR_WORDLINE})=half rise=1 from={begin:g}n to={end:g}n",
+        f"meas tran t_fire when v({COLUMN_FIRE_NODE})=half fall=1 from={begin:g}n to={end:g}n",
+        f"meas tran t_wl_fall when v({COLUMN_FAR_WORDLINE})=half fall=1 from={begin:g}n to={end:g}n",
+        f"meas tran level min v({line}) from={begin:g}n to={begin + table.write_enable[1]:g}n",
+        "let restored = 0.9 * supply",
+        f"meas tran t_restore when v({line})=$&restored rise=1 from=$&t_wl_fall to={end:g}n",
+        f"let wl_rise_ns = t_wl * 1e9 - {begin:g}",
+        f"let fire_ns = t_fire * 1e9 - {begin:g}",
+        f"let wl_fall_ns = t_wl_fall * 1e9 - {begin:g}",
+        f"let restore_ns = t_restore * 1e9 - {begin:g}",
+        "let wordline_after_fire_ns = (t_wl_fall - t_fire) * 1e9",
+        "let level_mv = level * 1000",
+        "* A cell that the pulse leaves unwritten prints no flip time, and the row counts it as a fail.",
+        "let t_flip = 0",
+        f"meas tran t_flip when split=0 fall=1 from={begin:g}n to={end:g}n",
+        "let t_end = time[length(time) - 1]",
+        f"if t_end > {stop_ns - 0.01:g}e-9",
+        "  print unassisted_fail level_mv wordline_after_fire_ns wl_rise_ns fire_ns wl_fall_ns restore_ns",
+        "  if t_flip > 0",
+        "    let flip_ns = (t_flip - t_fire) * 1e9",
+        f"    let flip_at_ns = t_flip * 1e9 - {begin:g}",
+        "    print flip_ns flip_at_ns",
+        "  else",
+        '    echo "the pulse did not write the cell, no flip time"',
+        "  end",
+        "else",
+        '  echo "transient stopped early, no figure"',
+        "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# BITLINE LEVEL THAT WRITES THE CELL
+
+LEVEL_SUPPLIES_MV = list(range(600, 1500, 25)) + [1500]
+LEVEL_FLOOR = -0.7                              # lowest bitline of the sweep, in volts
+
+
+def write_level_deck():
+    """The cell alone, its wordline and BLB at VDD, BL swept down from VDD until Q falls, at each
+    supply of the grid in one run, so that a mismatch sample gives the whole curve. The weak-cell
+    bench's skewed cell is swept beside it."""
+    lines = ["Terneg bitline level that writes the cell against supply, DC sweep",
+             "* Generated by scripts/gen_benches.py; do not edit.", "",
+             ".include ../spice/bitcell.spice", "", ".param vdd=1.5", "Vsupply vdd 0 {vdd}", "",
+             "* INPUTS",
+             "Vwl wl_source 0 {vdd}", "Rwl wl_source wl 100",
+             "Vblb blb_source 0 {vdd}", "Rblb blb_source blb 100",
+             "Vbl bl_source 0 {vdd}", "Rbl bl_source bl 100",
+             "Vbl_weak bl_weak_source 0 {vdd}", "Rbl_weak bl_weak_source bl_weak 100", "",
+             "* CELLS, holding a one on the swept side",
+             "* The weak cell of the weak-cell bench sits beside the cell on its own bitline, swept on its",
+             "* own: in one sweep, the solver's recovery at one cell's flip could flip the other.",
+             "Xcell bl blb wl vdd 0 bitcell",
+             "Rwl_weak wl_source wl_weak 100", "Rblb_weak blb_source blb_weak 100",
+             "Xweak bl_weak blb_weak wl_weak vdd 0 bitcell_weak",
+             ".nodeset v(xcell.q)={vdd} v(xcell.qb)=0 v(xweak.q)={vdd} v(xweak.qb)=0", ""]
+    lines += WEAK_BITCELL.splitlines() + ["", ".control", "save v(xcell.q) v(xcell.qb) v(xweak.q) v(xweak.qb)"]
+    # Each sweep makes a new plot, so each figure is printed in its own. The crossing is dropped
+    # after use, so that a sweep which never flips stops the run instead of reprinting the last.
+    for supply in LEVEL_SUPPLIES_MV:
+        volts = supply / 1000
+        name = f"needed_{supply}_mv"
+        lines += [f"alterparam vdd = {volts:g}", "reset",
+                  f"dc vbl {volts:g} {LEVEL_FLOOR:g} -2m",
+                  "let split = v(xcell.q) - v(xcell.qb)",
+                  "meas dc flip when split=0 fall=1",
+                  f"let {name} = flip * 1000", f"print {name}", "unlet flip",
+                  f"dc vbl_weak {volts:g} {LEVEL_FLOOR:g} -2m",
+                  "let split_weak = v(xweak.q) - v(xweak.qb)",
+                  "meas dc flip when split_weak=0 fall=1",
+                  f"let weak_{name} = flip * 1000", f"print weak_{name}", "unlet flip"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# NBL LEVEL IN THE LOW-VOLTAGE BAND
+
+# Below about 1.2 V the far wordline and the fire come too late for the 10 ns table: at sf 1.0 V
+# the fire lands 6.5 ns into the cycle, after WREN has fallen. This table holds the wordline
+# until 14 ns, so the fire lands inside it down to about 0.9 V at sf.
+LOW_BAND_LEVELS = PhaseTable(cycle_ns=25.0, precharge_off=(0.0, 15.0), wordline_read=(0.3, 8.0),
+                             wordline_write=(0.3, 14.0), sense=(8.0, 15.0), write_enable=(0.3, 14.5))
+
+
+def nbl_low_band_deck():
+    """Codes 1 and 3 on the far cell's written line with the low-band table, after a first write
+    that sets the far word."""
+    table = LOW_BAND_LEVELS
+    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF, trim=1),
+                Cycle(True, FAR_ROW_EVEN, 0x00, trim=3)]
+    lines = column_header("Terneg NBL level of codes 1 and 3 in the low-voltage band, column bench",
+                          sequence, table)
+    lines += [".control", f"save v(vdd) v({COLUMN_NBL_LINE[0]}) v({COLUMN_NBL_LINE[1]}) "
+              f"v({COLUMN_FAR_WORDLINE}) v({COLUMN_FIRE_NODE})",
+              f"tran 10p {stop(sequence, table)}"] + supply_half()
+    for index, code in ((1, 1), (2, 3)):
+        line = COLUMN_NBL_LINE[sequence[index].word & 1]
+        lines += nbl_measures(index, line, f"_code{code}", COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE, table)
+        release = index * table.cycle_ns + table.write_enable[1]
+        lines += [f"let level_code{code}_mv = level_code{code} * 1000",
+                  f"let fire_after_wl_code{code}_ns = (t_fire_code{code} - t_wl_code{code}) * 1e9",
+                  f"let fire_to_release_code{code}_ns = {release:g} - t_fire_code{code} * 1e9"]
+    lines += finished(len(sequence) * table.cycle_ns, "level_code1_mv level_code3_mv "
+                      "fire_after_wl_code1_ns fire_after_wl_code3_ns fire_to_release_code1_ns fire_to_release_code3_ns")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -418,7 +575,8 @@ def leakage_deck():
 
 DECKS = {"function": function_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
-         "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck}
+         "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck,
+         "write_level": write_level_deck, "nbl_low_band": nbl_low_band_deck}
 
 # Decks for the datasheet's runs only, never committed under bench/
 DATASHEET_DECKS = {"write_margin_off": lambda: write_margin_deck(assist=False)}

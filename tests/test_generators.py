@@ -184,3 +184,53 @@ def test_relocated_deck_reaches_the_spice_folder(tmp_path):
     assert (out / path).resolve() == gen_benches.SPICE / "terneg.spice"
     bench = gen_benches.SPICE.parent / "bench"
     assert gen_benches.relocated(".include ../spice/terneg.spice\n", bench) == ".include ../spice/terneg.spice\n"
+
+
+# WEAK CELL AND WRITE LEVEL
+
+def test_weak_column_load_swaps_only_the_far_cell_of_bit_7():
+    lines = gen_benches.weak_column_load()
+    weak = [line for line in lines if line.startswith("X") and line.endswith(" bitcell_weak")]
+    assert weak == ["Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 VDD VSS bitcell_weak"]
+    assert sum(line.endswith(" bitcell") for line in lines) == 15
+    assert lines[-1] == ".ends column_load_weak"
+
+
+def test_weak_column_load_without_the_far_cell_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "column_load.spice"
+    fake.write_text(".subckt column_load A B\nXcell_r15_c12 a b wl VDD VSS bitcell\n.ends column_load\n")
+    monkeypatch.setattr(gen_benches, "COLUMN_LOAD", fake)
+    with pytest.raises(ValueError):
+        gen_benches.weak_column_load()
+
+
+def test_weak_cell_deck_writes_without_the_assist_then_with_it():
+    deck = gen_benches.weak_cell_deck()
+    table = gen_benches.WEAK_CELL_TABLE
+    cycle = table.cycle_ns
+    nblen = next(line for line in deck.splitlines() if line.startswith("Vnblen "))
+    # low for the second cycle only
+    assert f"{cycle:g}n {{vdd}} {cycle + 0.1:g}n 0 {2 * cycle:g}n 0 {2 * cycle + 0.1:g}n {{vdd}}" in nblen
+    assert f"meas tran split_off find split at={2 * cycle - 0.5:g}n" in deck
+    assert "let unassisted_fail = split_off gt 0" in deck
+    assert f"meas tran t_flip when split=0 fall=1 from={3 * cycle:g}n" in deck
+    assert "let flip_ns = (t_flip - t_fire) * 1e9" in deck
+    assert " column_load_weak\n" in deck and ".subckt bitcell_weak " in deck
+
+
+def test_write_level_deck_sweeps_each_cell_on_its_own():
+    deck = gen_benches.write_level_deck()
+    supplies = gen_benches.LEVEL_SUPPLIES_MV
+    assert deck.count("dc vbl ") == deck.count("dc vbl_weak ") == len(supplies)
+    assert deck.count("unlet flip") == 2 * len(supplies)
+    assert "dc vbl 1.2 -0.7 -2m" in deck
+    assert "print needed_1200_mv" in deck and "print weak_needed_1200_mv" in deck
+
+
+def test_low_band_levels_report_the_fire_against_the_release():
+    deck = gen_benches.nbl_low_band_deck()
+    table = gen_benches.LOW_BAND_LEVELS
+    release = 2 * table.cycle_ns + table.write_enable[1]
+    assert f"let fire_to_release_code3_ns = {release:g} - t_fire_code3 * 1e9" in deck
+    assert "meas tran level_code1 min v(xload.blb14_s3)" in deck
+    assert "meas tran level_code3 min v(xload.bl14_s3)" in deck

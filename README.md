@@ -76,6 +76,11 @@ run's spec/table.md files.
 | column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
 | column_nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted | met |
 
+Since that run the weak-cell bench has moved to the low-voltage band (sf, 1.2 V) with a far cell
+skewed to about 6 sigma: weak_cell_flip now holds the time from the fire to the flip within 0.5 ns,
+and weak_cell_needs_assist counts the samples that fail with NBLEN low. The pulse does not write
+the skewed cell, so weak_cell_flip is on the pending list (datasheet, "Write Vmin at 6 sigma").
+
 The write energy is 2.944 pJ at tt with the extracted column, against the limit of 3 pJ and the
 design target of 2.8 pJ; the assist's share is 0.60 pJ (2.345 pJ with NBLEN low). doc/energy.md
 gives the split beside its budget: the extracted wiring (0.42 pJ against 0.25) and the column
@@ -117,6 +122,11 @@ The runs behind the datasheet's plots, outside CI (about 15 minutes), which writ
 doc/nbl_level_supply.png, doc/write_fail_probability.png and doc/write_waveform_ss.png:
 
     make datasheet
+
+The write Vmin at 6 sigma with and without the assist, outside CI (about 15 minutes, two runs at
+a time), which writes doc/write_level_supply.png and build/assist_gain/figures.json:
+
+    make assist-gain
 
 The model, the sequencer's testbenches and its flow are command benches of the sign-off
 configuration, and each can be run alone, for example:

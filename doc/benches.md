@@ -14,7 +14,7 @@ eight sense amplifiers, and drops the other rows' decoder outputs.
 | access | macro, 5 cycles | ss at 0 and 70 C | 136 to 146 s | 4.7 min |
 | energy | macro, 4 cycles (assist on and off) | tt | 192 s | 3.2 min |
 | write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 37 to 75 s | 55 min |
-| weak_cell | column, 3 cycles | sf, 30 samples | 33 to 54 s | 22 min |
+| weak_cell | column, 4 cycles of 9 ns, far cell skewed | sf at 1.2 V, 30 samples | 46 s of CPU (below) | 23 min of CPU |
 | read_snm | two half cells, DC | ff and fs, 30 samples each | under 1 s | 0.5 min |
 | vmin | column, 6 supplies of 3 cycles | ss | 100 s | 1.7 min |
 | leakage | array_full, 3 ns | ff | 7 s | 0.1 min |
@@ -39,6 +39,19 @@ The previous full run (commit 44c195c) took about 47 minutes. Since then the wri
 sweeps were cut from 132 to about 57 points (a 50 mV coarse sweep up to the supply, then 4 mV
 steps over 100 mV around the flip; one sample at sf gave 713.5 mV against 712.8 mV), and three
 benches moved to a coarser time step (below).
+
+The weak-cell bench was moved to the low-voltage band after that run. Its 30 samples at sf 1.2 V
+took 713 s of wall time and 1378 s of CPU two at a time (`signoff sim signoff/terneg.toml weak_cell
+--corner sf --samples 30 -j 2`, 2026-12-24 23:53 to 2026-12-25 00:05 UTC), so 46 s of CPU a
+sample, against 33 to 54 s of wall time for the three 10 ns cycles before. It keeps the 20 ps
+step.
+
+The write Vmin at 6 sigma (`make assist-gain`, datasheet) runs two benches outside CI:
+
+| Bench | Circuit | Runs | Time |
+|---|---|---|---|
+| write_level | schematic bitcell and the weak cell, two DC sweeps at each of 37 supplies | sf, 30 samples | 20 s of CPU a sample |
+| nbl_low_band | column, 3 cycles of 25 ns | sf, one run a supply, 0.95 to 1.5 V | 105 to 170 s a run |
 
 The crossing runs (`make crossings`, doc/crossings.md) are outside CI: 25 runs of nbl_trim,
 read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores. The datasheet's runs

@@ -175,6 +175,35 @@ model runs of `make datasheet`, 2026-12-24 17:19 to 17:23 UTC); below that the f
 wordline has closed, so the assist does not set the write Vmin (stretch row write_vmin in the
 table above lies below those supplies).
 
+## Write Vmin at 6 sigma
+
+We measure the assist's gain as the reference paper does in its Section 3 (Fig. 4). The bitline
+level that writes a cell is found by a DC sweep of the written bitline of the schematic cell alone,
+with the wordline and the other bitline at VDD, for 30 fixed-seed mismatch samples at sf (0 C) from
+0.6 to 1.5 V in 25 mV steps. The 6 sigma level is the samples' mean minus 6 times their sigma,
+extrapolated from those two figures. Write Vmin without the assist is where that level crosses
+0 V, and with the assist where it crosses the NBL level of the code, taken from the column bench
+with the extracted write column and a low-band phase table (25 ns cycle, wordline to 14 ns).
+Crossings are interpolated linearly between grid points.
+
+| Setting | Write Vmin at 6 sigma, sf | Gain |
+|---|---|---|
+| Assist off | 1.264 V | |
+| Code 1 | 1.084 V | 179 mV |
+| Code 3 | 0.987 V | 276 mV |
+
+The paper reports 295 mV. The figures come from `make assist-gain` (write_level and nbl_low_band
+benches at sf, `signoff sim` with `--samples 30` for write_level and one run a supply for
+nbl_low_band, 2026-12-24 23:21 to 23:54 UTC), and the curves are in doc/write_level_supply.png.
+
+These figures hold for a pulse that the cells see as a DC level, and in transient they do not.
+A cell that has not flipped drains NVSS through its pass gate, the level stays below the needed
+one for only about 0.3 ns, and once the clamp has opened NVSS floats up to about +40 mV. At sf
+1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low, as it
+should, but the pulse does not write it at code 1 (-78.6 mV at the cell) or at code 3 (-149.3 mV).
+The weak-cell rows stand on the pending list for that reason, and the low band cannot be claimed
+down to these supplies until they are met.
+
 ## Trim procedure
 
 The screen runs at 1.5 V on the tester, with the sequencer of rtl/trim_sequencer.sv driving the
@@ -282,6 +311,10 @@ commit d69a2b5, and the layout picture by scripts/layout/plot_layout.py.
   (the nbl_trim deck's code-1 cycle). The far cell flips before the fire, and the NBL pulse takes
   the written bitline to -153.3 mV. After the wordline has closed, the bitline dips once more to
   about -100 mV as the write pull-down turns off, before the precharge restores it.
+- doc/write_level_supply.png: the bitline level that writes the cell at sf (mean and mean minus
+  6 sigma of 30 samples, schematic cell) against the NBL level of codes 1 and 3 (extracted write
+  column, low-band table), with the three crossings, by scripts/assist_gain.py from `make
+  assist-gain`.
 - doc/write_column_layout.png: the drawn write column.
 
 ![NBL level against supply](nbl_level_supply.png)
@@ -289,3 +322,5 @@ commit d69a2b5, and the layout picture by scripts/layout/plot_layout.py.
 ![Write-fail probability](write_fail_probability.png)
 
 ![Write at ss](write_waveform_ss.png)
+
+![Write Vmin at 6 sigma](write_level_supply.png)

@@ -224,3 +224,45 @@ The model counted every MIM square with a plate on NVSS, so the four dummies of 
 which have both plates on NVSS, were taken as units and C_fixed read about 80 fF low (189.7
 against 269.1 fF at tt). Only squares with one plate on NVSS are counted now. C_fixed is a
 reported parameter, so no level or row moved.
+
+## Write level: two cells in one DC sweep
+
+The first write_level deck swept the cell and the weak cell of the weak-cell bench from one
+bitline source. Where one cell flipped, the solver's recovery at that point flipped the other as
+well, so at 0.6 V the cell's 30-sample sigma read 42.5 mV against 49.8 mV alone, and some of the
+weak cell's samples read +500 mV at 1.5 V. Each cell now has its own bitline source and its own
+sweep, and the cell's figures match the run of the cell alone.
+
+## NBL level at low supply with the 10 ns table
+
+nbl_trim at sf 1.0 V printed levels of +4 to +7 mV for every code: the fire lands 6.5 ns into the
+cycle, after WREN has fallen at 4.5 ns, so the window holds no pulse. The low-band levels come from
+nbl_low_band, whose 25 ns cycle holds the wordline to 14 ns, and its script refuses a run whose
+fire lands less than 1 ns before WREN falls. At 0.9 V even that table is too short (the fire lands
+19 ns into the cycle), so the grid starts at 0.95 V.
+
+## Weak cell: assist-off write in the first cycle
+
+The first weak-cell deck wrote the 0 with NBLEN low in its first cycle, from the operating point,
+and a cell with a needed level of +55 mV at 1.3 V flipped there although the same write fails in
+later cycles: BLB of the far column sat at 0.53 V in that cycle only. The first cycle now only
+sets the word, and the assist-off write is the second.
+
+## Weak cell: not written by the NBL pulse
+
+A far cell skewed to 6.1 sigma of the cell's write mismatch at sf 1.2 V (its DC needed level
+-40 mV against the cell's +289.8 mV mean and 54.1 mV sigma) fails with NBLEN low, but the pulse
+does not write it at code 1 or code 3. Three things add up:
+
+- The unflipped cell drains NVSS through its open pass gate, so the written line at the cell
+  reaches -78.6 mV at code 1 and -149.3 mV at code 3, against -102.1 and -168.5 mV in
+  nbl_low_band, where the cells flip before the fire.
+- The level is below the needed one for about 0.3 ns, which is too short for a cell near its DC
+  threshold. A cell with a 1.68 / 0.15 pull-up (DC needed level +55 mV at 1.3 V) was taken to
+  -116 mV at code 3, and its Q fell only from 1.13 to 0.92 V before the line came back up.
+- Once the clamp has opened, NVSS floats, and the unflipped cell charges it to about +40 mV after
+  the pulse, above the +26 mV that the line holds at the cell with the assist off.
+
+Skewing by a strong pull-up with the cell's own pass gate (2.94 / 0.15 at 1.2 V, 2.1 / 0.15 at
+1.3 V) gave the same result. The weak-cell rows stand on the pending list until the generator holds
+NVSS down after the pulse, or the pulse is widened, and the rows are met.
