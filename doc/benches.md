@@ -44,14 +44,17 @@ The weak-cell bench was moved to the low-voltage band after that run. Its 30 sam
 took 713 s of wall time and 1378 s of CPU two at a time (`signoff sim signoff/terneg.toml weak_cell
 --corner sf --samples 30 -j 2`, 2026-12-24 23:53 to 2026-12-25 00:05 UTC), so 46 s of CPU a
 sample, against 33 to 54 s of wall time for the three 10 ns cycles before. It keeps the 20 ps
-step.
+step: the deck of sample 1 run directly with ngspice (which draws its own mismatch, not that of
+signoff's sample 1) at 20 and 40 ps gave the fire at 2.874 and 2.877 ns, the wordline's fall at 6.131 and 6.130 ns and the level at -133.34 and -133.31 mV, in
+45.7 and 45.4 s, so the coarser step saves nothing. No sample flips, so the flip itself could not
+be compared.
 
 The write Vmin at 6 sigma (`make assist-gain`, datasheet) runs two benches outside CI:
 
 | Bench | Circuit | Runs | Time |
 |---|---|---|---|
-| write_level | schematic bitcell and the weak cell, two DC sweeps at each of 37 supplies | sf, 30 samples | 20 s of CPU a sample |
-| nbl_low_band | column, 3 cycles of 25 ns | sf, one run a supply, 0.95 to 1.5 V | 105 to 170 s a run |
+| write_level | schematic bitcell and the weak cell, two DC sweeps at each of 37 supplies | sf, 30 samples | 310 s for 30 samples two at a time, 20 s of CPU a sample |
+| nbl_low_band | column, 3 cycles of 25 ns | sf, one run a supply, 0.95 to 1.5 V | 114 to 163 s a run, two at a time |
 
 The crossing runs (`make crossings`, doc/crossings.md) are outside CI: 25 runs of nbl_trim,
 read_snm, write_margin, weak_cell and access, about 25 minutes on 8 cores. The datasheet's runs

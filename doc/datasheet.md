@@ -192,9 +192,11 @@ Crossings are interpolated linearly between grid points.
 | Code 1 | 1.084 V | 179 mV |
 | Code 3 | 0.987 V | 276 mV |
 
-The paper reports 295 mV. The figures come from `make assist-gain` (write_level and nbl_low_band
-benches at sf, `signoff sim` with `--samples 30` for write_level and one run a supply for
-nbl_low_band, 2026-12-24 23:21 to 23:54 UTC), and the curves are in doc/write_level_supply.png.
+The paper reports 295 mV. The figures come from the runs of `make assist-gain` on 2026-12-25
+(write_level with 30 samples from 00:09 to 00:15 UTC, then nbl_low_band at 0.95 to 1.5 V, one run a
+supply, to 00:24 UTC), and the curves are in doc/write_level_supply.png. The skewed cell of the
+weak-cell bench sits 6.1 sigma below the cell's mean at 1.2 V in the same run (its own 30 samples
+average -40.0 mV).
 
 These figures hold for a pulse that the cells see as a DC level, and in transient they do not.
 A cell that has not flipped drains NVSS through its pass gate, the level stays below the needed
@@ -203,6 +205,20 @@ one for only about 0.3 ns, and once the clamp has opened NVSS floats up to about
 should, but the pulse does not write it at code 1 (-78.6 mV at the cell) or at code 3 (-149.3 mV).
 The weak-cell rows stand on the pending list for that reason, and the low band cannot be claimed
 down to these supplies until they are met.
+
+The weak-cell bench writes with its own low-band table at 1.2 V: a 9 ns cycle, WLEN from 0.3 to
+5 ns, WREN to 5.5 ns and the precharge off to 6.5 ns. Over its 30 samples at sf (extracted write
+column, 2026-12-24 23:53 to 2026-12-25 00:05 UTC) the assisted write's events fall as follows,
+in ns from the cycle's start:
+
+| Event | Time |
+|---|---|
+| Far wordline up (half VDD) | 1.32 to 1.63 |
+| Fire | 2.82 to 3.37 |
+| Far wordline down | 6.01 to 6.35 (2.73 to 3.25 after the fire) |
+| Written bitline back to 90 % of VDD | 8.21 to 8.63 |
+
+No sample flips, so there is no flip time. All 30 keep their 1 when written with NBLEN low.
 
 ## Trim procedure
 
