@@ -203,8 +203,10 @@ A cell that has not flipped drains NVSS through its pass gate, the level stays b
 one for only about 0.3 ns, and once the clamp has opened NVSS floats up to about +40 mV. At sf
 1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low, as it
 should, but the pulse does not write it at code 1 (-78.6 mV at the cell) or at code 3 (-149.3 mV).
-The weak-cell rows stand on the pending list for that reason, and the low band cannot be claimed
-down to these supplies until they are met.
+Milder skews bracket the transient gain at 1.2 V: a cell that needs +47 mV writes without the
+assist, and one that needs +11 mV is not written at code 3, so the pulse buys less than 36 mV of
+needed level there. The weak-cell rows stand on the pending list for that reason, and the low
+band cannot be claimed down to these supplies until they are met.
 
 The weak-cell bench writes with its own low-band table at 1.2 V: a 9 ns cycle, WLEN from 0.3 to
 5 ns, WREN to 5.5 ns and the precharge off to 6.5 ns. Over its 30 samples at sf (extracted write

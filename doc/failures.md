@@ -264,5 +264,9 @@ does not write it at code 1 or code 3. Three things add up:
   the pulse, above the +26 mV that the line holds at the cell with the assist off.
 
 Skewing by a strong pull-up with the cell's own pass gate (2.94 / 0.15 at 1.2 V, 2.1 / 0.15 at
-1.3 V) gave the same result. The weak-cell rows stand on the pending list until the generator holds
+1.3 V) gave the same result. Milder skews of the same cell at 1.2 V bracket what the pulse does
+in transient: with a 1.05 / 0.15 pull-up (DC needed level +47 mV) the cell writes without the
+assist, 25 ps before the fire, and with 1.26 / 0.15 (+11 mV) it fails with NBLEN low and is not
+written at code 3 either. In transient the pulse therefore buys less than 36 mV of needed level
+at sf 1.2 V, against 170 to 200 mV in the DC comparison. The weak-cell rows stand on the pending list until the generator holds
 NVSS down after the pulse, or the pulse is widened, and the rows are met.
