@@ -375,6 +375,8 @@ def vmin_deck():
 
 WEAK_CELL = "xload.xcell_r15_c14"               # far row, far even column: bit 7
 WEAK_CELL_CODE = 3
+# A shortened cycle for the low band at sf 1.2 V. The band's own 25 ns table runs the same write
+# events but took twice the CPU time, since the 20 ps step then spans 100 ns.
 # Low-band timing at sf 1.2 V: the far wordline is up 1.4 ns into the cycle and the fire comes
 # 1.6 ns later. WLEN falls at 5 ns, so the far wordline stays up about 3 ns past the fire, and the
 # precharge returns 1.5 ns after WLEN, once the far wordline is down.
