@@ -308,5 +308,20 @@ Skewing by a strong pull-up with the cell's own pass gate (2.94 / 0.15 at 1.2 V,
 in transient: with a 1.05 / 0.15 pull-up (DC needed level +47 mV) the cell writes without the
 assist, 25 ps before the fire, and with 1.26 / 0.15 (+11 mV) it fails with NBLEN low and is not
 written at code 3 either. In transient the pulse therefore buys less than 36 mV of needed level
-at sf 1.2 V, against 170 to 200 mV in the DC comparison. The weak-cell rows stand on the pending list until the generator holds
-NVSS down after the pulse, or the pulse is widened, and the rows are met.
+at sf 1.2 V, against 170 to 200 mV in the DC comparison.
+
+The larger cause is the other bitline. A write pulls one side of the column down and leaves the
+other floating at its precharge, so a cell that has not flipped reads that side down through its
+own low node. With the weak cell at sf 1.2 V, code 3, BLB14 fell from 1.2 V to 0.08 V in the
+1.0 ns from the far wordline to the clamp's opening, before the fire, and QB, which must rise
+through its pass gate, had nothing to rise to (weak_cell deck with BL14, BLB14, Q, QB and NVSS
+saved, extracted write column, nominal sample, 2026-12-25 00:25 UTC). The DC sweep holds BLB at
+VDD and never sees this. A cross-coupled pair of minimum PMOS on each bitline pair, which keeps the
+high side up once the other falls, was tried on the schematic write column: the nominal sample
+then flips 0.50 ns after the fire (00:27 UTC), and over the 30 samples 26 are written, 0.16 to
+1.21 ns after the fire, while 29 of 30 still fail with NBLEN low (00:33 to 00:44 UTC). The pair
+adds about 1 fF to every bitline and 35 fJ to a write (energy bench at tt on the schematic,
+2.528 against 2.563 pJ, 00:19 UTC), which the 3 pJ limit does not leave room for beside the write
+replica (2.984 pJ). The weak-cell row stays on the pending list with these three attempts (code 1,
+code 3, code 3 with the pair); the pair belongs to the read assist's cross-coupled PMOS, which is
+drawn with the sense amplifier once the data-line precharge has freed the energy.
