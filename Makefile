@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists benches build generated-clean function energy-split signoff crossings datasheet assist-gain test layout clean
+.PHONY: all tables netlists benches build generated-clean function energy-split signoff crossings datasheet assist-gain low-band test layout clean
 
 all: build
 
@@ -50,6 +50,12 @@ datasheet: build layout
 # WRITE VMIN AT 6 SIGMA, outside CI: the runs behind doc/write_level_supply.png (build/assist_gain)
 assist-gain: build layout
 	scripts/run_assist_gain.sh
+
+# LOW-VOLTAGE BAND, outside CI: the upper table at its lowest supply (1.3 V), whose bit errors the
+# datasheet quotes; CI holds the lower table at 1.05 V (function_low_band)
+low-band: build layout
+	signoff sim signoff/terneg.toml function_low_upper --corner ss,sf --at vdd=1.3 -j 2 \
+		--out build/signoff/terneg.low_band_upper
 
 test:
 	$(PYTHON) -m pytest -q tests

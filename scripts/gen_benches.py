@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cycles import LOW_BAND_FLOOR, NOMINAL, Cycle, PhaseTable, band_table, checkerboard, function_sequence, macro_instance, row_pair_sequence, source_cards
+from cycles import LOW_BAND, LOW_BAND_FLOOR, NOMINAL, Cycle, PhaseTable, band_table, checkerboard, function_sequence, macro_instance, row_pair_sequence, source_cards
 
 FAR_ROW_EVEN = 30                               # row 15, A0 = 0: bit 7 sits in column 14
 NBL_LINE = {1: "xdut.xarray.blb14_s3", 0: "xdut.xarray.bl14_s3"}   # line pulled low when writing DIN
@@ -123,9 +123,9 @@ def row_pairs_deck():
     return readback_deck("Terneg row pairs: rows 0 and 8, 7 and 15 written and read back", row_pair_sequence())
 
 
-def function_low_band_deck():
-    """The function test on the low band's own phase table, for its lowest supply."""
-    table = band_table(LOW_BAND_FLOOR)
+def function_low_band_deck(supply=LOW_BAND_FLOOR):
+    """The function test on the low band's own phase table, for the lowest supply of that table."""
+    table = band_table(supply)
     title = f"Terneg function on the low band's {table.cycle_ns:g} ns table: checkerboard and inverse over eight addresses"
     # Edges below 1.1 V take two to three times as long as at 1.5 V, so the largest step doubles.
     return function_deck(table, title, step_ns=0.2)
@@ -592,7 +592,8 @@ def leakage_deck():
     return "\n".join(lines)
 
 
-DECKS = {"function": function_deck, "function_low": function_low_band_deck, "row_pairs": row_pairs_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
+DECKS = {"function": function_deck, "function_low": function_low_band_deck,
+         "function_low_upper": lambda: function_low_band_deck(LOW_BAND[0][0]), "row_pairs": row_pairs_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
          "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck,
          "write_level": write_level_deck, "nbl_low_band": nbl_low_band_deck}
