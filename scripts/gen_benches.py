@@ -226,6 +226,45 @@ def nbl_trim_deck():
     return "\n".join(lines)
 
 
+# WREN SKEW
+
+SKEW_EARLY_NS = -0.3                            # WREN rises with PCHB, at the cycle's clock edge
+SKEW_LATE_NS = 0.5
+
+
+def nbl_skew_deck(step_ps=10):
+    """A write that sets the far cell, then one with WREN early and one with WREN late, each
+    flipping it. The late write also gives the fire node at the fire instant and the clamp's
+    opening after the written bitline, as the nbl bench measures them."""
+    # Keep 10 ps: at 20 ps the levels moved by up to 2.6 mV at ff, against 1.0 mV between 10 and 5 ps.
+    if not step_ps > 0:
+        raise ValueError(f"print step of {step_ps} ps")
+    sequence = [Cycle(True, FAR_ROW_EVEN, 0x00), Cycle(True, FAR_ROW_EVEN, 0xFF, wren_skew_ns=SKEW_EARLY_NS),
+                Cycle(True, FAR_ROW_EVEN, 0x00, wren_skew_ns=SKEW_LATE_NS)]
+    early, late = COLUMN_NBL_LINE[sequence[1].word & 1], COLUMN_NBL_LINE[sequence[2].word & 1]
+    begin, end = 2 * NOMINAL.cycle_ns, 3 * NOMINAL.cycle_ns
+    lines = column_header("Terneg NBL level with WREN before and after WLEN, column bench", sequence)
+    lines += [".control", f"save v(vdd) v({early}) v({late}) v({COLUMN_FAR_WORDLINE}) v({COLUMN_FIRE_NODE}) "
+              "v(fire0_b) v(clamp_g)",
+              f"tran {step_ps:g}p {stop(sequence)}"] + supply_half()
+    lines += nbl_measures(1, early, "_early", COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE)
+    lines += nbl_measures(2, late, "_late", COLUMN_FAR_WORDLINE, COLUMN_FIRE_NODE)
+    lines += [
+        f"meas tran t_fire_gate when v(fire0_b)=half rise=1 from={begin:g}n to={end:g}n",
+        f"meas tran fire_edge find v({COLUMN_FIRE_NODE}) at=$&t_fire_gate",
+        "let tenth = supply / 10",
+        f"meas tran t_bitline_low when v({late})=$&tenth fall=1 from={begin:g}n to={end:g}n",
+        f"meas tran t_clamp_open when v(clamp_g)=half fall=1 from={begin:g}n to={end:g}n",
+        "let level_early_mv = level_early * 1000",
+        "let level_late_mv = level_late * 1000",
+        "let fire_high_late_mv = fire_edge * 1000",
+        "let clamp_after_bitline_ps = (t_clamp_open - t_bitline_low) * 1e12",
+        *finished(len(sequence) * NOMINAL.cycle_ns, "level_early_mv level_late_mv fire_high_late_mv "
+                  "clamp_after_bitline_ps"),
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # ACCESS TIME
 
 def access_deck():
@@ -416,7 +455,7 @@ def leakage_deck():
     return "\n".join(lines)
 
 
-DECKS = {"function": function_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck,
+DECKS = {"function": function_deck, "nbl": nbl_deck, "nbl_trim": nbl_trim_deck, "nbl_skew": nbl_skew_deck,
          "access": access_deck, "energy": energy_deck, "write_margin": write_margin_deck,
          "vmin": vmin_deck, "leakage": leakage_deck, "weak_cell": weak_cell_deck}
 

@@ -138,11 +138,39 @@ def test_trim_deck_flips_the_cell_at_every_code():
 
 
 def test_decks_print_only_after_a_complete_transient():
-    for build in (gen_benches.function_deck, gen_benches.nbl_deck, gen_benches.access_deck):
+    for build in (gen_benches.function_deck, gen_benches.nbl_deck, gen_benches.access_deck, gen_benches.nbl_skew_deck):
         deck = build()
         guard = deck.index("let t_end = time[length(time) - 1]")
         assert deck.index("  print ", guard) > guard
         assert "print" not in deck[:guard].replace("set wr_vecnames", "")
+
+
+# WREN SKEW
+
+def test_skew_deck_moves_wren_to_both_ends_of_the_window():
+    deck = gen_benches.nbl_skew_deck()
+    wren = next(line for line in deck.splitlines() if line.startswith("Vwren "))
+    pchb = next(line for line in deck.splitlines() if line.startswith("Vpchb "))
+    assert "0.3n 0 0.4n {vdd}" in wren
+    assert "10n 0 10.1n {vdd}" in wren and "10n 0 10.1n {vdd}" in pchb
+    assert "20.8n 0 20.9n {vdd}" in wren
+    assert "14.5n {vdd} 14.6n 0" in wren and "24.5n {vdd} 24.6n 0" in wren
+
+
+def test_skew_deck_measures_each_write_on_its_own_line_and_cycle():
+    deck = gen_benches.nbl_skew_deck()
+    levels = re.findall(r"meas tran level_(\w+) min v\((\S+)\) from=(\S+) to=(\S+)", deck)
+    assert levels == [("early", "xload.blb14_s3", "10n", "14.5n"), ("late", "xload.bl14_s3", "20n", "24.5n")]
+    assert "meas tran t_bitline_low when v(xload.bl14_s3)=$&tenth fall=1 from=20n to=30n" in deck
+    assert "meas tran t_clamp_open when v(clamp_g)=half fall=1 from=20n to=30n" in deck
+    assert "meas tran t_fire_gate when v(fire0_b)=half rise=1 from=20n to=30n" in deck
+    assert "let clamp_after_bitline_ps = (t_clamp_open - t_bitline_low) * 1e12" in deck
+    assert "print level_early_mv level_late_mv fire_high_late_mv clamp_after_bitline_ps" in deck
+
+
+def test_skew_deck_without_a_step_fails():
+    with pytest.raises(ValueError):
+        gen_benches.nbl_skew_deck(step_ps=0)
 
 
 def test_vmin_counts_a_bit_only_when_resolved():
