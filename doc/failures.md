@@ -224,3 +224,29 @@ The model counted every MIM square with a plate on NVSS, so the four dummies of 
 which have both plates on NVSS, were taken as units and C_fixed read about 80 fF low (189.7
 against 269.1 fF at tt). Only squares with one plate on NVSS are counted now. C_fixed is a
 reported parameter, so no level or row moved.
+
+## Write replica: first copy faster than the write
+
+The first write replica was a NAND2 of the two write-select lines driving a seventh of a
+pull-down into a quarter of a bitline. Its copy crossed half the supply 190 ps before the real
+written bitline at ss (nbl_skew, extracted write column, 2026-12-24 23:19 UTC, the write with WREN
+and WLEN together), because the write gate's NOR2 takes about 230 ps to raise a 3 um pull-down
+gate while the NAND2 had almost no load. With WREN 0.5 ns late the charge pulse was then cut
+short again (fire node 1483 mV at ss) and the late level at ff was only -83 mV. A copy has to
+start from a gate that carries a pull-down's load, so the next one used half a write gate.
+
+## Write replica: half a write gate over the energy limit
+
+Half a write gate (a NOR2 with 0.42 um PMOS on each select line, loaded with half a pull-down's
+gate) on the same quarter bitline followed the real bitline by 1 to 47 ps at half supply over ss,
+tt, ff and fs (nbl_skew, extracted write column, 23:25 to 23:27 UTC). But it cost 55 fJ a write
+with the assist off, and write_energy rose from 2.944 to 3.006 pJ at tt (energy bench, 23:29
+UTC), over the 3 pJ limit. The copy is now pulled down through 0.42 um devices by bit 7's own
+write gates, so it switches no gate of its own: 2.975 pJ (23:33 UTC).
+
+## Write replica: copy ahead of the bitline at fs
+
+With a 0.5 fF wire estimate the copy crossed half the supply up to 5 ps before the real bitline
+at fs and 2 ps before it at ff (nbl_skew, extracted write column, 23:36 UTC). The far end of the
+real bitline waits for its wire and for NVSS, which rises most at 1.95 V. At 2 fF the copy trails
+by 12 to 16 ps there and by up to 70 ps at ss, for 10 fJ more (2.984 pJ at tt, 23:40 UTC).
