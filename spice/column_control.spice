@@ -76,18 +76,20 @@ Xgate7 DIN7 wselb_even wselb_odd WBL14 WBLB14 WBL15 WBLB15 VDD VSS write_gate
 * the fire wait for it as well as for the far end of WLR, so a late WREN can no longer open
 * the clamp onto bitlines that the write has not emptied. NVSS stays inside the drawn column,
 * so the copy pulls to VSS and misses the NVSS rise that holds up the real bitline near the
-* end. The clamp therefore opens six gates after the detector, not one.
-* 0.42 um gives 114 uA at ss (on_current.csv) into about 5 fF with the 2 fF wire estimate,
-* 23 uA/fF against 58 uA/fF for 3 um on a 14 fF bitline. The real far end also waits for
-* its wire, the written cell and NVSS, and the copy crosses half the supply 12 to 70 ps after
+* end. The clamp therefore opens five gates after the detector, not one.
+* 0.42 um gives 114 uA at ss (on_current.csv) into about 6 fF with the 2 fF wire estimate,
+* 19 uA/fF against 58 uA/fF for 3 um on a 14 fF bitline. The real far end also waits for
+* its wire, the written cell and NVSS, and the copy crosses half the supply 20 to 82 ps after
 * it over the five corners (nbl_skew). Each pair of devices shares its drain.
 Xrep_down0 rep_bl WBL14  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 Xrep_down1 rep_bl WBLB14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 Xrep_down2 rep_bl WBL15  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 Xrep_down3 rep_bl WBLB15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 Xrep_pre   rep_bl PCHB_BUF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The NMOS at twice the PMOS puts the trip under half the supply, close to Vtn.
-Xrep_sense rep_bl rep_done VDD VSS inv wn=0.84 wp=0.42
+* Trips just under half the supply (0.84 um NMOS against 1.26 um PMOS, 1.7 to 1 at tt and 2.1
+* to 1 at ss in on_current.csv). A 0.42 um PMOS put the trip lower but rose 0.33 ns late at
+* 1.05 V tt, where the model's grid needs the fire as early as it was without the replica.
+Xrep_sense rep_bl rep_done VDD VSS inv wn=0.84 wp=1.26
 
 * ASSIST CONFIGURATION
 * Static for the cycle, so it is decoded here and kept out of the fire path.
@@ -97,13 +99,17 @@ Xcfg2_b NBLEN TRIM1 cfg2_b VDD VSS nand2
 Xcfg2   cfg2_b cfg2 VDD VSS inv
 
 * REPLICA WORDLINE DELAY
-* Six gates after the later of the far end of WLR and the write replica (about 50 ps a gate
-* at ss and 20 ps at ff in inverter_delay.csv), so that the written bitlines have dumped
-* their charge through the NVSS clamp before it opens. The first gate is a NAND2, as fast
-* as the inverter it replaced, with WLRF on the input next to the output.
-Xwlr_d1 WLRF   rep_done wlr_d1 VDD VSS nand2 wn=0.84 wp=0.42
+* Six gates after the far end of WLR (about 50 ps a gate at ss and 20 ps at ff in
+* inverter_delay.csv) and four after the write replica's detector, whichever is later, so
+* that the written bitlines have dumped their charge through the NVSS clamp before it opens.
+* A 0.84 um NMOS trips earlier on the slow rise of WLRF and wins back the third gate's
+* delay at 1.05 V tt, so the fire comes at 4.28 ns there as before.
+Xwlr_d1 WLRF   wlr_d1 VDD VSS inv wn=0.84 wp=0.84
 Xwlr_d2 wlr_d1 wlr_d2 VDD VSS inv
-Xwlr_d3 wlr_d2 wlr_d3 VDD VSS inv
+* The replica joins at the third gate, a NAND2 with the WLR edge on the input next to the
+* output. Joined at the first gate it made the fire 0.36 ns later at 1.05 V tt, where the
+* write is slowest against WLR.
+Xwlr_d3 wlr_d2 rep_done wlr_d3 VDD VSS nand2 wn=0.84 wp=0.42
 Xwlr_d4 wlr_d3 wlr_d4 VDD VSS inv
 Xwlr_d5 wlr_d4 wlr_d5 VDD VSS inv
 Xwlr_d  wlr_d5 wlr_d  VDD VSS inv
@@ -130,9 +136,10 @@ Xfire2_b fire2_t FIRE2_B VDD VSS inv wn=0.84 wp=2
 
 * CHARGE PULSE
 * Each charge device turns on two gates after its fire NMOS has turned off, to avoid a
-* crowbar through the two, and off six gates after the later of the far end of WLR and the
-* write replica, so a late WREN no longer shortens the pulse. The fire follows four gates
-* later, and in that time the clamp pulls the node down towards its knee.
+* crowbar through the two, and off six gates after the far end of WLR or four after the
+* write replica's detector, whichever is later, so a late WREN no longer shortens the pulse.
+* The fire follows four gates later, and in that time the clamp pulls the node down towards
+* its knee.
 Xfire0_n FIRE0_B fire0_n VDD VSS inv
 Xfire1_n FIRE1_B fire1_n VDD VSS inv
 Xfire2_n FIRE2_B fire2_n VDD VSS inv
