@@ -318,22 +318,23 @@ Findings from simulation
   clamp_after_bitline row (C6).
 - The NVSS clamp and the fire also opened on the replica wordline alone, so with WREN late they
   opened onto bitlines that the write had not emptied (the plan's design review, "Review of the
-  resized generator", E1). The first gate of the replica-wordline delay is now a NAND2 of WLRF and a write
-  replica, a small bitline pulled down by bit 7's own write gates, so the clamp, the end of the
-  charge pulse and the fire follow the later of the two by the same number of gates as before.
-  The nbl_skew rows hold the level at both ends of the window (WREN from 0.3 ns before to 0.5 ns
-  after WLEN) and the clamp at least 217 ps after the late write's bitline. With WREN and WLEN
-  together the replica is now the later edge at every corner, by 24 ps at ff to 161 ps at ss
-  (nbl_skew with its edges probed, extracted write column, 2026-12-24 from 23:38 UTC), so the
-  clamp and the fire come that much later than before: fire_minus_wl_ps of the nbl bench at ss
-  went from 1104.2 to 1213.9 ps (runs at 23:15 and 23:45 UTC).
+  resized generator", E1). The third gate of the replica-wordline delay is now a NAND2 of the
+  delayed WLR edge and a write replica, a small bitline pulled down by bit 7's own write gates,
+  so the clamp, the end of the charge pulse and the fire follow the later of the two. The
+  nbl_skew rows hold the level at both ends of the window (WREN from 0.3 ns before to 0.5 ns
+  after WLEN) and the clamp at least 160 ps after the late write's bitline. With WREN and WLEN
+  together the WLR edge is still the later one, within 16 ps at every corner (nbl_skew with its
+  nodes probed, extracted write column, 2026-12-25 from 00:33 UTC). The replica joins at the
+  third gate because at the first it delayed the fire at 1.05 V past the end of the model's
+  column run (design failures, "Model supply grid: replica at the first gate").
 - With WREN 0.5 ns late the selected cells are read for about 0.2 ns before the write starts. At
   ff the far cell pulls its other bitline down to about 80 mV in that time, so the flip takes
-  about 0.6 ns longer, and the late level is -130 mV against -165 mV for the early write (nbl_skew
-  at ff with its nodes saved, 2026-12-24 23:22 UTC, and the bench itself at 23:48 UTC). The read
-  select also starts to open at WLRF in that write, before WREN has set the hold latch, and the
-  data lines of the selected column droop by up to 0.5 V until the next precharge. Neither is
-  judged by a row yet.
+  about 0.6 ns longer (nbl_skew at ff with its nodes saved, 2026-12-24 23:22 UTC). The fire,
+  five gates after the replica's detector, then meets cells that are still flipping, and the
+  late level is -102 mV at ff against -165 mV for the early write, and -120.5 mV at sf, only
+  0.5 mV inside skew_late_level_slow (nbl_skew, 2026-12-25 from 00:33 UTC). The read select also
+  starts to open at WLRF in that write, before WREN has set the hold latch, and the data lines
+  of the selected column droop by up to 0.5 V until the next precharge. No row judges the droop.
 - In the continuous models that sign-off loads, the mismatch of nfet_01v8 and pfet_01v8 is a
   threshold shift alone, scaled by geometry factors for the NMOS. The model's one-device runs give
   an effective sigma of about 61 mV at the pass gate (0.42/0.15), 26.5 mV at the pull-down and

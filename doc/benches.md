@@ -11,7 +11,7 @@ eight sense amplifiers, and drops the other rows' decoder outputs.
 | function | macro, 32 cycles | 5 corners | 288 to 335 s | 26 min |
 | nbl | macro, 2 cycles | 5 corners | 106 to 142 s | 11 min |
 | nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 146 s; 91 to 116 s | 2.4 min + 8.9 min |
-| nbl_skew | column, 3 cycles (WREN with PCHB, then 0.5 ns after WLEN) | 5 corners | 70 to 86 s (two runs at a time) | 6.3 min |
+| nbl_skew | column, 3 cycles (WREN with PCHB, then 0.5 ns after WLEN) | 5 corners | 61 to 74 s (two runs at a time) | 5.6 min |
 | access | macro, 5 cycles | ss at 0 and 70 C | 136 to 146 s | 4.7 min |
 | energy | macro, 4 cycles (assist on and off) | tt | 192 s | 3.2 min |
 | write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 37 to 75 s | 55 min |
@@ -30,7 +30,7 @@ The times are the wall time of each run folder (from its first file to its last)
 sign-off run of commit 47a7e55, made by `.ci/run` on a fresh clone with an empty HOME
 (2026-12-24, 18:18:08 to 18:45:49 UTC), with each ngspice run one thread and eight at a time on 8
 cores, so a run is slower than alone. The nbl_skew bench came after that run, and its times are from
-one `signoff sim` run at each corner, two at a time (2026-12-24, 23:45 to 23:53 UTC). The macro benches simulate the extracted write column, which
+one `signoff sim` run at each corner, two at a time (2026-12-25, 00:41 to 00:45 UTC). The macro benches simulate the extracted write column, which
 has about 870 parasitic capacitors. The whole of `.ci/run` took 1661 s (27.7 minutes), within the
 30 minutes aimed at: terneg's spec group took 1075 s and its faults 362 s, write_column's spec
 118 s, and the tests 57 s. The largest items are write_margin, function and weak_cell, which
@@ -59,10 +59,11 @@ one nominal sample, four runs at a time):
 | weak_cell | sf, sample 15 | 10 to 20 ps | flips 0.2029 and 0.2155 ns | 0.2035 and 0.2154 ns | 93 to 54 s |
 | access | ss, 0 C | 10 to 20 ps | 3.0258 ns | 3.0269 ns | 222 to 158 s |
 
-nbl_skew was compared the same way when it was added (extracted column, one nominal sample,
-`signoff sim` on copies of the deck that differ only in the step, two runs at a time, 2026-12-24
-23:45 UTC to 2026-12-25 00:04 UTC). At ss alone 20 ps looked fine, so the other corners were run
-as well:
+nbl_skew was compared the same way when it was added, on the first version of the write
+replica, which joined the replica-wordline delay at its first gate (extracted column, one nominal
+sample, `signoff sim` on copies of the deck that differ only in the step, two runs at a time,
+2026-12-24 23:45 UTC to 2026-12-25 00:04 UTC). At ss alone 20 ps looked fine, so the other
+corners were run as well:
 
 | Corner | Step | level_early_mv | level_late_mv | fire_high_late_mv | clamp_after_bitline_ps | Wall time |
 |---|---|---|---|---|---|---|

@@ -4,25 +4,26 @@ The write energy is the charge drawn from VDD over one write cycle of the energy
 bit of the word flipped, far row, code 1) times the supply, at 1.8 V tt 25 C. The limit is 3 pJ,
 and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
-With the write replica the write energy is **2.984 pJ** at tt on the extracted write column
-(energy bench, `signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-24 23:40 UTC),
-16 fJ inside the 3 pJ limit. The replica adds 40 fJ to the resized generator's 2.944 pJ below:
-31 fJ is the copy itself, which is also drawn with the assist off (write_off_pj 2.376 against
-2.345 pJ, same run), and the rest is the later clamp and fire at tt. In a write with WREN and
-WLEN together the copy arrives about 56 ps after the far end of WLR at tt (nbl_skew, column
-bench), and the charge pulse runs that much longer against the diode clamps. The energy split
-on the extracted column (`python3 scripts/energy_split.py --run`, started 2026-12-25 00:05 UTC)
-puts 25 fJ in the column control's new group, write_replica, and 9 fJ more in the write column
-(1.225 against 1.216 pJ, mostly the longer charge pulse). The phase buffers, write gates,
-replica-wordline delay and row decoder each draw 1 to 2 fJ more, and the groups add up to the
-plain bench's 2.984 pJ. The line-by-line table below is still the resized generator's.
+With the write replica the write energy is **2.978 pJ** at tt on the extracted write column
+(energy bench, `signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 00:35 UTC),
+22 fJ inside the 3 pJ limit. The replica adds 34 fJ to the resized generator's 2.944 pJ below,
+and it costs as much with the assist off (write_off_pj 2.384 against 2.345 pJ, same run), because
+the copy of the bitline and its detector switch in every write. In a write with WREN and WLEN
+together the clamp and the fire still follow the far end of WLR, within 16 ps at every corner
+(nbl_skew with its nodes probed), so the charge pulse lasts about as long as before. The energy
+split on the extracted column (`python3 scripts/energy_split.py --run`, started 2026-12-25 00:52
+UTC) puts 30 fJ in the column control's new group, write_replica. The row decoder, phase buffers,
+write gates and replica-wordline delay draw 2 to 3 fJ more each, the write column 3 fJ less
+(1.213 against 1.216 pJ), and the groups add up to the plain bench's 2.978 pJ. The line-by-line
+table below is still the resized generator's.
 
-| Step | Write energy | Run (2026-12-24, UTC) |
+| Step | Write energy | Run (UTC) |
 |---|---|---|
-| Resized generator | 2.944 pJ | 16:26 |
-| Replica from half a write gate on each select line, quarter bitline | 3.006 pJ, over the limit | 23:29 |
-| Replica pulled down by bit 7's write gates, 0.5 fF wire estimate | 2.975 pJ | 23:33 |
-| The same with a 2 fF wire estimate, so that the copy trails the bitline at ff and fs | 2.984 pJ | 23:40 |
+| Resized generator | 2.944 pJ | 2026-12-24 16:26 |
+| Replica from half a write gate on each select line, quarter bitline | 3.006 pJ, over the limit | 2026-12-24 23:29 |
+| Replica pulled down by bit 7's write gates, 0.5 fF wire estimate | 2.975 pJ | 2026-12-24 23:33 |
+| The same with a 2 fF wire estimate, so that the copy trails the bitline at ff and fs | 2.984 pJ | 2026-12-24 23:40 |
+| Replica joined at the third gate of the delay, faster detector, first inverter's NMOS doubled | 2.978 pJ | 2026-12-25 00:35 |
 
 The resized generator met the limit: **2.944 pJ** at tt with the extracted write column
 (energy bench, 2026-12-24 16:26 UTC, `python3 scripts/energy_split.py --run`, whose plain run is

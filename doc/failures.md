@@ -250,3 +250,29 @@ With a 0.5 fF wire estimate the copy crossed half the supply up to 5 ps before t
 at fs and 2 ps before it at ff (nbl_skew, extracted write column, 23:36 UTC). The far end of the
 real bitline waits for its wire and for NVSS, which rises most at 1.95 V. At 2 fF the copy trails
 by 12 to 16 ps there and by up to 70 ps at ss, for 10 fJ more (2.984 pJ at tt, 23:40 UTC).
+
+## Model supply grid: replica at the first gate
+
+With the replica joined at the first gate of the replica-wordline delay, the model's supply-grid
+row missed at tt: 97.6 mV at 1.05 V (model bench, tt, 2026-12-25 00:10 UTC), against 25 mV, and
+at fs the model stopped because the bitline at 1.05 V was still falling at the end of its run
+(00:21 UTC). At 1.05 V the write is so slow that the replica's detector switched about 0.45 ns
+after the far end of WLR, and the fire's gate crossed half the supply at about 4.64 ns, after
+WREN had fallen at 4.5 ns but before wren_buf followed it. The model then counts no fire, while
+its own column run records the first 98 mV of the fire at the end of its 5 ns run. Without the
+replica the fire's gate rose at 4.28 ns there and the bitline's lowest point came at 4.77 ns,
+30 ps inside the 0.2 ns that the model keeps clear at the end of the run, so the fire cannot come
+later at that supply. The replica now joins at the third gate, where the two inverters before it
+hide the write at 1.05 V, its detector has a 1.26 um PMOS, and the first inverter a 0.84 um
+NMOS, which trips earlier on the slow WLRF. The fire at 1.05 V tt is back at 4.28 ns, and the row
+reads 9.9 mV (00:30 UTC).
+
+## Write replica: NOR2 on the replica bitline
+
+To save the detector's delay, the replica bitline was taken straight into a NOR2 in place of the
+second inverter of the replica-wordline delay, with the first gate an inverter again. The NOR2's
+1.68 um series PMOS loaded the first inverter and rose more slowly than the inverter it replaced,
+so at 1.05 V tt the fire's gate still rose 0.19 ns later than without the replica (4.47 against
+4.28 ns, the model's column run with its nodes saved, 2026-12-25 00:17 UTC). At ff the late
+write's fire came earlier, while the far cell was still flipping, and the late level fell from
+-130 to -98 mV (nbl_skew, extracted write column, 00:15 UTC).
