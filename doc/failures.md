@@ -325,3 +325,54 @@ adds about 1 fF to every bitline and 35 fJ to a write (energy bench at tt on the
 replica (2.984 pJ). The weak-cell row stays on the pending list with these three attempts (code 1,
 code 3, code 3 with the pair); the pair belongs to the read assist's cross-coupled PMOS, which is
 drawn with the sense amplifier once the data-line precharge has freed the energy.
+## Write replica: first copy faster than the write
+
+The first write replica was a NAND2 of the two write-select lines driving a seventh of a
+pull-down into a quarter of a bitline. Its copy crossed half the supply 190 ps before the real
+written bitline at ss (nbl_skew, extracted write column, 2026-12-24 23:19 UTC, the write with WREN
+and WLEN together), because the write gate's NOR2 takes about 230 ps to raise a 3 um pull-down
+gate while the NAND2 had almost no load. With WREN 0.5 ns late the charge pulse was then cut
+short again (fire node 1483 mV at ss) and the late level at ff was only -83 mV. A copy has to
+start from a gate that carries a pull-down's load, so the next one used half a write gate.
+
+## Write replica: half a write gate over the energy limit
+
+Half a write gate (a NOR2 with 0.42 um PMOS on each select line, loaded with half a pull-down's
+gate) on the same quarter bitline followed the real bitline by 1 to 47 ps at half supply over ss,
+tt, ff and fs (nbl_skew, extracted write column, 23:25 to 23:27 UTC). But it cost 55 fJ a write
+with the assist off, and write_energy rose from 2.944 to 3.006 pJ at tt (energy bench, 23:29
+UTC), over the 3 pJ limit. The copy is now pulled down through 0.42 um devices by bit 7's own
+write gates, so it switches no gate of its own: 2.975 pJ (23:33 UTC).
+
+## Write replica: copy ahead of the bitline at fs
+
+With a 0.5 fF wire estimate the copy crossed half the supply up to 5 ps before the real bitline
+at fs and 2 ps before it at ff (nbl_skew, extracted write column, 23:36 UTC). The far end of the
+real bitline waits for its wire and for NVSS, which rises most at 1.95 V. At 2 fF the copy trails
+by 12 to 16 ps there and by up to 70 ps at ss, for 10 fJ more (2.984 pJ at tt, 23:40 UTC).
+
+## Model supply grid: replica at the first gate
+
+With the replica joined at the first gate of the replica-wordline delay, the model's supply-grid
+row missed at tt: 97.6 mV at 1.05 V (model bench, tt, 2026-12-25 00:10 UTC), against 25 mV, and
+at fs the model stopped because the bitline at 1.05 V was still falling at the end of its run
+(00:21 UTC). At 1.05 V the write is so slow that the replica's detector switched about 0.45 ns
+after the far end of WLR, and the fire's gate crossed half the supply at about 4.64 ns, after
+WREN had fallen at 4.5 ns but before wren_buf followed it. The model then counts no fire, while
+its own column run records the first 98 mV of the fire at the end of its 5 ns run. Without the
+replica the fire's gate rose at 4.28 ns there and the bitline's lowest point came at 4.77 ns,
+30 ps inside the 0.2 ns that the model keeps clear at the end of the run, so the fire cannot come
+later at that supply. The replica now joins at the third gate, where the two inverters before it
+hide the write at 1.05 V, its detector has a 1.26 um PMOS, and the first inverter a 0.84 um
+NMOS, which trips earlier on the slow WLRF. The fire at 1.05 V tt is back at 4.28 ns, and the row
+reads 9.9 mV (00:30 UTC).
+
+## Write replica: NOR2 on the replica bitline
+
+To save the detector's delay, the replica bitline was taken straight into a NOR2 in place of the
+second inverter of the replica-wordline delay, with the first gate an inverter again. The NOR2's
+1.68 um series PMOS loaded the first inverter and rose more slowly than the inverter it replaced,
+so at 1.05 V tt the fire's gate still rose 0.19 ns later than without the replica (4.47 against
+4.28 ns, the model's column run with its nodes saved, 2026-12-25 00:17 UTC). At ff the late
+write's fire came earlier, while the far cell was still flipping, and the late level fell from
+-130 to -98 mV (nbl_skew, extracted write column, 00:15 UTC).
