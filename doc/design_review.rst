@@ -306,6 +306,76 @@ UTC, extracted write column) unless a run is named.
      - Two rows of MIM, gate buses and fire risers on met2.
      - Now: DRC of the write column in Magic and the kit's KLayout deck (signoff/write_column.toml).
 
+Review of the resized generator
+-------------------------------
+
+The resized generator was read as netlists, waveforms and its sign-off run, and one reviewer made
+its own runs on copies of the sign-off decks. The cases and their fixes are the plan's; the last
+column names the row or run that covers each in this design. Figures of rows are in the README's
+results table, from the full sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The NVSS clamp opened on the replica wordline alone: with WREN 0.3 ns after WLEN the level
+       was -102.1 mV at ss 1.5 V, and at ff NVSS was still +669 mV at the fire.
+     - A write replica (four 0.42 um pull-downs on bit 7's write-gate lines into a small
+       precharged line, and a detector) joins the delayed WLR edge at the third gate of the
+       replica-wordline delay, so the clamp, the end of the charge pulse and the fire follow the
+       later of the two. The datasheet states the window: WREN from 0.3 ns before to 0.5 ns after
+       WLEN.
+     - Now: skew_late_level_slow, skew_late_level_fast, skew_early_level_slow,
+       skew_early_level_fast and skew_late_clamp_after_bitline on the nbl_skew column bench
+       (extracted write column). The late level at sf has under 1 mV to spare.
+   * - E2
+     - high
+     - No cell in the 1.5 to 1.95 V range needs the assist, and below about 1.25 V the 10 ns table
+       closes the wordline before the fire; the weak-cell row was met by cells that flip before
+       the fire.
+     - A low-voltage band with its own phase tables (15 ns from 1.3 V, 25 ns from 1.05 V); the
+       write Vmin at 6 sigma with and without the assist by the reference paper's method; the
+       weak-cell bench at sf 1.2 V with a far cell skewed to 6.1 sigma that fails with NBLEN low.
+     - Now: function_low_band at ss and sf, 1.05 V (CI); function at 1.3 V on the 15 ns table
+       (``make low-band``); the 6 sigma Vmin figures and plot (``make assist-gain``, datasheet);
+       weak_cell_needs_assist (met). weak_cell_flip is unmet and pending: the unwritten bitline
+       floats during the write and the unflipped cell reads it down before the fire, so the
+       pulse cannot write it. A bitline hold pair writes 26 of 30 samples on the schematic but
+       costs 35 fJ a write (design failures, "Weak cell: not written by the NBL pulse").
+   * - E3
+     - high
+     - Write energy and nbl_level_slow have no room for the array's extraction (about 55 fJ and
+       2.7 mV a femtofarad of bitline).
+     - Margins restored on the extracted cell and column together.
+     - Later: the drawn cell and array (signoff/pending: bitcell, array). The write replica
+       takes 34 fJ of the energy margin now (write_energy in the README).
+   * - E4
+     - medium
+     - The model's supply-grid row compared the model with the bitline of its own fire run.
+     - Fire parameters from a generator-only run; the truth is a column write at each grid supply,
+       which the model does not read. The 33 mV at 1.2 V tt came from the fire run's cell presets,
+       which turned the written cell's pass gate on and left the bitline below ground at the
+       wordline's rise (doc/model.md).
+     - Now: model_nbl_agreement_supply at tt and model_nbl_agreement at every corner, both against
+       column writes; the other corners' grid figures are in doc/model.md.
+   * - E5
+     - high
+     - The read SNM bench needs half_cell, which a flat extraction of the drawn cell does not have.
+     - Q and QB as labelled ports of the cell; force Q and read QB, then the reverse, in one run.
+     - Later: the drawn cell (signoff/pending: bitcell, bitcell:spec:cell_read_snm_half_selected).
+   * - E6
+     - low
+     - The read assist's static gain on this cell is about 5 %.
+     - The LP-DNR mode is planned for read Vmin at low supply, with its energy beside its gain.
+     - Later: the read assist and the drawn sense amplifier (signoff/pending: sense_amp).
+
 Findings from simulation
 ------------------------
 
