@@ -54,8 +54,8 @@ inside the block that uses it.
 
 ## Cycle
 
-One cycle is 10 ns. The phase table is the same at every corner and was set at ss. Times are from
-the cycle's start, and every edge takes 0.1 ns.
+From 1.5 to 1.95 V one cycle is 10 ns. The phase table is the same at every corner and was set at
+ss. Times are from the cycle's start, and every edge takes 0.1 ns.
 
 | Phase | Read | Write |
 |---|---|---|
@@ -67,6 +67,38 @@ the cycle's start, and every edge takes 0.1 ns.
 The benches drive the phase inputs through 200 ohm and the address and data through 500 ohm, and
 load each DOUT with 20 fF. SAE falls before PCHB, so the data lines are restored by their own
 precharge, and the wordline falls before the write drivers release.
+
+### Write enable against WLEN
+
+WREN may rise from 0.3 ns before WLEN (with PCHB) to 0.5 ns after it. The NVSS clamp, the end of
+the charge pulse and the fire wait for both the far end of the replica wordline and a write
+replica, a small bitline pulled down by one bit's own write gates, so a late WREN delays the fire
+instead of racing it. The nbl_skew column bench writes once at each end of the window, and its
+rows hold the level at both ends to the limits of nbl_level_slow and nbl_level_fast and the clamp
+at least 50 ps after the late write's bitline (results table below). The late write is the weaker
+one: the selected cells are read for a moment before the write starts, so they flip later and
+drain more of the pulse, and at sf its level has less than 1 mV to spare. WREN must not rise
+before PCHB, because the write pull-downs would then fight the precharge.
+
+### Low-voltage band
+
+Below 1.5 V the gates are two to three times slower, so the macro runs on longer tables down to
+1.05 V. WLEN keeps its 0.3 ns start, the write wordline is long enough for the fire to land inside
+it, and SAE comes late enough for the read select, which opens four gates after the replica
+wordline's far end, to open before it.
+
+| Supply | Cycle | PCHB high | WLEN, read | WLEN, write | SAE | WREN |
+|---|---|---|---|---|---|---|
+| 1.5 to 1.95 V | 10 ns | 0 to 5 ns | 0.3 to 2.5 ns | 0.3 to 4.0 ns | 2.5 to 4.5 ns | 0.3 to 4.5 ns |
+| 1.3 to 1.5 V | 15 ns | 0 to 7.5 ns | 0.3 to 4.5 ns | 0.3 to 6.0 ns | 4.5 to 7.0 ns | 0.3 to 6.5 ns |
+| 1.05 to 1.3 V | 25 ns | 0 to 12.5 ns | 0.3 to 8.0 ns | 0.3 to 10.0 ns | 8.0 to 11.5 ns | 0.3 to 11.0 ns |
+
+The 25 ns table is held by the row function_low_band: the whole macro writes and reads the
+checkerboard and its inverse with 0 bit errors at ss and sf, 1.05 V (results table). The 15 ns
+table at its lowest supply is run by `make low-band` (below). 1.05 V lies below the assisted
+write Vmin of a 6 sigma cell at code 1 (1.084 V, below), so the band reaches that Vmin. The
+stretched 10 ns table was the first try and failed at ss 1.1 V, because SAE closed the read
+select before it had opened (design failures).
 
 ## Electrical characteristics
 
