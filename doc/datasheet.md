@@ -230,15 +230,23 @@ supply, to 00:24 UTC), and the curves are in doc/write_level_supply.png. The ske
 weak-cell bench sits 6.1 sigma below the cell's mean at 1.2 V in the same run (its own 30 samples
 average -40.0 mV).
 
-These figures hold for a pulse that the cells see as a DC level, and in transient they do not.
-A cell that has not flipped drains NVSS through its pass gate, the level stays below the needed
-one for only about 0.3 ns, and once the clamp has opened NVSS floats up to about +40 mV. At sf
-1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low, as it
-should, but the pulse does not write it at code 1 (-78.6 mV at the cell) or at code 3 (-149.3 mV).
-Milder skews bracket the transient gain at 1.2 V: a cell that needs +47 mV writes without the
-assist, and one that needs +11 mV is not written at code 3, so the pulse buys less than 36 mV of
-needed level there. The weak-cell rows stand on the pending list for that reason, and the low
-band cannot be claimed down to these supplies until they are met.
+These figures hold for a pulse that the cells see as a DC level, and in transient they do not
+yet. At sf 1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low,
+as it should, but the pulse writes none of its 30 samples, at code 1 or at code 3 (weak-cell
+bench, extracted write column). The cause is the other bitline of the written column: a write
+pulls one side down and leaves the other floating at its precharge, and a cell that has not
+flipped reads that side down through its own low node, to about 0.1 V in the 1 ns before the
+fire, so its high-going node has nothing to rise to. The DC sweep holds that bitline at VDD.
+Two smaller effects add to it: the unflipped cell drains NVSS through its pass gate, so the level
+at the cell is -78.6 mV at code 1 and -149.3 mV at code 3, and after the pulse NVSS floats up to
+about +40 mV. A cross-coupled pair of minimum PMOS on each bitline pair, tried on the schematic
+write column, keeps the high side up, and the pulse then writes 26 of the 30 samples, 0.16 to
+1.21 ns after the fire, while 29 of 30 still fail with NBLEN low. It adds 35 fJ to a write, which
+the 3 pJ limit does not leave room for beside the write replica, so the weak-cell row
+weak_cell_flip stands on the pending list with these three attempts (design failures, "Weak cell:
+not written by the NBL pulse"). Until the hold is in, the assisted figures above are the DC
+gain, and a cell that needs the assist in the low band is written only if it flips while its
+other bitline is still high.
 
 The weak-cell bench writes with its own low-band table at 1.2 V: a 9 ns cycle, WLEN from 0.3 to
 5 ns, WREN to 5.5 ns and the precharge off to 6.5 ns. Over its 30 samples at sf (extracted write
