@@ -193,19 +193,17 @@ stress into account.
 At sf, 1.5 V, 0 C, the write corner, the nominal cell's wordline-sweep write margin is 649.2 mV
 with the assist at code 1 (NBL -128.3 mV) and 500.2 mV with NBLEN held low, so the assist buys
 149 mV of margin there (write_margin bench and its assist-off copy, one nominal sample, extracted
-write column, `make datasheet`, 2026-12-24 17:24 UTC). It costs 0.60 pJ a write at 1.8 V tt: the
-energy bench draws 2.944 pJ for a write with the assist and 2.345 pJ for the same write with
-NBLEN low (extracted write column, 2026-12-24 16:54 UTC). A die that passes the screen with the
+write column, `make datasheet`, 2026-12-24 17:24 UTC). It costs 0.59 pJ a write at 1.8 V tt: the
+energy bench draws 2.978 pJ for a write with the assist and 2.384 pJ for the same write with
+NBLEN low (extracted write column, `signoff sim signoff/terneg.toml energy --corner tt`,
+2026-12-25 00:35 UTC). The write replica is drawn in both, about 30 fJ. A die that passes the screen with the
 assist off (assist_off_pass) can therefore be run with NBLEN low and save about a fifth of the
 write energy.
 
 By the model (below), a write at 1.5 V at sf fails about once in 1e17.6 cells with the assist off
-and once in 1e29 at code 1, so the margin the assist adds matters for cells weakened beyond the
-kit's mismatch statistics. The assist helps only where it fires while the wordline is open: by the
-model's fire runs, from 1.1 V at tt, 1.15 V at sf and 1.2 V at ss with the fixed phase table (the
-model runs of `make datasheet`, 2026-12-24 17:19 to 17:23 UTC); below that the fire comes after the
-wordline has closed, so the assist does not set the write Vmin (stretch row write_vmin in the
-table above lies below those supplies).
+and once in 1e29 at code 1, so in the 1.5 to 1.95 V range no cell within the kit's mismatch
+statistics needs the assist. It is meant for the rail's droop below 1.5 V, where the low band's
+tables keep the fire inside the wordline (Cycle, above), and its gain there is given next.
 
 ## Write Vmin at 6 sigma
 
