@@ -128,6 +128,11 @@ a time), which writes doc/write_level_supply.png and build/assist_gain/figures.j
 
     make assist-gain
 
+The whole macro on the low band's 15 ns table at its lowest supply, 1.3 V, at ss and sf, outside CI
+(about 5 minutes; CI holds the 25 ns table at 1.05 V):
+
+    make low-band
+
 The model, the sequencer's testbenches and its flow are command benches of the sign-off
 configuration, and each can be run alone, for example:
 
