@@ -23,11 +23,14 @@ benches simulate its extraction.
 ```
 
 A write pulls one bitline of the selected column onto the shared NVSS rail through its own
-pull-down, so the data lines stay at their precharge. When the far end of the replica wordline
-arrives, the NVSS clamp opens and the fire nodes of the enabled coupling units fall, taking NVSS
+pull-down, so the data lines stay at their precharge. Once both the far end of the replica
+wordline and a write replica (a small bitline pulled down by one bit's own write gates) have
+arrived, the NVSS clamp opens and the fire nodes of the enabled coupling units fall, taking NVSS
 and the written bitlines below ground through cap_mim_m3_1 units. Each fire node is charged by a
 short pulse that ends four gates before the fire, and a diode clamp (Vtn + |Vtp|) limits its
 swing at high supply. TRIM[1:0] sets code 0 to 3 (default 1) and NBLEN = 0 turns the assist off.
+From 1.5 to 1.95 V the macro runs on a 10 ns phase table, and below 1.5 V, where the rail droops
+and the assist is needed, on longer tables down to 1.05 V (doc/datasheet.md, "Cycle").
 
 ## Results
 

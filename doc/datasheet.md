@@ -28,8 +28,8 @@ the routed sequencer.
 
 The array has 16 rows and 16 columns. Bit i of a word sits in column 2i + A0 of row A[4:1]. A
 write pulls one bitline of the selected column onto the shared NVSS rail through its own
-pull-down. When the far end of the replica wordline arrives, the NVSS clamp opens and the fire
-nodes of the enabled coupling units fall, which takes NVSS and the written bitlines below ground
+pull-down. Once both the far end of the replica wordline and a write replica have arrived, the
+NVSS clamp opens and the fire nodes of the enabled coupling units fall, which takes NVSS and the written bitlines below ground
 through cap_mim_m3_1 units. A diode clamp on each fire node limits its swing at high supply, so
 the level grows less than the supply does.
 
