@@ -46,7 +46,7 @@ the level grows less than the supply does.
 | WREN | in | write enable, writes only |
 | NBLEN | in | write assist on while high |
 | TRIM[1:0] | in | assist code 0 to 3; code 1 is the default |
-| VDD, VSS | supply | 1.5 to 1.95 V |
+| VDD, VSS | supply | 1.5 to 1.95 V on the 10 ns table; 1.05 to 1.5 V on the low band's tables |
 
 The macro has no input registers. Address, data, NBLEN and TRIM must be held for the whole cycle,
 and the four phase inputs come from the tester's phase generator. Each phase input is buffered
