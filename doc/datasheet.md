@@ -95,7 +95,8 @@ wordline's far end, to open before it.
 
 The 25 ns table is held by the row function_low_band: the whole macro writes and reads the
 checkerboard and its inverse with 0 bit errors at ss and sf, 1.05 V (results table). The 15 ns
-table at its lowest supply is run by `make low-band` (below). 1.05 V lies below the assisted
+table at its lowest supply is run by `make low-band`: 0 bit errors at ss and sf, 1.3 V (extracted
+write column, 2026-12-25 from 01:04 UTC, 211 and 213 s a run). 1.05 V lies below the assisted
 write Vmin of a 6 sigma cell at code 1 (1.084 V, below), so the band reaches that Vmin. The
 stretched 10 ns table was the first try and failed at ss 1.1 V, because SAE closed the read
 select before it had opened (design failures).
