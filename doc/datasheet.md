@@ -157,16 +157,16 @@ NVSS (about 0.56 pF at tt) sets the step, and both follow the MIM corner togethe
 
 The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
 extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
-2026-12-24 at 17:15 UTC, on the netlists and decks of commit d69a2b5:
+2026-12-25 from 01:04 UTC, with the write replica in the column control:
 
 | VDD | Code 0 | Code 1 | Code 2 | Code 3 | Steps |
 |---|---|---|---|---|---|
-| 1.2 V | -75.4 mV | -109.8 mV | -148.2 mV | -182.1 mV | 33.9 to 38.4 mV |
-| 1.35 V | -86.4 mV | -126.0 mV | -169.4 mV | -208.9 mV | 39.5 to 43.3 mV |
-| 1.5 V | -96.1 mV | -140.6 mV | -188.5 mV | -232.3 mV | 43.8 to 47.9 mV |
-| 1.65 V | -104.8 mV | -153.7 mV | -205.8 mV | -253.1 mV | 47.3 to 52.1 mV |
-| 1.8 V | -113.3 mV | -165.7 mV | -221.8 mV | -272.9 mV | 51.2 to 56.0 mV |
-| 1.95 V | -121.2 mV | -177.4 mV | -237.2 mV | -291.5 mV | 54.3 to 59.9 mV |
+| 1.2 V | -75.3 mV | -109.8 mV | -147.9 mV | -182.0 mV | 34.1 to 38.1 mV |
+| 1.35 V | -86.0 mV | -125.8 mV | -168.9 mV | -208.0 mV | 39.0 to 43.1 mV |
+| 1.5 V | -95.4 mV | -140.1 mV | -187.7 mV | -231.1 mV | 43.4 to 47.6 mV |
+| 1.65 V | -104.3 mV | -153.0 mV | -204.8 mV | -251.8 mV | 47.1 to 51.8 mV |
+| 1.8 V | -112.7 mV | -164.7 mV | -220.4 mV | -271.6 mV | 51.2 to 55.7 mV |
+| 1.95 V | -120.7 mV | -175.7 mV | -235.0 mV | -289.7 mV | 54.7 to 59.3 mV |
 
 The step limits (40 to 80 mV) apply at 1.8 V tt. The step follows the fire swing, so it is about
 44 mV at 1.5 V and 34 mV at 1.2 V.
@@ -351,17 +351,15 @@ amplifiers are schematics with estimated wire loads.
 ## Plots
 
 The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on
-2026-12-24 between 17:15 and 17:29 UTC (build/datasheet), on the netlists, decks and model of
-commit d69a2b5, and the layout picture by scripts/layout/plot_layout.py.
+2026-12-25 between 01:04 and 01:18 UTC (build/datasheet), with the write replica in the column
+control and the model held to column writes, and the layout picture by
+scripts/layout/plot_layout.py.
 
 - doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
-  bench (points) and from the model (lines). The model fires from 1.05 V at tt. In its own fire
-  run the written cell has not finished flipping when the fire falls at 1.2 V and below, so it
-  drops the cells' drain there (doc/model.md), and its line dips at 1.2 V. Against that run's
-  bitline it is within 10.2 mV over the grid (model_nbl_agreement_supply), but the column bench,
-  which writes five cycles in sequence, gives -109.8 mV at code 1 and 1.2 V, 33 mV less negative
-  than the model. In the model's run the flip ends 0.7 ns after the fire at 1.2 V; the column
-  bench's timing at that supply was not traced. From 1.35 V up the two agree within 5 mV.
+  bench (points) and from the model (lines). The model fires from 1.05 V at tt. Its fire
+  parameters come from a run of the generator alone, and it is held to column writes that it does
+  not read (model_nbl_agreement_supply, doc/model.md). The 33 mV that the earlier model missed by
+  at 1.2 V came from the cell presets of its own fire run and is gone.
 - doc/write_fail_probability.png: the model's write-fail probability a cell against supply, for
   assist off and codes 0 to 3, at sf and ss. The grey line is 1/256.
 - doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C, with the extracted write column
