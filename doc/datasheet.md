@@ -191,10 +191,10 @@ stress into account.
 
 ## What the assist costs and buys
 
-At sf, 1.5 V, 0 C, the write corner, the nominal cell's wordline-sweep write margin is 649.2 mV
-with the assist at code 1 (NBL -128.3 mV) and 500.2 mV with NBLEN held low, so the assist buys
+At sf, 1.5 V, 0 C, the write corner, the nominal cell's wordline-sweep write margin is 649.0 mV
+with the assist at code 1 (NBL -128.0 mV) and 500.2 mV with NBLEN held low, so the assist buys
 149 mV of margin there (write_margin bench and its assist-off copy, one nominal sample, extracted
-write column, `make datasheet`, 2026-12-24 17:24 UTC). It costs 0.59 pJ a write at 1.8 V tt: the
+write column, `make datasheet`, 2026-12-25 01:14 UTC). It costs 0.59 pJ a write at 1.8 V tt: the
 energy bench draws 2.978 pJ for a write with the assist and 2.384 pJ for the same write with
 NBLEN low (extracted write column, `signoff sim signoff/terneg.toml energy --corner tt`,
 2026-12-25 00:35 UTC). The write replica is drawn in both, about 30 fJ. A die that passes the screen with the
@@ -364,7 +364,7 @@ scripts/layout/plot_layout.py.
   assist off and codes 0 to 3, at sf and ss. The grey line is 1/256.
 - doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C, with the extracted write column
   (the nbl_trim deck's code-1 cycle). The far cell flips before the fire, and the NBL pulse takes
-  the written bitline to -153.3 mV. After the wordline has closed, the bitline dips once more to
+  the written bitline to -152.8 mV. After the wordline has closed, the bitline dips once more to
   about -100 mV as the write pull-down turns off, before the precharge restores it.
 - doc/write_level_supply.png: the bitline level that writes the cell at sf (mean and mean minus
   6 sigma of 30 samples, schematic cell) against the NBL level of codes 1 and 3 (extracted write
