@@ -9,7 +9,8 @@ CONFIGS = {
 
 # What each bench simulates, for the datasheet's netlist column.
 SOURCES = {
-    "function": "extracted column", "nbl": "extracted column", "nbl_trim": "extracted column",
+    "function": "extracted column", "function_low": "extracted column", "row_pairs": "extracted column",
+    "nbl": "extracted column", "nbl_trim": "extracted column", "nbl_skew": "extracted column",
     "access": "extracted column", "energy": "extracted column", "write_margin": "extracted column",
     "vmin": "extracted column", "weak_cell": "extracted column", "read_snm": "schematic",
     "leakage": "schematic", "model": "model on extracted column", "sequencer": "RTL",
