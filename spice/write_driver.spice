@@ -21,7 +21,7 @@ Xfire_n FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 
 * CHARGE
 * On only for the pulse from two gates after FIRE_B falls to six gates after the far end
-* of WLR: about 0.5 ns at ss 1.5 V 0 C, where a 1.5 um device, in saturation for most of
+* of WLR, or four after the write replica if that comes later: about 0.5 ns at ss 1.5 V 0 C, where a 1.5 um device, in saturation for most of
 * the swing, left the extracted node at 1.39 V. At 2.5 um it carries about 170 uA into the
 * 32 fF node at ss and then settles with about 70 ps (ron 5590 ohm um, on_current.csv).
 * No keeper: the node floats only from the end of the pulse to the fire, four gates, and
