@@ -201,8 +201,8 @@ NBLEN low (extracted write column, `signoff sim signoff/terneg.toml energy --cor
 assist off (assist_off_pass) can therefore be run with NBLEN low and save about a fifth of the
 write energy.
 
-By the model (below), a write at 1.5 V at sf fails about once in 1e17.6 cells with the assist off
-and once in 1e29 at code 1, so in the 1.5 to 1.95 V range no cell within the kit's mismatch
+By the model (below), a write at 1.5 V at sf fails about once in 1e19 cells with the assist off
+and once in 1e31.7 at code 1, so in the 1.5 to 1.95 V range no cell within the kit's mismatch
 statistics needs the assist. It is meant for the rail's droop below 1.5 V, where the low band's
 tables keep the fire inside the wordline (Cycle, above), and its gain there is given next.
 
@@ -314,25 +314,25 @@ threshold sensitivity and measured mismatch (doc/model.md). The NBL level agains
 block runs of the extracted write column.
 
 The model's write-fail probability a cell at 1.5 V, as log10, from the model bench of the full
-sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone, 2026-12-24, extracted write column):
+sign-off run named under Electrical characteristics (extracted write column):
 
 | Corner | Assist off | Code 0 | Code 1 | Code 2 | Code 3 | Margin sigma |
 |---|---|---|---|---|---|---|
-| tt | -28.8 | -39.2 | -44.9 | -51.2 | -58.1 | 57.0 mV |
-| ss | -23.2 | -33.8 | -39.8 | -46.3 | -53.9 | 56.8 mV |
-| ff | -34.4 | -44.7 | -49.7 | -55.1 | -61.2 | 57.2 mV |
-| sf | -17.6 | -25.0 | -29.0 | -33.4 | -38.2 | 57.6 mV |
-| fs | -39.2 | -54.9 | -64.7 | -75.8 | -88.1 | 59.6 mV |
+| tt | -31.0 | -42.5 | -48.6 | -55.3 | -62.7 | 54.8 mV |
+| ss | -23.2 | -34.2 | -40.1 | -46.7 | -54.3 | 56.8 mV |
+| ff | -37.6 | -49.0 | -54.4 | -60.3 | -67.0 | 54.7 mV |
+| sf | -19.1 | -27.4 | -31.7 | -36.5 | -41.7 | 55.2 mV |
+| fs | -40.6 | -53.5 | -60.5 | -68.3 | -76.8 | 58.4 mV |
 
-At sf, the write corner, a cell write fails at about 1/256 near 0.93 V, where every setting is alike
+At sf, the write corner, a cell write fails at about 1/256 near 0.92 V, where on the 10 ns table every setting is alike
 because the fire comes too late. The probability against supply is in doc/write_fail_probability.png.
 
 The cell has a large write margin even with the assist off, so by the model a write at 1.5 V
 practically never fails. The screen and the codes are there for cells that defects make weaker
-than the kit's mismatch statistics, which the model does not cover. With
-the fixed phase table the fire comes in time from 1.1 V at tt, 1.2 V at ss, 1.0 V at ff, 1.15 V at
-sf and 1.05 V at fs (the model's fire runs in the same sign-off run), and below that the codes give
-no assist.
+than the kit's mismatch statistics, which the model does not cover. On the 10 ns
+table the fire comes in time from 1.1 V at tt, 1.2 V at ss, 1.0 V at ff, 1.15 V at sf and 1.1 V at
+fs (the model's fire runs in the same sign-off run); below 1.5 V the macro is meant to run on the
+low band's tables, which keep the fire inside the wordline down to 1.05 V.
 
 ## Layout
 
