@@ -7,11 +7,15 @@ signoff/crossings/crossings.toml (which includes the sign-off configuration), an
 the extracted write column with the other blocks on the schematic, as in sign-off, at one nominal
 sample (`--samples 0`).
 
-The runs were made by `make crossings` (scripts/run_crossings.sh) on commit d69a2b5 (later commits
-change no deck or netlist that these benches simulate), on 2026-12-24 between 16:59 and 17:14 UTC,
+The runs were made by `make crossings` (scripts/run_crossings.sh) on commit d69a2b5, on 2026-12-24 between 16:59 and 17:14 UTC,
 with the resized generator (3 um units, six ballast units, no keeper). Each run is
 `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0`, and its log is
 build/crossings/BENCH.CORNER.log.
+
+They were not run again after the write replica was added to the column control, nor after the
+weak-cell bench moved to the low-voltage band with a skewed far cell, so the weak_cell figures
+below are those of the earlier deck, and every figure is that of the column control without the
+replica.
 
 | Crossing | Process (field name) | Supply | Temp | MIM and resistors |
 |---|---|---|---|---|

@@ -17,6 +17,11 @@ write gates and replica-wordline delay draw 2 to 3 fJ more each, the write colum
 (1.213 against 1.216 pJ), and the groups add up to the plain bench's 2.978 pJ. The line-by-line
 table below is still the resized generator's.
 
+A cross-coupled pair of minimum PMOS on each bitline pair, which would let the pulse write a weak
+cell at low supply (design failures, "Weak cell: not written by the NBL pulse"), adds about 1 fF
+to every bitline and 35 fJ to a write (energy bench on the schematic, 2.528 against 2.563 pJ,
+2026-12-25 00:19 UTC), more than the 22 fJ left under the limit.
+
 | Step | Write energy | Run (UTC) |
 |---|---|---|
 | Resized generator | 2.944 pJ | 2026-12-24 16:26 |
