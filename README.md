@@ -34,10 +34,12 @@ and the assist is needed, on longer tables down to 1.05 V (doc/datasheet.md, "Cy
 
 ## Results
 
-The figures come from the full sign-off run of commit 47a7e55, made by `.ci/run` on a fresh clone
-with an empty HOME on 2026-12-24 (from 18:18 UTC), which runs `signoff run` on signoff/terneg.toml
-and signoff/write_column.toml. It ended with SIGNOFF PASS for both, caught all five planted faults
-and passed 231 tests; its time is in doc/benches.md. Later commits change only documents.
+The figures come from the full sign-off run of commit 7b2f9f8, made by `.ci/run` on a fresh clone
+with an empty HOME on 2026-12-25 (from 02:05 UTC), which runs `signoff run` on signoff/terneg.toml
+and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg, whose only failing row is
+weak_cell_flip on the pending list, and SIGNOFF PASS for write_column; it caught all five planted
+faults and passed 266 tests, and took 22.3 minutes on 8 cores (doc/benches.md). Later commits
+change only documents.
 
 In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
 and the row decoder, column control, array, bitcell and sense amplifiers are schematics; the cell,
@@ -50,15 +52,15 @@ run's spec/table.md files.
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
 | function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -129.7 mV | 9.69 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -189.2 mV | 60.76 mV | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -129.6 mV | 9.63 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -187.5 mV | 62.51 mV | extracted column | met |
 | nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 475 mV | 325 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 463.8 mV | 313.8 mV | extracted column | met |
 | read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
 | access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 2.944 pJ | 0.0561 pJ | extracted column | met |
-| model_nbl_agreement | at most 25 mV | ff | 14.4 mV | 10.6 mV | model on extracted column | met |
+| write_energy | at most 3 pJ | tt | 2.978 pJ | 0.022 pJ | extracted column | met |
+| model_nbl_agreement | at most 25 mV | fs | 6.287 mV | 18.71 mV | model on extracted column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -69,32 +71,45 @@ run's spec/table.md files.
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
 | write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| fire_high_slow | at least 1450 mV | ss | 1519 mV | 69.3 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1581 mV | 118.6 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 226.4 ps | 176.4 ps | extracted column | met |
-| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.192 ns | 3.308 ns | extracted column | met |
-| model_nbl_agreement_supply | at most 25 mV | tt | 10.18 mV | 14.82 mV | model on extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -129.3 mV | 9.27 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -188.8 mV | 61.23 mV | extracted | met |
+| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted column | met |
+| weak_cell_flip | at most 0.5 ns | | | | extracted column | not measured |
+| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted column | met |
+| fire_high_slow | at least 1450 mV | ss | 1514 mV | 63.8 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1572 mV | 128.4 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 207.2 ps | 157.2 ps | extracted column | met |
+| row_pairs | at most 0 | tt | 0 | 0 | extracted column | met |
+| skew_late_level_slow | at most -120 mV | sf | -120.5 mV | 0.46 mV | extracted column | met |
+| skew_late_level_fast | at least -250 mV | fs | -145.2 mV | 104.8 mV | extracted column | met |
+| skew_early_level_slow | at most -120 mV | sf | -130.1 mV | 10.05 mV | extracted column | met |
+| skew_early_level_fast | at least -250 mV | fs | -195.9 mV | 54.05 mV | extracted column | met |
+| skew_late_clamp_after_bitline | at least 50 ps | ff | 161.8 ps | 111.8 ps | extracted column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 7.037 mV | 17.96 mV | model on extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -129.2 mV | 9.18 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -187 mV | 63.03 mV | extracted | met |
 | column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted | met |
 
-Since that run the weak-cell bench has moved to the low-voltage band (sf, 1.2 V) with a far cell
-skewed to about 6 sigma: weak_cell_flip now holds the time from the fire to the flip within 0.5 ns,
-and weak_cell_needs_assist counts the samples that fail with NBLEN low. The pulse does not write
-the skewed cell, so weak_cell_flip is on the pending list (datasheet, "Write Vmin at 6 sigma").
+The NVSS clamp and the fire wait for a write replica as well as for the replica wordline, so
+WREN may rise from 0.3 ns before WLEN to 0.5 ns after it (the skew rows, on the column bench).
+The late write at sf holds its level with only 0.46 mV to spare. Below 1.5 V the macro runs on
+the low band's tables down to 1.05 V (function_low_band at ss and sf), which lies below the write
+Vmin of a 6 sigma cell at code 1 (1.084 V, against 1.264 V without the assist, from `make
+assist-gain`). In transient the pulse does not write a far cell skewed to 6.1 sigma at sf 1.2 V,
+because the unwritten bitline floats during the write and the unflipped cell reads it down before
+the fire, so weak_cell_flip is unmet after three recorded attempts and stands on the pending list
+with its best figure (datasheet, "Write Vmin at 6 sigma"; design failures).
 
-The write energy is 2.944 pJ at tt with the extracted column, against the limit of 3 pJ and the
-design target of 2.8 pJ; the assist's share is 0.60 pJ (2.345 pJ with NBLEN low). doc/energy.md
-gives the split beside its budget: the extracted wiring (0.42 pJ against 0.25) and the column
-logic (0.90 pJ against 0.85) are the lines over their budgets. The write column, with the NBL
-generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72 um, 1215.6 um2
-(write_column.area_um2 of its sign-off run; 5760 um2 with the earlier 100 um MIM row). It is
-DRC-clean in Magic and in the kit's KLayout deck and matches its schematic in netgen. The planted
-faults are a trim-segment slip (caught by nbl_step_min and by the model row), a decoder input slip
-(function_typical), a mux gate bar cut short in the layout (LVS) and the sequencer's inverse pass
-left unchecked (sequencer_bench). The datasheet is doc/datasheet.md, the model doc/model.md, the
-crossing runs doc/crossings.md and the design review doc/design_review.rst.
+The write energy is 2.978 pJ at tt with the extracted column, against the limit of 3 pJ and the
+design target of 2.8 pJ; the write replica added 34 fJ, and the assist's share is 0.59 pJ
+(2.384 pJ with NBLEN low). doc/energy.md gives the split beside its budget. The write column,
+with the NBL generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72 um,
+1215.6 um2 (write_column.area_um2 of its sign-off run). It is DRC-clean in Magic and in the kit's
+KLayout deck and matches its schematic in netgen. The planted faults are a trim-segment slip
+(caught by nbl_step_min and by the model's supply-grid row), a decoder input slip (row_pairs, a
+short readback of rows 0 and 8, 7 and 15), a mux gate bar cut short in the layout (LVS) and the
+sequencer's inverse pass left unchecked (sequencer_bench). The datasheet is doc/datasheet.md, the
+model doc/model.md, the crossing runs doc/crossings.md and the design review
+doc/design_review.rst.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.

@@ -103,8 +103,8 @@ select before it had opened (design failures).
 
 ## Electrical characteristics
 
-Every row of the limits, from the full sign-off run of commit 47a7e55 (`.ci/run` on a fresh clone
-with an empty HOME, 2026-12-24, from 18:18 UTC). The table is typed out by
+Every row of the limits, from the full sign-off run of commit 7b2f9f8 (`.ci/run` on a fresh clone
+with an empty HOME, 2026-12-25, from 02:05 UTC). The table is typed out by
 scripts/datasheet_table.py from that run's spec/table.md files. "Extracted column" means the
 extracted write column with every other block on its schematic; "extracted" rows are the write
 column alone (signoff/write_column.toml). Mismatch rows give mean minus 3 sigma (plus, for a
@@ -115,15 +115,15 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
 | function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -129.7 mV | 9.69 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -189.2 mV | 60.76 mV | extracted column | met |
+| nbl_level_slow | at most -120 mV | sf | -129.6 mV | 9.63 mV | extracted column | met |
+| nbl_level_fast | at least -250 mV | fs | -187.5 mV | 62.51 mV | extracted column | met |
 | nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 475 mV | 325 mV | extracted column | met |
+| nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 463.8 mV | 313.8 mV | extracted column | met |
 | read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
 | access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 2.944 pJ | 0.0561 pJ | extracted column | met |
-| model_nbl_agreement | at most 25 mV | ff | 14.4 mV | 10.6 mV | model on extracted column | met |
+| write_energy | at most 3 pJ | tt | 2.978 pJ | 0.022 pJ | extracted column | met |
+| model_nbl_agreement | at most 25 mV | fs | 6.287 mV | 18.71 mV | model on extracted column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -134,20 +134,28 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
 | write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| fire_high_slow | at least 1450 mV | ss | 1519 mV | 69.3 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1581 mV | 118.6 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 226.4 ps | 176.4 ps | extracted column | met |
-| weak_cell_flip | at most 3.5 ns | sf, 3sigma of 30 samples | 0.192 ns | 3.308 ns | extracted column | met |
-| model_nbl_agreement_supply | at most 25 mV | tt | 10.18 mV | 14.82 mV | model on extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -129.3 mV | 9.27 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -188.8 mV | 61.23 mV | extracted | met |
+| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted column | met |
+| weak_cell_flip | at most 0.5 ns | | | | extracted column | not measured |
+| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted column | met |
+| fire_high_slow | at least 1450 mV | ss | 1514 mV | 63.8 mV | extracted column | met |
+| fire_high_fast | at most 1700 mV | fs | 1572 mV | 128.4 mV | extracted column | met |
+| clamp_after_bitline | at least 50 ps | ff | 207.2 ps | 157.2 ps | extracted column | met |
+| row_pairs | at most 0 | tt | 0 | 0 | extracted column | met |
+| skew_late_level_slow | at most -120 mV | sf | -120.5 mV | 0.46 mV | extracted column | met |
+| skew_late_level_fast | at least -250 mV | fs | -145.2 mV | 104.8 mV | extracted column | met |
+| skew_early_level_slow | at most -120 mV | sf | -130.1 mV | 10.05 mV | extracted column | met |
+| skew_early_level_fast | at least -250 mV | fs | -195.9 mV | 54.05 mV | extracted column | met |
+| skew_late_clamp_after_bitline | at least 50 ps | ff | 161.8 ps | 111.8 ps | extracted column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 7.037 mV | 17.96 mV | model on extracted column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -129.2 mV | 9.18 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -187 mV | 63.03 mV | extracted | met |
 | column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 56.05 mV | 23.95 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted | met |
 
-The write energy, 2.944 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but
-0.14 pJ above the 2.8 pJ design target (doc/energy.md); 2.345 pJ of it is the write without the
-assist. The access time is from the clock to the
-slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
+The write energy, 2.978 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but
+0.18 pJ above the 2.8 pJ design target (doc/energy.md); 2.384 pJ of it is the write without the
+assist. The access time is from the clock to the slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
+weak_cell_flip is unmet and pending (Write Vmin at 6 sigma, below).
 
 ## Write assist
 
