@@ -228,6 +228,19 @@ sensitivities are central differences of margins read at 2 mV wordline steps ove
 so each is resolved only to about 0.04, and the few millivolts by which the code 1 level at 1.5 V
 moved are enough to step one.
 
+With the write replica in the column control (commit 7b2f9f8), the full sign-off run
+(`.ci/run`, 2026-12-25 from 02:05 UTC) gives:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| nbl_error_mv (limit 25) | 4.4 | 3.8 | 4.9 | 2.4 | 6.3 |
+| worst code | 1 | 1 | 2 | 1 | 3 |
+| grid difference, held at tt only (mV at V) | 7.0 at 1.0 | 213.5 at 1.0 | 3.2 at 1.35 | 8.2 at 1.05 | 15.7 at 1.05 |
+| CPU time of the simulations (s) | 102 | 118 | 94 | 106 | 103 |
+
+The ss grid figure is a supply where the generator does not fire within the write, so the model
+gives zero while the column's bitline has not yet reached ground; the grid row is held at tt alone.
+
 ## Sigma against the write_margin row
 
 The write_margin row and the model bench of the full sign-off run of commit 47a7e55 (30 fixed
