@@ -238,8 +238,9 @@ With the write replica in the column control (commit 7b2f9f8), the full sign-off
 | grid difference, held at tt only (mV at V) | 7.0 at 1.0 | 213.5 at 1.0 | 3.2 at 1.35 | 8.2 at 1.05 | 15.7 at 1.05 |
 | CPU time of the simulations (s) | 102 | 118 | 94 | 106 | 103 |
 
-The ss grid figure is a supply where the generator does not fire within the write, so the model
-gives zero while the column's bitline has not yet reached ground; the grid row is held at tt alone.
+The ss grid figure is at 1.0 V, where the generator does not fire within the write and the model
+gives zero; the column's bitline at that supply was not traced in this run. The grid row is held
+at tt alone.
 
 ## Sigma against the write_margin row
 
