@@ -15,16 +15,8 @@ class PhaseTable:
     sense: tuple = (2.5, 4.5)
     write_enable: tuple = (0.3, 4.5)
 
-    def scaled(self, factor):
-        """The same table with every time stretched by FACTOR."""
-        def stretch(window):
-            return tuple(round(time * factor, 3) for time in window)
-        return PhaseTable(round(self.cycle_ns * factor, 3), stretch(self.precharge_off), stretch(self.wordline_read),
-                          stretch(self.wordline_write), stretch(self.sense), stretch(self.write_enable))
-
 
 NOMINAL = PhaseTable()
-CYCLE_NS = NOMINAL.cycle_ns
 
 # LOW-VOLTAGE BAND
 # Below 1.5 V the gates are two to three times slower. The fire must still land inside the
