@@ -39,7 +39,7 @@ with an empty HOME on 2026-12-25 (from 02:05 UTC), which runs `signoff run` on s
 and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg, whose only failing row is
 weak_cell_flip on the pending list, and SIGNOFF PASS for write_column; it caught all five planted
 faults and passed 266 tests, and took 22.3 minutes on 8 cores (doc/benches.md). Later commits
-change only documents.
+change documents and drop unused code from scripts/cycles.py; the netlists and decks are the same.
 
 In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
 and the row decoder, column control, array, bitcell and sense amplifiers are schematics; the cell,
