@@ -1,4 +1,4 @@
-Read SNM of a half-selected cell
+Read SNM of a half-selected cell, each storage node forced in turn
 .include ../spice/bitcell.spice
 
 .csparam vdd = {vdd}
@@ -10,21 +10,40 @@ Vwl wl_drive 0 {vdd}
 Rwl wl_drive wl 1k
 
 * Precharge holds both bitlines at VDD
-Rpre_a vdd bl_a 100
-Rpre_b vdd bl_b 100
+Rpre_bl vdd bl 100
+Rpre_blb vdd blb 100
 
-* OPEN-LOOP HALVES
-* Both halves see the swept input directly, so each one's VTC carries its own mismatch.
+* FORCING SOURCE
+* One source holds Q, then QB, through 1 ohm, while the other node's path stands at
+* 1 teraohm. Both sweeps run on one parse of the netlist, so both curves see one mismatch
+* draw.
 Vin in 0 0
-Xhalf_a bl_a wl in out_a vdd vss half_cell
-Xhalf_b bl_b wl in out_b vdd vss half_cell
+Rforce_q in q 1
+Rforce_qb in qb 1e12
+
+Xcell bl blb wl q qb vdd vss bitcell
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(out_a) v(out_b)
+save v(q) v(qb)
+
+* Q forced, QB read
 dc vin 0 $&vdd 5m
-wrdata read_snm.txt v(out_a) v(out_b)
+let out_a = v(qb)
+set first = $curplot
+
+* QB forced, Q read
+alter rforce_q resistance = 1e12
+alter rforce_qb resistance = 1
+dc vin 0 $&vdd 5m
+let out_b = v(q)
+let out_a = {$first}.out_a
+if length(out_b) = length(out_a)
+  wrdata read_snm.txt out_a out_b
+else
+  echo "the two sweeps differ in length, no curves"
+end
 .endc
 .end

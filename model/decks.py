@@ -143,9 +143,8 @@ def preset_points(push):
 def preset_cards():
     cards = []
     for column in range(COLUMNS):
-        cell = f"xload.xcell_r15_c{column}"
-        cards.append(f"Ipreset_q{column} 0 {cell}.q pwl(0 0)")
-        cards.append(f"Ipreset_qb{column} 0 {cell}.qb pwl(0 0)")
+        cards.append(f"Ipreset_q{column} 0 xload.q_r15_c{column} pwl(0 0)")
+        cards.append(f"Ipreset_qb{column} 0 xload.qb_r15_c{column} pwl(0 0)")
     return cards
 
 
@@ -163,8 +162,7 @@ def cell_nodesets(supply):
     """Selected far-row cells in the state that DIN = 0 writes."""
     settings = []
     for column in range(0, COLUMNS, 2):
-        cell = f"xload.xcell_r15_c{column}"
-        settings.append(f"v({cell}.q)=0 v({cell}.qb)={supply:.6g}")
+        settings.append(f"v(xload.q_r15_c{column})=0 v(xload.qb_r15_c{column})={supply:.6g}")
     return ".nodeset " + " ".join(settings)
 
 
@@ -371,8 +369,8 @@ def margin_deck(header, points, shifts, step, prefix, overdrive=0.5, start=-0.4)
     deck = ["Terneg model: write margin sweeps of the bitcell alone", f".include {header}"] + shifted
     deck += ["Vsupply vdd 0 1.8", "Vbl bl_source 0 0", "Vblb blb_source 0 1.8", "Vwl wl_source 0 0",
              "Rbl bl_source bl 100", "Rblb blb_source blb 100", "Rwl wl_source wl 100",
-             "Xcell bl blb wl vdd 0 bitcell_shifted",
-             ".nodeset v(xcell.q)=2 v(xcell.qb)=0", "", ".control"]
+             "Xcell bl blb wl q qb vdd 0 bitcell_shifted",
+             ".nodeset v(q)=2 v(qb)=0", "", ".control"]
     for index, (supply, level) in enumerate(points):
         deck += [f"alter vsupply dc={supply:.6g}", f"alter vblb dc={supply:.6g}", f"alter vbl dc={level:.6g}"]
         for variant, shift in enumerate(shifts):
@@ -382,7 +380,7 @@ def margin_deck(header, points, shifts, step, prefix, overdrive=0.5, start=-0.4)
             for device, (source, sign) in knobs.items():
                 deck.append(f"alter v.xcell.{source} dc={sign * shift.get(device, 0.0):.6g}")
             deck += [f"dc vwl {start:.6g} {supply + overdrive:.6g} {step:.6g}",
-                     f"wrdata {prefix}_{index}_{variant}.txt v(xcell.q) v(xcell.qb)"]
+                     f"wrdata {prefix}_{index}_{variant}.txt v(q) v(qb)"]
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
 

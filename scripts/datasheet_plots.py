@@ -18,8 +18,8 @@ WAVEFORM_NODES = {
     "fire node": "xcolumn.fire0a",
     "NVSS": "xcolumn.nvss",
     "written bitline": "xload.bl14_s3",
-    "cell Q": "xload.xcell_r15_c14.q",
-    "cell QB": "xload.xcell_r15_c14.qb",
+    "cell Q": "xload.q_r15_c14",
+    "cell QB": "xload.qb_r15_c14",
 }
 WAVEFORM_WINDOW_NS = (20.0, 25.5)
 LEVEL_SUPPLIES = (1.2, 1.35, 1.5, 1.65, 1.8, 1.95)

@@ -9,12 +9,13 @@ COLUMNS = 16
 REAL_ROWS = (0, 7, 8, 15)
 
 # WIRE ESTIMATES
-# Wordline on a met1 strap, bitlines on met2, both 0.14 um wide. Capacitance per um
-# includes fringe and the neighbour line at the cell pitch.
-CELL_WIDTH_UM = 2.4
+# Bitlines on met1 tracks 0.26 um wide, as in the slices; the wordline strapped on met2
+# 0.14 um wide. Capacitance per um includes fringe and the neighbour line at the cell
+# pitch, and is placed only on load cells.
+CELL_WIDTH_UM = 2.58
 CELL_HEIGHT_UM = 1.6
-MET1_OHM_PER_UM = 0.125 / 0.14
-MET2_OHM_PER_UM = 0.125 / 0.14
+BL_OHM_PER_UM = 0.125 / 0.26
+WL_OHM_PER_UM = 0.125 / 0.14
 WL_FF_PER_UM = 0.10
 BL_FF_PER_UM = 0.12
 
@@ -24,10 +25,11 @@ WL_SEGMENTS = 4
 BL_SEGMENTS = 4
 
 
-def port_list():
+def port_list(full=False):
     bitlines = [f"BL{c} BLB{c}" for c in range(COLUMNS)]
     wordlines = [f"WL{r}" for r in range(ROWS)]
-    return " ".join(bitlines + wordlines + ["WLR", "WLRF", "VDD", "VSS"])
+    replica = ["WLR"] if full else ["WLR", "WLRF"]
+    return " ".join(bitlines + wordlines + replica + ["VDD", "VSS"])
 
 
 def segment_of(index, count, segments):
@@ -35,11 +37,15 @@ def segment_of(index, count, segments):
 
 
 def wire(lines, name, near, nodes, ohm_per_segment, ff_per_segment):
-    """A line cut into equal RC pieces, from its port to its far end."""
+    """A line cut into equal resistive pieces, from its port to its far end. FF_PER_SEGMENT is
+    one figure, or one a piece; a piece with no estimated capacitance gets no capacitor."""
+    if not isinstance(ff_per_segment, (list, tuple)):
+        ff_per_segment = [ff_per_segment] * len(nodes)
     previous = near
-    for k, node in enumerate(nodes):
+    for k, (node, ff) in enumerate(zip(nodes, ff_per_segment)):
         lines.append(f"R{name}_{k} {previous} {node} {ohm_per_segment:.3g}")
-        lines.append(f"C{name}_{k} {node} VSS {ff_per_segment:.4g}f")
+        if ff > 0:
+            lines.append(f"C{name}_{k} {node} VSS {ff:.4g}f")
         previous = node
 
 
@@ -54,25 +60,48 @@ def bitline_nodes(line_name):
     return [f"{line_name}_s{k}" for k in range(BL_SEGMENTS)]
 
 
-def bitline_wires(lines, ohm, ff):
+def cell_shares():
+    """Resistance and capacitance of one cell's share of a wordline and of a bitline."""
+    return (CELL_WIDTH_UM * WL_OHM_PER_UM, CELL_WIDTH_UM * WL_FF_PER_UM,
+            CELL_HEIGHT_UM * BL_OHM_PER_UM, CELL_HEIGHT_UM * BL_FF_PER_UM)
+
+
+def load_counts(loads, count, segments):
+    """How many of the cells 0 to COUNT - 1 that are in LOADS fall in each segment."""
+    counts = [0] * segments
+    for index in loads:
+        counts[segment_of(index, count, segments)] += 1
+    return counts
+
+
+def bitline_wires(lines, load_rows):
+    """Every bitline, its capacitance estimate only on the share of the load rows."""
+    _, _, bl_ohm, bl_ff = cell_shares()
+    ohm = bl_ohm * ROWS / BL_SEGMENTS
+    ff = [bl_ff * n for n in load_counts(load_rows, ROWS, BL_SEGMENTS)]
     for c in range(COLUMNS):
         for side in ("BL", "BLB"):
             wire(lines, f"{side.lower()}{c}", f"{side}{c}", bitline_nodes(f"{side.lower()}{c}"), ohm, ff)
 
 
-def replica_row(lines):
+def wordline_wire(lines, row_name, port, real):
+    """A wordline across the row: resistance on every piece, capacitance only where its cells
+    are loads."""
+    wl_ohm, wl_ff, _, _ = cell_shares()
+    loads = [] if real else range(COLUMNS)
+    ff = [wl_ff * n for n in load_counts(loads, COLUMNS, WL_SEGMENTS)]
+    wire(lines, row_name, port, wordline_nodes(row_name), wl_ohm * COLUMNS / WL_SEGMENTS, ff)
+
+
+def replica_row(lines, wordline=None):
     for c in range(COLUMNS):
-        wl = wordline_nodes("wlr")[segment_of(c, COLUMNS, WL_SEGMENTS)]
+        wl = wordline or wordline_nodes("wlr")[segment_of(c, COLUMNS, WL_SEGMENTS)]
         for side in ("l", "r"):
             lines.append(pass_gate(f"dummy_c{c}_{side}", "VSS", wl, "VSS"))
 
 
-def wire_pieces():
-    """Resistance and capacitance of one wordline piece and one bitline piece."""
-    per_wl_segment = COLUMNS * CELL_WIDTH_UM / WL_SEGMENTS
-    per_bl_segment = ROWS * CELL_HEIGHT_UM / BL_SEGMENTS
-    return (per_wl_segment * MET1_OHM_PER_UM, per_wl_segment * WL_FF_PER_UM,
-            per_bl_segment * MET2_OHM_PER_UM, per_bl_segment * BL_FF_PER_UM)
+def cell(row, column, bl, blb, wl):
+    return f"Xcell_r{row}_c{column} {bl} {blb} {wl} q_r{row}_c{column} qb_r{row}_c{column} VDD VSS bitcell"
 
 
 def pass_gate(name, drain, gate, source, rows=1):
@@ -82,35 +111,50 @@ def pass_gate(name, drain, gate, source, rows=1):
             f"ad={0.061 * rows:.4g} as={0.088 * rows:.4g} pd={0.71 * rows:.4g} ps={0.84 * rows:.4g}")
 
 
-def build(full):
-    wl_ohm, wl_ff, bl_ohm, bl_ff = wire_pieces()
-    real_rows = range(ROWS) if full else REAL_ROWS
-    name = "array_full" if full else "array"
+def build_full():
+    """The drawn array: 256 real cells and the replica row, with no wire elements, since the
+    drawn array is its own wiring and LVS compares it with this netlist."""
+    lines = ["* Generated by scripts/gen_array.py; do not edit.",
+             "* All 256 cells and the replica row, as drawn. No wire elements: the extraction carries them.",
+             "", ".include bitcell.spice", "", f".subckt array_full {port_list(full=True)}", ""]
+    for r in range(ROWS):
+        lines.append(f"* ROW {r}")
+        lines += [cell(r, c, f"BL{c}", f"BLB{c}", f"WL{r}") for c in range(COLUMNS)]
+        lines.append("")
+    lines.append("* REPLICA ROW")
+    replica_row(lines, "WLR")
+    lines += ["", ".ends array_full", ""]
+    return "\n".join(lines)
 
-    lines = [f"* Generated by scripts/gen_array.py{' --full' if full else ''}; do not edit.",
+
+def build():
+    """The macro's array: the decoder's end and far rows real, the others pass-gate loads."""
+    load_rows = [r for r in range(ROWS) if r not in REAL_ROWS]
+    lines = ["* Generated by scripts/gen_array.py; do not edit.",
              "* Bitlines enter at row 0 (column periphery side); wordlines at column 0 (decoder side).",
-             "* Far row 15, far column 15. Wire loads are estimates from the cell pitch.",
-             "", ".include bitcell.spice", "", f".subckt {name} {port_list()}", ""]
+             "* Far row 15, far column 15. Line resistance is estimated from the cell pitch on every",
+             "* piece; capacitance only on the load cells' share, since a real cell's is in its extraction.",
+             "", ".include bitcell.spice", "", f".subckt array {port_list()}", ""]
 
     lines.append("* BITLINE WIRES")
-    bitline_wires(lines, bl_ohm, bl_ff)
+    bitline_wires(lines, load_rows)
     lines.append("")
 
     lines.append("* WORDLINE WIRES")
     for r in range(ROWS):
-        wire(lines, f"wl{r}", f"WL{r}", wordline_nodes(f"wl{r}"), wl_ohm, wl_ff)
-    wire(lines, "wlr", "WLR", wordline_nodes("wlr"), wl_ohm, wl_ff)
+        wordline_wire(lines, f"wl{r}", f"WL{r}", r in REAL_ROWS)
+    wordline_wire(lines, "wlr", "WLR", False)
     lines.append("")
 
     for r in range(ROWS):
-        real = r in real_rows
+        real = r in REAL_ROWS
         lines.append(f"* ROW {r}" + ("" if real else " (load cells)"))
         for c in range(COLUMNS):
             wl = wordline_nodes(f"wl{r}")[segment_of(c, COLUMNS, WL_SEGMENTS)]
             bl = bitline_nodes(f"bl{c}")[segment_of(r, ROWS, BL_SEGMENTS)]
             blb = bitline_nodes(f"blb{c}")[segment_of(r, ROWS, BL_SEGMENTS)]
             if real:
-                lines.append(f"Xcell_r{r}_c{c} {bl} {blb} {wl} VDD VSS bitcell")
+                lines.append(cell(r, c, bl, blb, wl))
             else:
                 # Inner nodes held at a stored 0, so each load cell leaks as a real one.
                 lines.append(pass_gate(f"load_r{r}_c{c}_l", bl, wl, "VSS"))
@@ -121,30 +165,30 @@ def build(full):
     lines.append("* Pass-gate loads with both ends on VSS, so they invert as the real row's do and the")
     lines.append("* replica is never faster than a wordline.")
     replica_row(lines)
-    lines += ["", f".ends {name}", ""]
+    lines += ["", ".ends array", ""]
     return "\n".join(lines)
 
 
 def build_column():
     """The far-row word on its bitlines, for the column bench: row 15 real, rows 0 to 14 as
     pass-gate loads merged per bitline segment, the far wordline and the replica row."""
-    wl_ohm, wl_ff, bl_ohm, bl_ff = wire_pieces()
     far = ROWS - 1
     ports = " ".join([f"BL{c} BLB{c}" for c in range(COLUMNS)] + ["WL", "WLR", "WLRF", "VDD", "VSS"])
     lines = ["* Generated by scripts/gen_array.py; do not edit.",
              "* Column bench load: the far row's cells on their bitlines, the other rows' pass gates",
              "* merged per bitline segment (their gates low), the far wordline and the replica row.",
+             "* Capacitance estimates only on the load rows' share of each bitline.",
              "", ".include bitcell.spice", "", f".subckt column_load {ports}", ""]
     lines.append("* BITLINE WIRES")
-    bitline_wires(lines, bl_ohm, bl_ff)
+    bitline_wires(lines, range(far))
     lines += ["", "* WORDLINE WIRES"]
-    wire(lines, f"wl{far}", "WL", wordline_nodes(f"wl{far}"), wl_ohm, wl_ff)
-    wire(lines, "wlr", "WLR", wordline_nodes("wlr"), wl_ohm, wl_ff)
+    wordline_wire(lines, f"wl{far}", "WL", True)
+    wordline_wire(lines, "wlr", "WLR", False)
     lines += ["", f"* ROW {far}"]
     for c in range(COLUMNS):
         wl = wordline_nodes(f"wl{far}")[segment_of(c, COLUMNS, WL_SEGMENTS)]
         bl, blb = bitline_nodes(f"bl{c}")[-1], bitline_nodes(f"blb{c}")[-1]
-        lines.append(f"Xcell_r{far}_c{c} {bl} {blb} {wl} VDD VSS bitcell")
+        lines.append(cell(far, c, bl, blb, wl))
     lines += ["", f"* ROWS 0 TO {far - 1} (pass-gate loads)"]
     for c in range(COLUMNS):
         for k in range(BL_SEGMENTS):
@@ -164,8 +208,8 @@ def main(argv=None):
     out = Path(args.out)
     if not out.is_dir():
         sys.exit(f"gen_array: no folder {out}")
-    (out / "array.spice").write_text(build(full=False))
-    (out / "array_full.spice").write_text(build(full=True))
+    (out / "array.spice").write_text(build())
+    (out / "array_full.spice").write_text(build_full())
     (out / "column_load.spice").write_text(build_column())
 
 

@@ -1,6 +1,5 @@
 * One side of the cell: the inverter that drives a storage node, and the pass gate from
-* that node to its bitline. Two of them cross-coupled make the cell; the read SNM bench
-* opens the loop between them.
+* that node to its bitline. Two of them cross-coupled make the cell.
 .subckt half_cell BL WL IN OUT VDD VSS
 
 * Pass gate
@@ -18,9 +17,10 @@ Xdown OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.122 pd=
 Xup OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.088 as=0.061 pd=0.84 ps=0.71
 .ends half_cell
 
-* Cell pitch about 2.4 um along WL by 1.6 um along BL. Storage diffusions are shared
-* by the three devices on a node, and the bitline contact by the mirrored neighbour.
-.subckt bitcell BL BLB WL VDD VSS
+* Q and QB are ports, so that the read SNM bench can force either node on a flat
+* extraction. Storage diffusions are shared by the three devices on a node, and the
+* bitline contact by the mirrored neighbour.
+.subckt bitcell BL BLB WL Q QB VDD VSS
 Xleft  BL  WL QB Q  VDD VSS half_cell
 Xright BLB WL Q  QB VDD VSS half_cell
 .ends bitcell

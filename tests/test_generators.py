@@ -17,7 +17,7 @@ def instances(text, pattern):
 # ARRAY
 
 def test_array_holds_the_critical_rows_and_loads():
-    text = gen_array.build(full=False)
+    text = gen_array.build()
     assert len(instances(text, r"Xcell_r")) == 4 * 16
     assert len(instances(text, r"Xload_r")) == 12 * 16 * 2
     assert len(instances(text, r"Xdummy_c")) == 16 * 2
@@ -25,30 +25,36 @@ def test_array_holds_the_critical_rows_and_loads():
     assert rows == {0, 7, 8, 15}
 
 
-def test_full_array_has_every_cell():
-    text = gen_array.build(full=True)
+def test_full_array_has_every_cell_and_no_wire_elements():
+    text = gen_array.build_full()
     assert ".subckt array_full " in text
     assert len(instances(text, r"Xcell_r")) == 256
+    assert len(instances(text, r"Xdummy_c\d+_[lr] VSS WLR VSS ")) == 32
     assert not instances(text, r"Xload_r")
+    assert not instances(text, r"[RC]")
+    assert "WLRF" not in text
 
 
-def test_far_cell_sits_at_the_far_ends():
-    text = gen_array.build(full=False)
-    assert "Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 VDD VSS bitcell" in text
-    assert "Xcell_r0_c0 bl0_s0 blb0_s0 wl0_s0 VDD VSS bitcell" in text
+def test_far_cell_sits_at_the_far_ends_with_its_nodes_as_ports():
+    text = gen_array.build()
+    assert "Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 q_r15_c14 qb_r15_c14 VDD VSS bitcell" in text
+    assert "Xcell_r0_c0 bl0_s0 blb0_s0 wl0_s0 q_r0_c0 qb_r0_c0 VDD VSS bitcell" in text
     assert re.search(r"^Rwlr_3 wlr_s2 WLRF ", text, re.M)
 
 
-def test_wire_segments_follow_the_cell_pitch():
-    text = gen_array.build(full=False)
-    # 16 cells of 1.6 um in four pieces: 6.4 um of 0.14 um met2 at 0.125 ohm/sq, 0.12 fF/um
+def test_wire_capacitance_sits_on_load_cells_only():
+    text = gen_array.build()
+    # 16 cells of 1.6 um in four pieces: 6.4 um of 0.26 um met1 at 0.125 ohm/sq
     resistance = float(re.search(r"^Rbl0_0 BL0 bl0_s0 (\S+)", text, re.M).group(1))
+    assert resistance == pytest.approx(6.4 * 0.125 / 0.26, rel=0.01)
+    # rows 1 to 3 are loads in the first piece, row 0 real: three cells of 1.6 um at 0.12 fF/um
     capacitance = float(re.search(r"^Cbl0_0 bl0_s0 VSS (\S+)f", text, re.M).group(1))
-    assert resistance == pytest.approx(6.4 * 0.125 / 0.14, rel=0.01)
-    assert capacitance == pytest.approx(6.4 * 0.12, rel=0.01)
-    # wordline pieces are 9.6 um long
+    assert capacitance == pytest.approx(3 * 1.6 * 0.12, rel=0.01)
+    # a load row's wordline piece spans four cells of 2.58 um at 0.10 fF/um; a real row's has none
     capacitance = float(re.search(r"^Cwl3_0 wl3_s0 VSS (\S+)f", text, re.M).group(1))
-    assert capacitance == pytest.approx(0.96, rel=0.01)
+    assert capacitance == pytest.approx(4 * 2.58 * 0.10, rel=0.01)
+    assert not re.search(r"^Cwl15_", text, re.M)
+    assert re.search(r"^Rwl15_0 WL15 wl15_s0 ", text, re.M)
 
 
 def test_column_load_merges_fifteen_rows_per_bitline():
@@ -57,10 +63,13 @@ def test_column_load_merges_fifteen_rows_per_bitline():
     widths = [float(w) for w in re.findall(r"^Xload_s\d_c3_l bl3_s\d \S+ \S+ \S+ \S+ w=(\S+)", text, re.M)]
     assert widths == pytest.approx([1.68, 1.68, 1.68, 1.26])
     assert sum(widths) == pytest.approx(15 * 0.42)
+    # the far piece carries three load rows, the far cell its own share
+    capacitance = float(re.search(r"^Cbl3_3 bl3_s3 VSS (\S+)f", text, re.M).group(1))
+    assert capacitance == pytest.approx(3 * 1.6 * 0.12, rel=0.01)
 
 
 def test_every_device_has_junctions():
-    for text in (gen_array.build(full=False), gen_array.build_column()):
+    for text in (gen_array.build(), gen_array.build_full(), gen_array.build_column()):
         for line in instances(text, r"X\S+ .*sky130_fd_pr__nfet_01v8"):
             assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
 
@@ -269,7 +278,7 @@ def test_row_pairs_deck_expects_row_8s_word():
 def test_weak_column_load_swaps_only_the_far_cell_of_bit_7():
     lines = gen_benches.weak_column_load()
     weak = [line for line in lines if line.startswith("X") and line.endswith(" bitcell_weak")]
-    assert weak == ["Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 VDD VSS bitcell_weak"]
+    assert weak == ["Xcell_r15_c14 bl14_s3 blb14_s3 wl15_s3 q_r15_c14 qb_r15_c14 VDD VSS bitcell_weak"]
     assert sum(line.endswith(" bitcell") for line in lines) == 15
     assert lines[-1] == ".ends column_load_weak"
 
