@@ -88,8 +88,20 @@ def parse_source(line):
 
 
 def include_lines(header, netlist, cells):
+    """The kit header, signoff's netlist and the project's schematic leaves. A generated array
+    file is inlined without its bitcell include when signoff's netlist holds the cell, so that
+    the extraction is the only bitcell in the deck."""
     lines = [f".include {header}", f".include {netlist}"]
-    lines += [f".include {SPICE / (cell + '.spice')}" for cell in cells]
+    given = set()
+    if Path(netlist).is_file():
+        given = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+    for cell in cells:
+        path = SPICE / (cell + ".spice")
+        if "bitcell" in given and cell in ("array", "column_load"):
+            lines += [line for line in path.read_text().splitlines()
+                      if line.strip().lower() != ".include bitcell.spice"]
+        else:
+            lines.append(f".include {path}")
     return lines
 
 

@@ -53,6 +53,24 @@ def test_trim_cycles_match_the_bench_stimulus():
 COLUMN_RUNS = [(1.8, 0, 2.5, 10), (1.8, 1, 2.5, 10), (1.2, 1, 3.9, 20)]
 
 
+def test_extracted_bitcell_replaces_the_schematic_one(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt write_column A B\n.ends\n.subckt bitcell BL BLB WL Q QB VDD VSS\n.ends\n")
+    lines = decks.include_lines("/h.spice", str(netlist), ["column_control", "column_load"])
+    assert not any(line.strip().lower() == ".include bitcell.spice" for line in lines)
+    assert any(line.startswith(".subckt column_load ") for line in lines)
+    assert lines[:2] == [".include /h.spice", f".include {netlist}"]
+    assert lines[2].endswith("column_control.spice")
+
+
+def test_schematic_bitcell_stays_without_an_extraction(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt write_column A B\n.ends\n")
+    lines = decks.include_lines("/h.spice", str(netlist), ["column_load"])
+    assert lines[-1].endswith("spice/column_load.spice")
+    assert not any(line.startswith(".subckt column_load ") for line in lines)
+
+
 def test_column_deck_runs_each_write_on_its_written_line():
     deck = decks.column_deck("/h.spice", "/n.spice", COLUMN_RUNS)
     assert deck.count("tran 10p 2.5n") == 2 and deck.count("tran 20p 3.9n") == 1
