@@ -19,9 +19,11 @@ benches:
 
 build: netlists benches
 
-# WRITE COLUMN LAYOUT, written under build/ only
+# LAYOUTS, written under build/ only
 layout:
 	$(PYTHON) scripts/layout/write_column.py
+	$(PYTHON) scripts/layout/bitcell.py
+	$(PYTHON) scripts/layout/array.py
 
 # The committed outputs must be what their generators write now.
 generated-clean: tables build

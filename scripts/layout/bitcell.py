@@ -5,7 +5,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import box, label, pin, via_stack
+from devices import box, pin, via_stack
 from slice import COLUMN_PITCH, HALF, TRACK
 
 OUTPUT = "build/layout/bitcell.gds"
@@ -189,13 +189,15 @@ def draw(cell, labels=True):
     box(cell, "li", LEFT_GATE_X - 0.165, GATE_CONTACT[0], LEFT_GATE_X + 0.165, GATE_CONTACT[1])
 
     # BITLINE TRACKS AND RAILS
-    tracks = {"BL": BL_X, "BLB": BLB_X}
-    for net, x in tracks.items():
-        shape = (x - TRACK / 2, -0.145, x + TRACK / 2, HEIGHT)
-        (pin if labels else box)(cell, "met1", *([net] if labels else []), *shape)
-    for net, (y0, y1) in RAILS.items():
-        shape = (RAIL_LEFT, y0, WIDTH, y1)
-        (pin if labels else box)(cell, "met2", *([net] if labels else []), *shape)
+    # The array draws the cell without labels, so that its nets take the array's names.
+    shapes = [("met1", net, (x - TRACK / 2, -0.145, x + TRACK / 2, HEIGHT))
+              for net, x in (("BL", BL_X), ("BLB", BLB_X))]
+    shapes += [("met2", net, (RAIL_LEFT, y0, WIDTH, y1)) for net, (y0, y1) in RAILS.items()]
+    for layer, net, shape in shapes:
+        if labels:
+            pin(cell, layer, net, *shape)
+        else:
+            box(cell, layer, *shape)
     if labels:
         pin(cell, "li", "Q", *q_strap)
         pin(cell, "li", "QB", *qb_strap)

@@ -32,6 +32,50 @@ the write column, and set the NBL level and the write energy again on their extr
 - signoff/array.toml (kind analog) lists array_full with that layout, includes the locked array
   limits and runs the leakage bench on the extraction (a stretch row; DRC and LVS gate).
 
+## As drawn
+
+The cell is 2.58 um wide and 2.855 um tall (7.37 um2 at its pitch). Two rules set the height: the
+0.5 um pull-up gates' end caps must be 0.21 um apart across the upper edge, and the two gate
+contacts need one li level of their own between the Q strap (over the top of the pull-down
+diffusion) and the QB strap (over the bottom of the pull-up diffusion). The substrate tap, the well
+tap and the wordline contact sit on the cell's left edge and reach 0.235 um into the left
+neighbour, which keeps that strip free, so each column shares them with the next. The rails run
+on met2: WL, VSS and VDD, with vias at the left edge and, for VSS and VDD, at the shared sources in
+the middle of the cell.
+
+| Net | Lone cell (fF) | A cell in the array (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| BL | 0.69 | 0.65 | 0.192 |
+| BLB | 0.69 | 0.67 | 0.192 |
+| WL | 0.87 | 0.81 (row 0) to 0.98 (inner rows) | 0.258 |
+| Q | 0.89 | 0.92 | |
+| QB | 0.90 | 0.96 | |
+
+A lone cell holds both halves of the shared bitline contact, so its pass gate drains extract with
+0.118 um2 of diffusion where the schematic gives 0.061. The bare 0.26 um met1 track alone extracts
+at 0.114 fF/um, as the estimate assumed, so most of the difference on the bitlines is the cell
+height (2.855 um against 1.6 um), and the rest is coupling to the cell's own nodes and rails.
+Inner wordlines carry more than row 0 and row 15 because they couple to the neighbouring row's
+wordline across the shared bitline contacts. WLR extracts at 13.2 fF, close to an edge row's
+12.9 fF and 16% below an inner row's 15.7 fF.
+
+The replica row is a cell of its own: the two pass gates a column at the real cell's x positions,
+with drain and source on VSS through li, mcon and a met2 rail, and the same wordline poly, contact
+and met2 strap as a real row. Its diffusion is 0.27 um clear of row 15's bitline contacts. The
+array's VSS and VDD rails end on two met1 straps on the left edge. WLR is labelled as text at its
+right end as well, where the return wire starts, and extracts as one port.
+
+Row 0's bitline contacts and their implant reach 0.145 um and 0.265 um below the array, and the
+slice's well reaches 0.18 um above its upper edge, so the array is placed at least 0.66 um above
+the slices (N diffusion to N-well, 0.34 um).
+
+![Bitcell layout](bitcell_layout.png)
+
+![Array corner with the replica row](array_corner_layout.png)
+
+signoff/array.toml adds one binding row of its own, the specification's 300 nA leakage bound on the
+drawn array at ff, because an analog run needs a binding row that a bench measures.
+
 ## The macro on the extracted cell
 
 - terneg.toml gives the bitcell its layout key, so every real cell in the macro's benches is the

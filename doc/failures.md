@@ -376,3 +376,25 @@ so at 1.05 V tt the fire's gate still rose 0.19 ns later than without the replic
 4.28 ns, the model's column run with its nodes saved, 2026-12-25 00:17 UTC). At ff the late
 write's fire came earlier, while the far cell was still flipping, and the late level fell from
 -130 to -98 mV (nbl_skew, extracted write column, 00:15 UTC).
+
+## Bitcell gate contacts against the pull-up gates and the substrate tap
+
+The first drawn cell failed poly.2 in both decks. The gate contact pads ended 0.11 um below the
+0.5 um pull-up gates, which left a notch in one poly shape. The pads now run up to the pull-up
+gates. Magic also counts the substrate tap as P diffusion for the wordline contact (licon.9 with
+psdm.5a, 0.235 um), so the tap was moved 0.025 um up.
+
+## Array configuration with only a stretch row
+
+signoff/array.toml with the locked rows alone ended in an error on spec, because an analog run
+needs at least one binding row that a bench measures and array_leakage_drawn is a stretch row. We
+added array_leakage_drawn_bound, the same figure and the same 300 nA bound, binding.
+
+## Bitline capacitance of the drawn cell
+
+The drawn cell puts 0.65 fF a cell on BL and 0.67 fF on BLB in the array, against the 0.192 fF in
+the array netlists' estimate. The estimate's 0.12 fF/um is right (the bare track gives 0.114), but
+it assumed a cell 1.6 um tall, and under logic rules the cell is 2.855 um. That is about 7.5 fF
+more on each bitline, well past the write energy's room. It is not fixed: the write energy and the
+NBL level must be set again on the extraction, and a shorter cell needs the pull-up end caps or
+the gate contacts to move.
