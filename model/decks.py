@@ -270,7 +270,7 @@ def nvss_deck(header, netlist, supplies, nvss_levels, unit):
              "Vclamp clamp_g 0 0", "Vfire fire_b vdd 0", "Vcharge chg_b vdd 0", "Vwrite write vdd 0",
              "Vidle idle 0 0", "Vwl wl vdd 0", "Vwlr wlr 0 0",
              f"Xload {bits} wl wlr wlrf vdd 0 column_load",
-             f"Xcolumn {bits} {data} {write} pchb sel selb sel selb clamp_g fire_b fire_b fire_b "
+             f"Xcolumn {bits} {data} {write} pchb pchb sel selb sel selb clamp_g fire_b fire_b fire_b "
              "chg_b chg_b chg_b vdd 0 write_column",
              f"Vnvss {NVSS} 0 dc 0 ac 1",
              "* One MIM unit alone, for the unit's capacitance at this corner",

@@ -54,8 +54,8 @@ def column_header(title, sequence, table=NOMINAL):
         "* Return of the replica wordline to the NBL generator, as in the macro",
         "Rwlrf_return wlrf wlrf_column 36", "Cwlrf_return wlrf_column 0 4f",
         f"Xcontrol pchb sae wren a0 nblen trim0 trim1 wlrf_column " + " ".join(f"din{k}" for k in bits)
-        + f" pchb_buf sel_even selb_even sel_odd selb_odd {gates} {GENERATOR_GATES} vdd 0 column_control",
-        f"Xcolumn {bitlines} {datalines} {gates} pchb_buf sel_even selb_even sel_odd selb_odd "
+        + f" pchb_buf dpchb sel_even selb_even sel_odd selb_odd {gates} {GENERATOR_GATES} vdd 0 column_control",
+        f"Xcolumn {bitlines} {datalines} {gates} pchb_buf dpchb sel_even selb_even sel_odd selb_odd "
         + f"{GENERATOR_GATES} vdd 0 write_column"]
     lines += [f"Xsense{k} dl{k} dlb{k} sae dout{k} vdd 0 sense_amp" for k in bits]
     lines += [f"Cdout{k} dout{k} 0 20f" for k in bits] + [""]

@@ -17,14 +17,16 @@ Xblb_odd  din_n WSELB_ODD  WBLB_ODD  VDD VSS nor2 wn=0.42 wp=0.84
 * Logic of the column periphery, with the wire estimates of every line that it runs
 * into the drawn write column.
 .subckt column_control PCHB SAE WREN A0 NBLEN TRIM0 TRIM1 WLRF DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ PCHB_BUF SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
++ PCHB_BUF DPCHB SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
 + CLAMP_G FIRE0_B FIRE1_B FIRE2_B CHG0_B CHG1_B CHG2_B VDD VSS
 
 * PHASE BUFFERS
-* PCHB_BUF carries 30 um of precharge PMOS gate and its wire (58 fF). A size-2 driver
-* takes it in about 0.4 ns at ss (driver_delay.csv, ss size 4 at 100 fF, scaled), well
-* ahead of the wordline, behind a unit inverter at FO2 (inverter_delay.csv, ss). The late
-* fall also keeps the precharge off until the write pull-downs have let go.
+* PCHB_BUF carries 20 um of bitline precharge PMOS gate and its wire (42 fF). A size-2
+* driver takes it in about 0.3 ns at ss (driver_delay.csv, ss size 4 at 100 fF, scaled),
+* well ahead of the wordline, behind a unit inverter at FO2 (inverter_delay.csv, ss). Keep
+* size 2 although the data lines left this rail: at size 1.5 the late-WREN level of
+* nbl_skew at sf rose from -120.7 to -119.9 mV, over its limit. The late fall also keeps
+* the precharge off until the write pull-downs have let go.
 Xpchb_n PCHB    pchb_n   VDD VSS inv
 Xpchb   pchb_n  PCHB_BUF VDD VSS inv wn=0.84 wp=1.68
 * wren_n drives 6 um (wren_buf, wren_write, the hold latch), FO2.4 at ss.
@@ -51,6 +53,22 @@ Xselb_even a0_n   sae_n read_ok SELB_EVEN VDD VSS nand3 wn=2 wp=2
 Xselb_odd  a0_buf sae_n read_ok SELB_ODD  VDD VSS nand3 wn=2 wp=2
 Xsel_even  SELB_EVEN SEL_EVEN VDD VSS inv wn=1 wp=2
 Xsel_odd   SELB_ODD  SEL_ODD  VDD VSS inv wn=1 wp=2
+
+* DATA LINE PHASE
+* DPCHB holds the data-line precharge off from the far end of WLR in a read until PCHB
+* falls. Its gate is set by block, a gate ahead of read_ok, and drives the rail itself, so
+* that DPCHB is up before the select NAND3s open the mux. A write has set the hold latch
+* before WLRF, so block stays high and the data lines stay precharged through the write.
+* The rail carries 24 data-line PMOS of 0.42 um, its wire and the drawn rail, about 37 fF.
+* One 1.68 um PMOS takes it up in about 0.25 ns at ss (driver_delay.csv, ss size 4 at
+* 100 fF, scaled), against 0.4 ns from block to SELB. Only the rise is timed: the fall
+* follows PCHB into the precharge phase.
+* With WREN 0.5 ns late, WLRF beats the hold latch at ff and block falls in the write, so
+* DPCHB rises and stays up until PCHB falls (nbl_skew at ff). It is up ahead of the select's
+* own glitch, so the precharge never pulls the written bitline up through the mux.
+Xdpchb   dl_hold block   DPCHB   VDD VSS nand2 wn=0.42 wp=1.68
+* The reset side drives one gate: minimum size.
+Xdl_hold PCHB    DPCHB   dl_hold VDD VSS nand2 wn=0.42 wp=0.42
 
 * WRITE SELECT
 * WREN has its own buffer here, off the generator's load, so that the written bitlines
@@ -148,9 +166,10 @@ Xchg1_b fire1_n chg_end CHG1_B VDD VSS nand2
 Xchg2_b fire2_n chg_end CHG2_B VDD VSS nand2
 
 * WIRE ESTIMATES
-* Phase and select lines run 80 um of met1 across the slices, the write gates 20 um
+* Phase and select lines run 80 um of met2 across the slices, the write gates 20 um
 * each down to their slice, and the generator's gates 15 um to the generator.
 Cpchb_wire     PCHB_BUF  VSS 8f
+Cdpchb_wire    DPCHB     VSS 8f
 Csel_even_w    SEL_EVEN  VSS 8f
 Cselb_even_w   SELB_EVEN VSS 8f
 Csel_odd_w     SEL_ODD   VSS 8f

@@ -1,4 +1,4 @@
-.subckt precharge_mux BL_EVEN BLB_EVEN BL_ODD BLB_ODD DL DLB PCHB SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD VDD VSS
+.subckt precharge_mux BL_EVEN BLB_EVEN BL_ODD BLB_ODD DL DLB PCHB DPCHB SEL_EVEN SELB_EVEN SEL_ODD SELB_ODD VDD VSS
 
 * BITLINE PRECHARGE AND EQUALISER
 * A bitline is about 12 fF and a minimum PMOS gives 36 uA at ss (on_current.csv), so it
@@ -12,10 +12,11 @@ Xeq_odd       BL_ODD   PCHB BLB_ODD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 
 * DATA LINE PRECHARGE AND EQUALISER
 * The data lines only carry the read mux and the latch (about 10 fF) since the write
-* pull-downs moved to the bitlines.
-Xpre_dl  DL  PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpre_dlb DLB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xeq_dl   DL  PCHB DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-downs moved to the bitlines. They have their own phase, DPCHB, which stays low
+* through a write, because the mux is held shut there and the lines do not move.
+Xpre_dl  DL  DPCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpre_dlb DLB DPCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xeq_dl   DL  DPCHB DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READ MUX
 * Open on reads only, so a write never swings the data lines. The bitline split reaches

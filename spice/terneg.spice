@@ -16,13 +16,13 @@ Xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 
 * COLUMN PERIPHERY
 Xcontrol PCHB SAE WREN A0 NBLEN TRIM0 TRIM1 wlrf_column DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ pchb_buf sel_even selb_even sel_odd selb_odd wbl0 wblb0 wbl1 wblb1 wbl2 wblb2 wbl3 wblb3 wbl4 wblb4 wbl5 wblb5 wbl6 wblb6 wbl7 wblb7 wbl8 wblb8 wbl9 wblb9 wbl10 wblb10 wbl11 wblb11 wbl12 wblb12 wbl13 wblb13 wbl14 wblb14 wbl15 wblb15
++ pchb_buf dpchb sel_even selb_even sel_odd selb_odd wbl0 wblb0 wbl1 wblb1 wbl2 wblb2 wbl3 wblb3 wbl4 wblb4 wbl5 wblb5 wbl6 wblb6 wbl7 wblb7 wbl8 wblb8 wbl9 wblb9 wbl10 wblb10 wbl11 wblb11 wbl12 wblb12 wbl13 wblb13 wbl14 wblb14 wbl15 wblb15
 + clamp_g fire0_b fire1_b fire2_b chg0_b chg1_b chg2_b VDD VSS column_control
 Xcolumn bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 dl4 dlb4 dl5 dlb5 dl6 dlb6 dl7 dlb7
 + wbl0 wblb0 wbl1 wblb1 wbl2 wblb2 wbl3 wblb3 wbl4 wblb4 wbl5 wblb5 wbl6 wblb6 wbl7 wblb7 wbl8 wblb8 wbl9 wblb9 wbl10 wblb10 wbl11 wblb11 wbl12 wblb12 wbl13 wblb13 wbl14 wblb14 wbl15 wblb15
-+ pchb_buf sel_even selb_even sel_odd selb_odd clamp_g fire0_b fire1_b fire2_b chg0_b chg1_b chg2_b VDD VSS write_column
++ pchb_buf dpchb sel_even selb_even sel_odd selb_odd clamp_g fire0_b fire1_b fire2_b chg0_b chg1_b chg2_b VDD VSS write_column
 
 * SENSE AMPLIFIERS
 Xsense0 dl0 dlb0 SAE DOUT0 VDD VSS sense_amp

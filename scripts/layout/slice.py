@@ -84,7 +84,7 @@ def draw_slice():
     eq_w, _ = SIZES["eq"]
     eq_top = pre_bottom - ROW_GAP
     eq_bottom = eq_top - eq_w
-    rails["PCHB_A"] = (pre_bottom - BAR - RAIL / 2, pre_bottom - BAR + RAIL / 2)
+    rails["PCHB"] = (pre_bottom - BAR - RAIL / 2, pre_bottom - BAR + RAIL / 2)
     for side, cx in CENTRES.items():
         pre = pmos(cell, cx - 0.58, pre_bottom, w, l, gates=2, tie="bottom", implant=False)
         bl, vdd, blb = pre["sd"]
@@ -123,7 +123,7 @@ def draw_slice():
     track(cell, x, y, tap_y)
     strip_contacts(cell, dlb_strip)
     strip_contacts(cell, dl_strip)
-    rails["PCHB_B"] = (dl_bottom - BAR - RAIL / 2, dl_bottom - BAR + RAIL / 2)
+    rails["DPCHB"] = (dl_bottom - BAR - RAIL / 2, dl_bottom - BAR + RAIL / 2)
     bar_via(cell, middle, dl_bottom - BAR)
 
     w_eq, _ = SIZES["eq_dl"]

@@ -5,14 +5,13 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import box, cut_array, label, pin, via_stack
+from devices import box, cut_array, label, pin
 from generator import nbl_generator
 from slice import WIDTH, draw_slice
 
 OUTPUT = "build/layout/write_column.gds"
 SLICES = 8
 LEFT_END = -2.4             # rails start here, left of the first slice
-STRAP_X = -1.0              # met1 strap joining the two PCHB rails
 VSS_STRAP = -2.05           # met3 supply straps from the generator up to the slice rails
 VDD_STRAP = -1.25
 STRAP_WIDTH = 0.5
@@ -53,12 +52,9 @@ def write_column(output=OUTPUT):
             box(top, "met2", LEFT_END, y0, row_end, y1)
     nvss_bottom, nvss_top = rails["NVSS"]
     box(top, "met2", 0, nvss_bottom, row_end, nvss_top)
-    for net in ("PCHB_A", "PCHB_B"):
-        via_stack(top, STRAP_X, sum(rails[net]) / 2, "met1", "met2")
-    box(top, "met1", STRAP_X - 0.13, sum(rails["PCHB_B"]) / 2, STRAP_X + 0.13, sum(rails["PCHB_A"]) / 2)
-    for net in ("PCHB_A", "SEL_EVEN", "SELB_EVEN", "SEL_ODD", "SELB_ODD", "VDD", "VSS"):
+    for net in ("PCHB", "DPCHB", "SEL_EVEN", "SELB_EVEN", "SEL_ODD", "SELB_ODD", "VDD", "VSS"):
         y0, y1 = rails[net]
-        pin(top, "met2", net.replace("_A", ""), LEFT_END, y0, LEFT_END + 0.6, y1)
+        pin(top, "met2", net, LEFT_END, y0, LEFT_END + 0.6, y1)
 
     # GENERATOR SUPPLIES
     half = STRAP_WIDTH / 2
