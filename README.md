@@ -39,7 +39,8 @@ with an empty HOME on 2026-12-25 (from 02:05 UTC), which runs `signoff run` on s
 and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg, whose only failing row is
 weak_cell_flip on the pending list, and SIGNOFF PASS for write_column; it caught all five planted
 faults and passed 266 tests, and took 22.3 minutes on 8 cores (doc/benches.md). Later commits
-change documents and drop unused code from scripts/cycles.py; the netlists and decks are the same.
+change documents, drop unused code from scripts/cycles.py and give the data-line precharge its own
+phase (DPCHB), which changes the column netlists and decks. The table below is still that run's.
 
 In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
 and the row decoder, column control, array, bitcell and sense amplifiers are schematics; the cell,
@@ -100,16 +101,16 @@ the fire, so weak_cell_flip is unmet after three recorded attempts and stands on
 with its best figure (datasheet, "Write Vmin at 6 sigma"; design failures).
 
 The write energy is 2.978 pJ at tt with the extracted column, against the limit of 3 pJ and the
-design target of 2.8 pJ; the write replica added 34 fJ, and the assist's share is 0.59 pJ
-(2.384 pJ with NBLEN low). doc/energy.md gives the split beside its budget. The write column,
-with the NBL generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72 um,
-1215.6 um2 (write_column.area_um2 of its sign-off run). It is DRC-clean in Magic and in the kit's
-KLayout deck and matches its schematic in netgen. The planted faults are a trim-segment slip
+design target of 2.8 pJ; the write replica added 34 fJ, and the assist's share is 0.59 pJ (2.384 pJ
+with NBLEN low). With the data-line precharge on its own phase it is 2.897 pJ (energy bench at tt,
+extracted column, 2026-12-25 03:26 UTC). doc/energy.md gives the split beside its budget. The write
+column, with the NBL generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72
+um, 1215.6 um2 (write_column.area_um2 of its sign-off run). It is DRC-clean in Magic and in the
+kit's KLayout deck and matches its schematic in netgen. The planted faults are a trim-segment slip
 (caught by nbl_step_min and by the model's supply-grid row), a decoder input slip (row_pairs, a
 short readback of rows 0 and 8, 7 and 15), a mux gate bar cut short in the layout (LVS) and the
 sequencer's inverse pass left unchecked (sequencer_bench). The datasheet is doc/datasheet.md, the
-model doc/model.md, the crossing runs doc/crossings.md and the design review
-doc/design_review.rst.
+model doc/model.md, the crossing runs doc/crossings.md and the design review doc/design_review.rst.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.

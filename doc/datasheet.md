@@ -68,6 +68,11 @@ The benches drive the phase inputs through 200 ohm and the address and data thro
 load each DOUT with 20 fF. SAE falls before PCHB, so the data lines are restored by their own
 precharge, and the wordline falls before the write drivers release.
 
+The data-line precharge has its own phase, DPCHB, made inside the column control. It is on
+through the precharge and the whole of a write, in which the read mux stays shut, and in a read it
+turns off at the far end of the replica wordline, ahead of the read select, and on again when PCHB
+falls. A write therefore does not switch it.
+
 ### Write enable against WLEN
 
 WREN may rise from 0.3 ns before WLEN (with PCHB) to 0.5 ns after it. The NVSS clamp, the end of
@@ -152,9 +157,11 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 | column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
 | column_nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted | met |
 
-The write energy, 2.978 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but
-0.18 pJ above the 2.8 pJ design target (doc/energy.md); 2.384 pJ of it is the write without the
-assist. The access time is from the clock to the slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
+The write energy, 2.978 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but 0.18
+pJ above the 2.8 pJ design target (doc/energy.md); 2.384 pJ of it is the write without the assist.
+Since the data-line precharge has its own phase the write draws 2.897 pJ, and 2.302 pJ without the
+assist (energy bench at tt, extracted column, 2026-12-25 03:26 UTC). The table above predates that
+change. The access time is from the clock to the slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
 weak_cell_flip is unmet and pending (Write Vmin at 6 sigma, below).
 
 ## Write assist
@@ -344,12 +351,12 @@ low band's tables, which keep the fire inside the wordline down to 1.05 V.
 
 ## Layout
 
-The write column is drawn and extracted: eight 5.16 um I/O slices side by side, and under them
-the NBL generator with its fifteen 3 um MIM squares over its devices, in two rows: the coupling
-row (five units, the trim segments interleaved, a dummy at each end), each unit's fire NMOS,
-charge PMOS and diode clamp under its own square, and the ballast row (six units and two dummies).
-The generator and its MIM lie within the slices' 41.28 um; supply and PCHB straps take 2.4 um left
-of the first slice, so the cell is 43.86 by 27.72 um, 1215.6 um2 (write_column.area_um2 of its
+The write column is drawn and extracted: eight 5.16 um I/O slices side by side, and under them the
+NBL generator with its fifteen 3 um MIM squares over its devices, in two rows: the coupling row
+(five units, the trim segments interleaved, a dummy at each end), each unit's fire NMOS, charge
+PMOS and diode clamp under its own square, and the ballast row (six units and two dummies). The
+generator and its MIM lie within the slices' 41.28 um; supply straps and the rail pins take 2.4 um
+left of the first slice, so the cell is 43.86 by 27.72 um, 1215.6 um2 (write_column.area_um2 of its
 sign-off run; 5760 um2 with the earlier 100 um MIM row). It is clean in Magic's and the kit's
 KLayout DRC and matches its schematic in netgen. The row decoder, array, column control and sense
 amplifiers are schematics with estimated wire loads.

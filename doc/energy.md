@@ -4,7 +4,22 @@ The write energy is the charge drawn from VDD over one write cycle of the energy
 bit of the word flipped, far row, code 1) times the supply, at 1.8 V tt 25 C. The limit is 3 pJ,
 and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
-With the write replica the write energy is **2.978 pJ** at tt on the extracted write column
+With the data-line precharge on its own phase the write energy is **2.897 pJ** at tt on the
+extracted write column (energy bench, `signoff sim signoff/terneg.toml energy --corner tt`,
+started 2026-12-25 03:26 UTC), 0.103 pJ inside the 3 pJ limit and 0.097 pJ above the design
+target. The data-line precharge and equaliser of the eight slices (24 PMOS of 0.42 um) now hang
+on DPCHB, which the column control raises only at the far end of WLR in a read, so their gates
+and the drawn rail that carries them no longer switch in a write. That saves 81 fJ against the
+2.978 pJ with the write replica, and as much with the assist off (write_off_pj 2.302 against
+2.384 pJ, same run). The PCHB buffer keeps its size-2 driver on the lighter load. At size 1.5 the
+write drew 8 fJ less (2.889 pJ with an earlier form of the latch, 03:17 UTC), but the late-WREN level at sf was lost (design
+failures, "PCHB buffer cut with its load"). The energy split on the extracted column
+(`python3 scripts/energy_split.py --run`, started 2026-12-25 03:49 UTC) gives 0.282 pJ for the
+phase buffers, against about 0.37 pJ before, and nothing for the new data_line_phase group of the
+column control, since it stays still in a write. The write column draws 1.218 pJ (1.213 pJ
+before), and the groups add up to the plain bench's 2.897 pJ.
+
+With the write replica the write energy was **2.978 pJ** at tt on the extracted write column
 (energy bench, `signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 00:35 UTC),
 22 fJ inside the 3 pJ limit. The replica adds 34 fJ to the resized generator's 2.944 pJ below,
 and it costs as much with the assist off (write_off_pj 2.384 against 2.345 pJ, same run), because
@@ -29,6 +44,7 @@ to every bitline and 35 fJ to a write (energy bench on the schematic, 2.528 agai
 | Replica pulled down by bit 7's write gates, 0.5 fF wire estimate | 2.975 pJ | 2026-12-24 23:33 |
 | The same with a 2 fF wire estimate, so that the copy trails the bitline at ff and fs | 2.984 pJ | 2026-12-24 23:40 |
 | Replica joined at the third gate of the delay, faster detector, first inverter's NMOS doubled | 2.978 pJ | 2026-12-25 00:35 |
+| Data-line precharge on DPCHB, PCHB buffer kept at size 2 | 2.897 pJ | 2026-12-25 03:26 |
 
 The resized generator met the limit: **2.944 pJ** at tt with the extracted write column
 (energy bench, 2026-12-24 16:26 UTC, `python3 scripts/energy_split.py --run`, whose plain run is
@@ -93,9 +109,8 @@ the later pull-downs left the written cells fighting their bitlines longer and t
 drew about as much more, the same trade as the NOR2 pull-up in doc/failures.md.
 
 What would reach 2.8 pJ: the wiring line is 0.17 pJ over its budget and is the place to look.
-The data-line precharge has its own PCHB rail although the data lines no longer swing in a
-write; a data-line precharge on a read-only phase would take that rail's share of the 0.106 pJ,
-and the coupling of the rails to VDD is the other part to look at. The bitline tracks
+The data-line precharge now has its own read-only phase, which saved 81 fJ. The coupling of the bitline precharge rail to VDD (7.7 fF extracted) is the other part
+to look at. The bitline tracks
 and fire nodes are set by the slice height and the clamp's well. The row decoder (0.347 pJ) and
 the replica chain (0.096 pJ) are already under their shares.
 

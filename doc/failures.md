@@ -376,3 +376,13 @@ so at 1.05 V tt the fire's gate still rose 0.19 ns later than without the replic
 4.28 ns, the model's column run with its nodes saved, 2026-12-25 00:17 UTC). At ff the late
 write's fire came earlier, while the far cell was still flipping, and the late level fell from
 -130 to -98 mV (nbl_skew, extracted write column, 00:15 UTC).
+
+## PCHB buffer cut with its load
+
+Once the data-line precharge had its own phase, PCHB_BUF lost a third of its gate load, and its
+buffer was cut from size 2 to size 1.5 to keep the old 0.4 ns edge. The late-WREN write of
+nbl_skew at sf then reached only -119.9 mV against the -120 mV of skew_late_level_slow (nbl_skew
+with its nodes probed, extracted write column, 2026-12-25 03:21 UTC). That level had only 0.5 mV
+to spare before, and the buffer's edge moves it by about as much. The buffer stays at size 2,
+which on the lighter load rises faster than before and gives -120.7 mV at sf (03:23 UTC),
+against -120.5 mV before the change.
