@@ -398,3 +398,13 @@ it assumed a cell 1.6 um tall, and under logic rules the cell is 2.855 um. That 
 more on each bitline, well past the write energy's room. It is not fixed: the write energy and the
 NBL level must be set again on the extraction, and a shorter cell needs the pull-up end caps or
 the gate contacts to move.
+
+## PCHB buffer cut with its load
+
+Once the data-line precharge had its own phase, PCHB_BUF lost a third of its gate load, and its
+buffer was cut from size 2 to size 1.5 to keep the old 0.4 ns edge. The late-WREN write of
+nbl_skew at sf then reached only -119.9 mV against the -120 mV of skew_late_level_slow (nbl_skew
+with its nodes probed, extracted write column, 2026-12-25 03:21 UTC). That level had only 0.5 mV
+to spare before, and the buffer's edge moves it by about as much. The buffer stays at size 2,
+which on the lighter load rises faster than before and gives -120.7 mV at sf (03:23 UTC),
+against -120.5 mV before the change.
