@@ -9,15 +9,16 @@ COLUMNS = 16
 REAL_ROWS = (0, 7, 8, 15)
 
 # WIRE ESTIMATES
-# Bitlines on met1 tracks 0.26 um wide, as in the slices; the wordline strapped on met2
-# 0.14 um wide. Capacitance per um includes fringe and the neighbour line at the cell
-# pitch, and is placed only on load cells.
+# Per-cell figures from the drawn cell's extraction (a cell inside the array): 0.66 fF on
+# each bitline and 0.98 fF on an inner row's wordline, over a 2.58 x 2.855 um pitch. They
+# are placed only on load cells and the replica row; a real cell carries its own. Bitlines
+# are 0.26 um met1 and the wordline is strapped on 0.14 um met2, for the resistance.
 CELL_WIDTH_UM = 2.58
-CELL_HEIGHT_UM = 1.6
+CELL_HEIGHT_UM = 2.855
 BL_OHM_PER_UM = 0.125 / 0.26
 WL_OHM_PER_UM = 0.125 / 0.14
-WL_FF_PER_UM = 0.10
-BL_FF_PER_UM = 0.12
+WL_FF_PER_UM = 0.98 / CELL_WIDTH_UM
+BL_FF_PER_UM = 0.66 / CELL_HEIGHT_UM
 
 # Lumped segments per line; the drivers' resistance is some kilohms, so finer cuts
 # change no delay worth having.
