@@ -5,15 +5,20 @@ from pathlib import Path
 CONFIGS = {
     "terneg": ["signoff/terneg.limits.toml", "signoff/terneg.toml"],
     "write_column": ["signoff/write_column.limits.toml", "signoff/write_column.toml"],
+    "bitcell": ["signoff/bitcell.limits.toml", "signoff/bitcell.toml"],
+    "array": ["signoff/array.limits.toml", "signoff/array.toml"],
 }
+DRAWN_ALONE = ("write_column", "bitcell", "array")
 
 # What each bench simulates, for the datasheet's netlist column.
 SOURCES = {
-    "function": "extracted column", "function_low": "extracted column", "row_pairs": "extracted column",
-    "nbl": "extracted column", "nbl_trim": "extracted column", "nbl_skew": "extracted column",
-    "access": "extracted column", "energy": "extracted column", "write_margin": "extracted column",
-    "vmin": "extracted column", "weak_cell": "extracted column", "read_snm": "schematic",
-    "leakage": "schematic", "model": "model on extracted column", "sequencer": "RTL",
+    "function": "extracted cell and column", "function_low": "extracted cell and column",
+    "row_pairs": "extracted cell and column", "nbl": "extracted cell and column",
+    "nbl_trim": "extracted cell and column", "nbl_skew": "extracted cell and column",
+    "access": "extracted cell and column", "energy": "extracted cell and column",
+    "write_margin": "extracted cell and column", "vmin": "extracted cell and column",
+    "weak_cell": "extracted cell and column, skewed cell schematic", "read_snm": "extracted cell",
+    "leakage": "extracted cell", "model": "model on extracted cell and column", "sequencer": "RTL",
     "sequencer_reset": "RTL", "flow": "routed sequencer",
 }
 
@@ -82,7 +87,7 @@ def status(entry):
 
 
 def source(config, row):
-    if config == "write_column":
+    if config in DRAWN_ALONE:
         return "extracted"
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:

@@ -32,7 +32,7 @@ def test_line_from_the_signoff_table(tmp_path):
     path.write_text(HEADER + "| energy per write | at most 3 | 3.8479 | pJ | tt | 3.8479 | 3.8479 | missed on the schematic |\n")
     rows = [{"name": "write_energy", "figure": "energy.charge_pj", "max": 3, "unit": "pJ", "about": "energy per write"}]
     [line] = table.table_lines("terneg", rows, table.read_signoff_table(path))
-    assert line == "| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted column | missed |"
+    assert line == "| write_energy | at most 3 pJ | tt | 3.848 pJ | -0.8479 pJ | extracted cell and column | missed |"
 
 
 def test_garbled_table_fails(tmp_path):
