@@ -325,6 +325,13 @@ adds about 1 fF to every bitline and 35 fJ to a write (energy bench at tt on the
 replica (2.984 pJ). The weak-cell row stays on the pending list with these three attempts (code 1,
 code 3, code 3 with the pair); the pair belongs to the read assist's cross-coupled PMOS, which is
 drawn with the sense amplifier once the data-line precharge has freed the energy.
+
+On the drawn cell the pair no longer reaches the limit even without mismatch. With the extracted
+cell and column and the data-line precharge on its own phase, the pair on every bitline pair
+(schematic devices at the array's near end, in a copy of the array netlists) writes the nominal
+skewed cell 0.617 ns after the fire (weak_cell at sf 1.2 V, `--samples 0`, 2026-12-25 04:20 UTC),
+against 0.5 ns, and adds 38.5 fJ to a write (energy bench at tt, 3.497 against 3.458 pJ, 04:16 and
+04:20 UTC). Without the pair the same cell is still not written. The row stays pending.
 ## Write replica: first copy faster than the write
 
 The first write replica was a NAND2 of the two write-select lines driving a seventh of a
