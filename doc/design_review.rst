@@ -376,6 +376,109 @@ results table, from the full sign-off run named there.
      - The LP-DNR mode is planned for read Vmin at low supply, with its energy beside its gain.
      - Later: the read assist and the drawn sense amplifier (signoff/pending: sense_amp).
 
+Review of the drawn cell and array
+---------------------------------
+
+The plan of the drawn cell and array (doc/drawn_blocks.md, before drawing) was given to one reviewer
+with only the specification, the architecture plan and the netlists. The cases below are that
+reviewer's; the fixes and the last column are this design's. Row figures are in the README's
+results table, from the full sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - A thin cell needs about 3.4 um, and a tall cell at 2.58 um comes to about 2.7 to 3 um
+       high, against the 1.6 um that the bitline estimates assumed.
+     - A tall cell, 2.58 by 2.855 um, drawn under logic rules. Its extraction carries 0.65 fF on
+       each bitline a cell, where 0.192 fF was estimated.
+     - Now: DRC and LVS in signoff/bitcell.toml; the cell's capacitances in doc/drawn_blocks.md;
+       the load cells of the generated array now carry the extracted figure.
+   * - F2
+     - high
+     - The ends of the array and the replica row's abutment were not defined, and a replica that
+       shared row 15's bitline contacts would tie every bitline to VSS.
+     - The replica row is a cell of its own, its diffusion 0.27 um clear of row 15's bitline
+       contacts, and the array sits at least 0.66 um above the slices.
+     - Now: DRC and LVS of the drawn array in signoff/array.toml (no bitline on VSS).
+   * - F3
+     - high
+     - The port order could differ between the schematic and Magic's extraction, and netgen
+       matches pins by name.
+     - The cell's ports are BL BLB WL Q QB VDD VSS in the schematic and in every generated
+       instance; signoff writes the extraction with the schematic's port order.
+     - Now: LVS of the bitcell; the extracted subcircuit line in every run's netlists.
+   * - F4
+     - high
+     - Dropping the estimate of every segment that holds a real cell would drop the load rows'
+       wire as well.
+     - Each bitline and wordline piece carries an estimate only for its load cells, at the
+       extracted cell's 0.66 fF a bitline and 0.98 fF a wordline; real cells carry their
+       extraction. Resistance stays estimated on every piece.
+     - Now: tests of the array generator; the macro's rows on the extracted cell.
+   * - F5
+     - high
+     - A replica row of bare pass gates with the old estimate would be lighter than a real row
+       and WLRF could lead the far wordline.
+     - In the macro's array the replica row carries the inner rows' 0.98 fF a cell, more than
+       the far row's own 0.87 fF. The drawn replica row extracts at 13.2 fF, between an edge row
+       (12.9 fF) and an inner row (15.7 fF).
+     - Now: clamp_after_bitline and the fire timing of the nbl rows on the extracted cell.
+   * - F6
+     - high
+     - Four or five ballast units would not reach -145 mV at sf once the drawn bitline adds to
+       C_fixed.
+     - The count is chosen from a sweep on the extracted cell and column (doc/energy.md).
+     - Now: nbl_level_slow, nbl_level_fast, the step rows and LVS of the write column.
+   * - F7
+     - high
+     - The energy budget does not close: the data-line precharge saves about 0.08 pJ, and each
+       femtofarad that the drawn cell adds to a bitline costs about 0.053 pJ.
+     - The data-line precharge saved 81 fJ. The drawn cell added 0.56 pJ, and the cell and the
+       periphery were then cut as doc/energy.md records.
+     - Now: write_energy on the extracted cell and column.
+   * - F8
+     - high
+     - A data-line phase derived from PCHB and WREN would pulse in every write, and one gated by
+       WLRF would race a late WREN.
+     - DPCHB is a latch set one gate ahead of the read select's enable and cleared by PCHB, so it
+       stays low in a write. With WREN 0.5 ns late it latches high at ff for the rest of that
+       write, which keeps the precharge off the written bitline through the open mux.
+     - Now: the energy split (no charge in the data-line group in a write); nbl_skew rows.
+   * - F9
+     - medium
+     - DPCHB must release before the mux opens and return only after SAE has fallen.
+     - It rises 140 ps before SELB falls at ss and returns 1.2 ns after SAE falls.
+     - Now: access_time at ss, function and function_low_band.
+   * - F10
+     - high
+     - A row could simulate the schematic cell while reported as extracted.
+     - signoff drops the decks' own copies of the cell; the model inlines the generated column
+       load without its bitcell include when signoff supplies the cell. The skewed cell of the
+       weak-cell bench and the model's device-shift sweeps stay schematic by design and say so.
+     - Now: each run's netlists folder; tests of the model's includes; the README's netlist
+       column.
+   * - F11
+     - medium
+     - CI has no time budget for the extracted cell and two more configurations.
+     - Each bench's CPU time is recorded and the run time is given.
+     - Now: the CI log's time (README, doc/benches.md).
+   * - F12
+     - low
+     - The forcing SNM bench needs a known answer.
+     - On the schematic it gives 306.0 mV at fs 1.95 V without mismatch (the half-cell bench:
+       305.9 mV) and 211.1 mV for mean minus 3 sigma of 30 samples (210.9 mV), with the two
+       lobes in swapped order.
+     - Now: read_snm_half_selected in terneg and cell_read_snm_half_selected in the bitcell
+       configuration, both on the extracted cell; the SNM measurement's tests.
+
 Findings from simulation
 ------------------------
 
