@@ -29,16 +29,23 @@ def pins(cell):
 
 def test_bitlines_meet_the_slice_tracks():
     assert bitcell.WIDTH == pytest.approx(slice.COLUMN_PITCH)
-    assert bitcell.BL_X == pytest.approx(slice.CENTRES["even"] - slice.HALF)
-    assert bitcell.BLB_X == pytest.approx(slice.CENTRES["even"] + slice.HALF)
+    assert bitcell.PORT_X[0] == pytest.approx(slice.CENTRES["even"] - slice.HALF)
+    assert bitcell.PORT_X[1] == pytest.approx(slice.CENTRES["even"] + slice.HALF)
+
+
+def test_array_bitline_ports_sit_on_the_slice_tracks(tmp_path):
+    top = load_array().array_full(str(tmp_path / "array_full.gds"))
+    _, texts = pins(top)
+    assert texts["BL0"][0] == pytest.approx(0.86)
+    assert texts["BLB3"][0] == pytest.approx(3 * 2.58 + 1.72)
 
 
 def test_bitcell_labels_every_port_on_metal(tmp_path):
     cell = bitcell.bitcell(str(tmp_path / "bitcell.gds"))
     _, texts = pins(cell)
     assert set(texts) == {"BL", "BLB", "WL", "Q", "QB", "VDD", "VSS"}
-    assert texts["BL"][0] == pytest.approx(0.86)
-    assert texts["BLB"][0] == pytest.approx(1.72)
+    assert texts["BL"][0] == pytest.approx(2.58 / 4)
+    assert texts["BLB"][0] == pytest.approx(2.58 * 3 / 4)
 
 
 def test_array_mirrors_odd_rows_and_has_its_replica_row(tmp_path):

@@ -15,10 +15,13 @@ COLUMNS = 16
 
 # REPLICA CELL
 # Pass gates at the cell's x positions on their own diffusion, 0.27 clear of the far row's
-# bitline contacts, with the wordline poly and strap of a real row.
+# bitline contacts, with the wordline poly and contact of a real row. The WLR strap is wider
+# than a real row's and has a VSS rail 0.26 away on each side, which stands in for the
+# neighbouring row's wordline that an inner row couples to, so WLR never extracts lighter.
 REPLICA_WL = (0.695, 0.845)
 REPLICA_DIFF = (0.41, 1.13)
 REPLICA_RAILS = {"WLR": (0.73, 0.99), "VSS": (1.25, 1.51)}
+REPLICA_SHIELD = (0.21, 0.47)   # the lower VSS rail
 REPLICA_HEIGHT = 1.6
 
 # SUPPLY STRAPS AND PORTS AT THE LEFT EDGE (met1 straps, met2 rail ends)
@@ -46,7 +49,7 @@ def replica_cell(library):
         box(cell, "met1", xc - 0.13, top_y - 0.145, xc + 0.13, vss_y + 0.16)
         via(cell, xc, vss_y)
     box(cell, "nsdm", bitcell.PASS_X - 0.125, 0, WIDTH - bitcell.PASS_X + 0.125, y1 + 0.125)
-    for y0, y1 in REPLICA_RAILS.values():
+    for y0, y1 in (*REPLICA_RAILS.values(), REPLICA_SHIELD):
         box(cell, "met2", bitcell.RAIL_LEFT, y0, WIDTH, y1)
     return cell
 
@@ -96,9 +99,10 @@ def array_full(output=OUTPUT):
         y0, y1 = rail_y(row, RAILS["WL"])
         box(top, "met2", PORT_LEFT, y0, bitcell.RAIL_LEFT, y1)
         pin(top, "met2", f"WL{row}", PORT_LEFT, y0, PORT_LEFT + PORT_LENGTH, y1)
-    y0, y1 = (replica_y + y for y in REPLICA_RAILS["VSS"])
-    box(top, "met2", vss_x - 0.2, y0, bitcell.RAIL_LEFT, y1)
-    via(top, vss_x, (y0 + y1) / 2)
+    for rail in (REPLICA_RAILS["VSS"], REPLICA_SHIELD):
+        y0, y1 = (replica_y + y for y in rail)
+        box(top, "met2", vss_x - 0.2, y0, bitcell.RAIL_LEFT, y1)
+        via(top, vss_x, (y0 + y1) / 2)
     y0, y1 = (replica_y + y for y in REPLICA_RAILS["WLR"])
     box(top, "met2", PORT_LEFT, y0, bitcell.RAIL_LEFT, y1)
     pin(top, "met2", "WLR", PORT_LEFT, y0, PORT_LEFT + PORT_LENGTH, y1)
@@ -108,10 +112,14 @@ def array_full(output=OUTPUT):
     label(top, "met2", "WLR", right - 0.2, (y0 + y1) / 2)
 
     # BITLINE PORTS ON THE LOWER EDGE
+    # Row 0's contact pads jog on met1 from the cell's tracks to the slice's.
     for column in range(COLUMNS):
         x = column * WIDTH
-        for net, xc in ((f"BL{column}", bitcell.BL_X), (f"BLB{column}", bitcell.BLB_X)):
-            pin(top, "met1", net, x + xc - 0.13, -0.145, x + xc + 0.13, -0.145 + PORT_LENGTH + 0.1)
+        for net, track_x, port_x in zip((f"BL{column}", f"BLB{column}"),
+                                        (bitcell.BL_X, bitcell.BLB_X), bitcell.PORT_X):
+            low, high = sorted((track_x, port_x))
+            box(top, "met1", x + low - 0.13, -0.16, x + high + 0.13, 0.16)
+            pin(top, "met1", net, x + port_x - 0.13, -0.16, x + port_x + 0.13, 0.16)
 
     os.makedirs(os.path.dirname(output), exist_ok=True)
     library.write_gds(output)

@@ -6,7 +6,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from devices import box, pin, via_stack
-from slice import COLUMN_PITCH, HALF, TRACK
+from slice import COLUMN_PITCH, HALF
 
 OUTPUT = "build/layout/bitcell.gds"
 
@@ -22,8 +22,15 @@ UP = (0.42, 0.5)
 # keeps that strip free, so every column shares its taps with the next.
 WIDTH = COLUMN_PITCH
 MIDDLE = WIDTH / 2
-BL_X = MIDDLE - HALF
-BLB_X = MIDDLE + HALF
+PORT_X = (MIDDLE - HALF, MIDDLE + HALF)     # the slice's tracks, met at the array's lower edge
+
+# BITLINES
+# Minimum-width met1 a quarter pitch from each edge, so that BL, BLB and the next column's BL
+# are evenly spaced. Magic's sidewall model falls off slowly with distance and is larger on
+# the thicker metals, so met3 and met4 tracks extracted higher than this.
+TRACK = 0.14
+BL_X = WIDTH / 4
+BLB_X = WIDTH - BL_X
 WL_Y = (0.14, 0.29)             # wordline poly, 0.055 above the bitline contact
 DOWN_Y = 0.63                   # pull-down gate end cap 0.21 above the wordline
 UP_Y = 2.20
@@ -42,7 +49,9 @@ LEFT_GATE_X = 1.0
 RIGHT_GATE_X = 1.52
 
 # METAL2 RAILS ALONG THE ROW
-RAILS = {"WL": (0.175, 0.435), "VSS": (0.815, 1.075), "VDD": (2.315, 2.635)}
+# The wordline rail is minimum width and lies over its own poly, which shields it from the
+# substrate.
+RAILS = {"WL": (0.145, 0.285), "VSS": (0.815, 1.075), "VDD": (2.315, 2.635)}
 RAIL_LEFT = -0.16
 
 
@@ -73,13 +82,14 @@ def wordline(cell, y0=WL_Y[0], y1=WL_Y[1]):
 
 
 def bitline_contact(cell, diff_x, track_x):
-    """Shared contact centred on the lower edge: licon in the pass gate drain, mcon under
-    the bitline track."""
+    """Shared contact centred on the lower edge: licon in the pass gate drain, mcon and its
+    met1 pad under the bitline track."""
     centre = (diff_x[0] + diff_x[1]) / 2
     licon(cell, centre, 0)
     mcon(cell, track_x, 0)
     low, high = sorted((centre, track_x))
     box(cell, "li", low - 0.165, -0.085, high + 0.165, 0.085)
+    box(cell, "met1", track_x - 0.13, -0.16, track_x + 0.13, 0.16)
 
 
 def draw(cell, labels=True):
@@ -162,7 +172,7 @@ def draw(cell, labels=True):
     via(cell, 0, vdd_y)
 
     # STORAGE NODES
-    # Drain contacts: Q on the left pull-down under BL's track, QB at the right end of its
+    # Drain contacts: Q on the left pull-down next to its gate, QB at the right end of its
     # diffusion so that its li column clears the right gate contact.
     drain_ys = (DOWN_Y + 0.145, DOWN_Y + 0.485)
     q_down_x = left_gate[0] - 0.14
@@ -190,7 +200,7 @@ def draw(cell, labels=True):
 
     # BITLINE TRACKS AND RAILS
     # The array draws the cell without labels, so that its nets take the array's names.
-    shapes = [("met1", net, (x - TRACK / 2, -0.145, x + TRACK / 2, HEIGHT))
+    shapes = [("met1", net, (x - TRACK / 2, 0, x + TRACK / 2, HEIGHT))
               for net, x in (("BL", BL_X), ("BLB", BLB_X))]
     shapes += [("met2", net, (RAIL_LEFT, y0, WIDTH, y1)) for net, (y0, y1) in RAILS.items()]
     for layer, net, shape in shapes:
