@@ -9,16 +9,16 @@ COLUMNS = 16
 REAL_ROWS = (0, 7, 8, 15)
 
 # WIRE ESTIMATES
-# Per-cell figures from the drawn cell's extraction (a cell inside the array): 0.66 fF on
-# each bitline and 0.98 fF on an inner row's wordline, over a 2.58 x 2.855 um pitch. They
+# Per-cell figures from the drawn cell's extraction (a cell inside the array): 0.53 fF on
+# each bitline and 0.94 fF on an inner row's wordline, over a 2.58 x 2.855 um pitch. They
 # are placed only on load cells and the replica row; a real cell carries its own. Bitlines
-# are 0.26 um met1 and the wordline is strapped on 0.14 um met2, for the resistance.
+# are 0.14 um met1 and the wordline is strapped on 0.14 um met2, for the resistance.
 CELL_WIDTH_UM = 2.58
 CELL_HEIGHT_UM = 2.855
-BL_OHM_PER_UM = 0.125 / 0.26
+BL_OHM_PER_UM = 0.125 / 0.14
 WL_OHM_PER_UM = 0.125 / 0.14
-WL_FF_PER_UM = 0.98 / CELL_WIDTH_UM
-BL_FF_PER_UM = 0.66 / CELL_HEIGHT_UM
+WL_FF_PER_UM = 0.94 / CELL_WIDTH_UM
+BL_FF_PER_UM = 0.53 / CELL_HEIGHT_UM
 
 # Lumped segments per line; the drivers' resistance is some kilohms, so finer cuts
 # change no delay worth having.

@@ -44,15 +44,15 @@ def test_far_cell_sits_at_the_far_ends_with_its_nodes_as_ports():
 
 def test_wire_capacitance_sits_on_load_cells_only():
     text = gen_array.build()
-    # 16 cells of 2.855 um in four pieces: 11.42 um of 0.26 um met1 at 0.125 ohm/sq
+    # 16 cells of 2.855 um in four pieces: 11.42 um of 0.14 um met1 at 0.125 ohm/sq
     resistance = float(re.search(r"^Rbl0_0 BL0 bl0_s0 (\S+)", text, re.M).group(1))
-    assert resistance == pytest.approx(11.42 * 0.125 / 0.26, rel=0.01)
-    # rows 1 to 3 are loads in the first piece, row 0 real: three cells at 0.66 fF
+    assert resistance == pytest.approx(11.42 * 0.125 / 0.14, rel=0.01)
+    # rows 1 to 3 are loads in the first piece, row 0 real: three cells at 0.53 fF
     capacitance = float(re.search(r"^Cbl0_0 bl0_s0 VSS (\S+)f", text, re.M).group(1))
-    assert capacitance == pytest.approx(3 * 0.66, rel=0.01)
-    # a load row's wordline piece spans four cells at 0.98 fF; a real row's has none
+    assert capacitance == pytest.approx(3 * 0.53, rel=0.01)
+    # a load row's wordline piece spans four cells at 0.94 fF; a real row's has none
     capacitance = float(re.search(r"^Cwl3_0 wl3_s0 VSS (\S+)f", text, re.M).group(1))
-    assert capacitance == pytest.approx(4 * 0.98, rel=0.01)
+    assert capacitance == pytest.approx(4 * 0.94, rel=0.01)
     assert not re.search(r"^Cwl15_", text, re.M)
     assert re.search(r"^Rwl15_0 WL15 wl15_s0 ", text, re.M)
 
@@ -65,7 +65,7 @@ def test_column_load_merges_fifteen_rows_per_bitline():
     assert sum(widths) == pytest.approx(15 * 0.42)
     # the far piece carries three load rows, the far cell its own share
     capacitance = float(re.search(r"^Cbl3_3 bl3_s3 VSS (\S+)f", text, re.M).group(1))
-    assert capacitance == pytest.approx(3 * 0.66, rel=0.01)
+    assert capacitance == pytest.approx(3 * 0.53, rel=0.01)
 
 
 def test_every_device_has_junctions():
