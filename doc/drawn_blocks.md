@@ -7,9 +7,9 @@ the write column, and set the NBL level and the write energy again on their extr
 
 - Devices exactly as in the cell netlist: pass gates 0.42 / 0.15, pull-downs 0.84 / 0.15,
   pull-ups 0.42 / 0.5, all under logic rules (no SRAM rule exceptions).
-- Width 2.58 um, half the I/O slice, so each column meets its slice without a jog. BL and BLB
-  run vertically on met1 at the column centre minus and plus 0.43 um, 0.26 um wide, where the
-  slice's tracks leave its upper edge.
+- Width 2.58 um, half the I/O slice. BL and BLB run vertically on 0.14 um met1, a quarter pitch
+  from each cell edge, and jog at the array's lower edge to the slice's tracks at the column
+  centre minus and plus 0.43 um.
 - The cell is mirrored about its horizontal edges, so that two rows share each bitline contact and
   the supply contacts. Columns are not mirrored, because the slice has BL left of BLB in both of
   its columns. Wells and taps run as continuous strips along the row.
@@ -43,31 +43,63 @@ neighbour, which keeps that strip free, so each column shares them with the next
 on met2: WL, VSS and VDD, with vias at the left edge and, for VSS and VDD, at the shared sources in
 the middle of the cell.
 
+BL and BLB are 0.14 um met1 tracks at x = 0.645 and 1.935 um, so BL, BLB and the next column's BL
+are 1.29 um apart. The WL strap is 0.14 um met2 over the wordline poly (y = 0.145 to 0.285 um), so
+the poly shields it from the substrate. Its resistance across 16 cells is about 37 ohm, the figure
+that the array netlists already assumed.
+
 | Net | Lone cell (fF) | A cell in the array (fF) | Schematic estimate (fF) |
 |---|---|---|---|
-| BL | 0.69 | 0.65 | 0.192 |
-| BLB | 0.69 | 0.67 | 0.192 |
-| WL | 0.87 | 0.81 (row 0) to 0.98 (inner rows) | 0.258 |
-| Q | 0.89 | 0.92 | |
-| QB | 0.90 | 0.96 | |
+| BL | 0.56 | 0.53 | 0.192 |
+| BLB | 0.53 | 0.53 (0.49 in column 15) | 0.192 |
+| WL | 0.81 | 0.77 (row 0) to 0.94 (inner rows) | 0.258 |
+| Q | 0.88 | 0.90 to 0.92 | |
+| QB | 0.87 | 0.93 to 0.94 | |
 
-A lone cell holds both halves of the shared bitline contact, so its pass gate drains extract with
-0.118 um2 of diffusion where the schematic gives 0.061. The bare 0.26 um met1 track alone extracts
-at 0.114 fF/um, as the estimate assumed, so most of the difference on the bitlines is the cell
-height (2.855 um against 1.6 um), and the rest is coupling to the cell's own nodes and rails.
-Inner wordlines carry more than row 0 and row 15 because they couple to the neighbouring row's
-wordline across the shared bitline contacts. WLR extracts at 13.2 fF, close to an edge row's
-12.9 fF and 16% below an inner row's 15.7 fF.
+Each figure sums every coupling capacitor on the net in Magic's extraction (the lone cell from
+`signoff extract`, the array from the array sign-off run). A lone cell holds both halves of the
+shared bitline contact, so its pass gate drains extract with 0.118 um2 of diffusion where the
+schematic gives 0.061. Most of what is left on the bitlines is the cell height (2.855 um against
+the 1.6 um that the estimate assumed). Inner wordlines carry more than row 0 and row 15 because
+their met2 straps face the neighbouring row's strap 0.29 um away across the shared bitline
+contacts.
+
+We tried the following on the lone cell before settling on the drawing above.
+
+| Bitlines | WL strap (met2) | BL (fF) | BLB (fF) | WL (fF) |
+|---|---|---|---|---|
+| 0.26 um met1 at 0.86 and 1.72 um (first drawing) | 0.26 um, y 0.175 to 0.435 | 0.69 | 0.69 | 0.87 |
+| 0.3 um met3 at 0.86 and 1.72 um | 0.14 um, y 0.28 to 0.42 | 0.74 | 0.73 | 0.88 |
+| 0.3 um met3 at 0.645 and 1.935 um | 0.14 um, y 0.28 to 0.42 | 0.66 | 0.65 | 0.88 |
+| 0.3 um met4 at 0.645 and 1.935 um | 0.14 um, y 0.28 to 0.42 | 0.62 | 0.62 | 0.85 |
+| 0.14 um met1 at 0.86 and 1.72 um | 0.26 um, y 0.175 to 0.435 | 0.60 | 0.61 | 0.86 |
+| 0.14 um met1 at 0.715 and 1.865 um | 0.26 um, y 0.175 to 0.435 | 0.57 | 0.55 | 0.86 |
+| 0.14 um met1 at 0.645 and 1.935 um | 0.26 um, y 0.175 to 0.435 | 0.57 | 0.54 | 0.86 |
+| 0.14 um met1 at 0.645 and 1.935 um | 0.14 um, y 0.28 to 0.42 | 0.56 | 0.53 | 0.83 |
+| 0.14 um met1 at 0.645 and 1.935 um (as drawn) | 0.14 um, y 0.145 to 0.285 | 0.56 | 0.53 | 0.81 |
+
+The met3 and met4 tracks were reached through a via stack at the shared contact, which needs the
+WL strap 0.28 um clear of the cell edge. They lost to met1 because Magic's sidewall coupling is
+larger on the thicker metals and falls off slowly with distance: on met3 at 1.29 um, BL to BLB
+alone was 0.19 fF, against 0.08 fF on the 0.14 um met1 track. Shielding the upper tracks with
+wider met2 rails was not pursued for the same reason, since the rail under a track takes more
+than the li nodes that it hides. A narrower VDD rail (0.26 um) gained 0.003 fF and was not kept.
+The height was kept. The vertical chain from the bitline contact to the pull-up end caps is at
+minimum spacing throughout, so a lower cell needs the devices placed again.
 
 The replica row is a cell of its own: the two pass gates a column at the real cell's x positions,
-with drain and source on VSS through li, mcon and a met2 rail, and the same wordline poly, contact
-and met2 strap as a real row. Its diffusion is 0.27 um clear of row 15's bitline contacts. The
+with drain and source on VSS through li, mcon and a met2 rail, and the same wordline poly and
+contact as a real row. Its met2 strap is 0.26 um wide with a VSS rail 0.26 um away on each side,
+which stands in for the neighbouring row's strap that an inner row couples to. WLR extracts at
+15.03 fF, against 14.98 fF on an inner row and 12.3 to 13.9 fF on rows 0 and 15, so the replica is
+never lighter than a wordline. Its diffusion is 0.27 um clear of row 15's bitline contacts. The
 array's VSS and VDD rails end on two met1 straps on the left edge. WLR is labelled as text at its
 right end as well, where the return wire starts, and extracts as one port.
 
-Row 0's bitline contacts and their implant reach 0.145 um and 0.265 um below the array, and the
-slice's well reaches 0.18 um above its upper edge, so the array is placed at least 0.66 um above
-the slices (N diffusion to N-well, 0.34 um).
+Row 0's bitline contact pads widen on met1 to the slice's track positions, where the ports are
+placed. These pads and the implant reach 0.16 um and 0.265 um below the array, and the slice's
+well reaches 0.18 um above its upper edge, so the array is placed at least 0.66 um above the
+slices (N diffusion to N-well, 0.34 um).
 
 ![Bitcell layout](bitcell_layout.png)
 

@@ -392,12 +392,21 @@ added array_leakage_drawn_bound, the same figure and the same 300 nA bound, bind
 
 ## Bitline capacitance of the drawn cell
 
-The drawn cell puts 0.65 fF a cell on BL and 0.67 fF on BLB in the array, against the 0.192 fF in
-the array netlists' estimate. The estimate's 0.12 fF/um is right (the bare track gives 0.114), but
-it assumed a cell 1.6 um tall, and under logic rules the cell is 2.855 um. That is about 7.5 fF
-more on each bitline, well past the write energy's room. It is not fixed: the write energy and the
-NBL level must be set again on the extraction, and a shorter cell needs the pull-up end caps or
-the gate contacts to move.
+The first drawn cell put 0.65 fF a cell on BL and 0.67 fF on BLB in the array, against the
+0.192 fF in the array netlists' estimate, and 0.98 fF on an inner wordline against 0.258 fF. The
+estimate assumed a cell 1.6 um tall, and under logic rules the cell is 2.855 um. On the energy
+bench that took the write to about 3.45 pJ against the 3 pJ limit.
+
+We moved the bitlines to 0.3 um met3 first, with the met2 rails below as a shield and a via stack
+at the shared contact. That gave 0.66 fF on the lone cell's BL at a quarter-pitch spacing and
+0.74 fF at the slice's track positions, and met4 gave 0.62 fF. Magic's sidewall coupling is larger
+on the thicker metals, so BL to BLB alone grew to 0.19 fF. Narrowing the met1 track to its 0.14 um
+minimum and spacing BL, BLB and the next column's BL evenly at 1.29 um gave 0.56 fF. The wordline
+strap was cut to 0.14 um and laid over its own poly, which took the lone cell's WL from 0.87 to
+0.81 fF. In the array a cell now carries 0.53 fF on each bitline and 0.94 fF on an inner
+wordline, and the array netlists' estimates for the load cells are those figures. The height was
+not lowered, because that needs the devices placed again. The table of attempts is in the drawn
+blocks notes, section "As drawn".
 
 ## PCHB buffer cut with its load
 
