@@ -408,6 +408,10 @@ wordline, and the array netlists' estimates for the load cells are those figures
 not lowered, because that needs the devices placed again. The table of attempts is in the drawn
 blocks notes, section "As drawn".
 
+On the energy bench at tt the write then draws 3.333 pJ, and 2.731 pJ with the assist off
+(write_pj and write_off_pj, extracted cell, 2026-12-25 04:17 UTC). That is still over the 3 pJ
+limit, so the bitline load is not yet fixed.
+
 ## PCHB buffer cut with its load
 
 Once the data-line precharge had its own phase, PCHB_BUF lost a third of its gate load, and its
