@@ -29,12 +29,13 @@ Xblb_odd  din_n WSELB_ODD  WBLB_ODD  VDD VSS nor2 wn=0.42 wp=0.84
 * the precharge off until the write pull-downs have let go.
 Xpchb_n PCHB    pchb_n   VDD VSS inv
 Xpchb   pchb_n  PCHB_BUF VDD VSS inv wn=0.84 wp=1.68
-* wren_n drives 6 um (wren_buf, wren_write, the hold latch), FO2.4 at ss.
+* wren_n drives 5.9 um (wren_buf, wren_write, the hold latch), FO2.3 at ss.
 Xwren_n WREN    wren_n   VDD VSS inv wn=0.84 wp=1.68
-* The generator's clamp gate and fire NAND3s take about 7 um, FO3: about 100 ps at ss
-* (inverter_delay.csv), against about a nanosecond until the delayed replica edge needs it.
+* The generator's clamp gate and fire NAND3s take 6.2 um, FO2.5: about 90 ps at ss
+* (inverter_delay.csv). Keep size 2: a unit inverter saved 12 fJ a write, but it starts the
+* charge pulse later when WREN comes late, and the late-WREN level at ff rose by 10 mV.
 Xwren   wren_n  wren_buf VDD VSS inv wn=0.84 wp=1.68
-* Two 5 um NAND2 inputs, FO4 at ss.
+* Two 4 um NAND2 inputs, FO3 at ss.
 Xwren_w wren_n  wren_write VDD VSS inv wn=0.84 wp=1.68
 Xsae_n  SAE     sae_n    VDD VSS inv wn=0.84 wp=1.68
 Xa0_n   A0      a0_n     VDD VSS inv wn=0.84 wp=1.68
@@ -73,11 +74,13 @@ Xdl_hold PCHB    DPCHB   dl_hold VDD VSS nand2 wn=0.42 wp=0.42
 * WRITE SELECT
 * WREN has its own buffer here, off the generator's load, so that the written bitlines
 * are low before the far wordline rises. Each line drives sixteen NOR2 inputs and 80 um
-* of wire, about 40 fF. Keep 3 / 2: at 1.5 / 1 the buffers and gates saved 0.035 pJ, but
-* the later pull-downs left the written cells fighting their bitlines longer and the write
-* column drew about as much more.
-Xwselb_even wren_write a0_n   wselb_even VDD VSS nand2 wn=3 wp=2
-Xwselb_odd  wren_write a0_buf wselb_odd  VDD VSS nand2 wn=3 wp=2
+* of wire, about 40 fF. Keep the 3 um NMOS: at 1.5 / 1 the buffers and gates saved
+* 0.035 pJ, but the later pull-downs left the written cells fighting their bitlines longer
+* and the write column drew about as much more. The PMOS only end the write, after the
+* wordline has fallen, and 1 um takes the line up in about 0.2 ns at ss (ron 5590 ohm um,
+* on_current.csv), well before the precharge. At 2 um the write drew 32 fJ more.
+Xwselb_even wren_write a0_n   wselb_even VDD VSS nand2 wn=3 wp=1
+Xwselb_odd  wren_write a0_buf wselb_odd  VDD VSS nand2 wn=3 wp=1
 
 * WRITE GATES
 Xgate0 DIN0 wselb_even wselb_odd WBL0 WBLB0 WBL1 WBLB1 VDD VSS write_gate
@@ -135,8 +138,9 @@ Xchg_end wlr_d4 chg_end VDD VSS inv
 
 * NVSS CLAMP GATE
 * Opens one gate after the delayed replica edge, three gates before the fire. It carries
-* 12 um of clamp gate (about 22 fF), and only its fall is timed.
-Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=2 wp=1
+* 12 um of clamp gate (about 22 fF), and only its fall is timed, so the PMOS that close the
+* clamp again after the wordline are minimum size.
+Xclamp_g wren_buf NBLEN wlr_d CLAMP_G VDD VSS nand3 wn=2 wp=0.42
 
 * FIRE TIMING
 Xwlr_b wlr_d wlr_b VDD VSS inv
