@@ -64,13 +64,9 @@ Xunit2b fire2b  FIRE2_B CHG2_B NVSS VDD VSS nbl_unit
 
 * BALLAST
 * Same unit as the coupling capacitors, so the coupling ratio tracks the MIM corner.
-* The written bitlines, pull-down junctions and NVSS rail come to about 0.3 pF, and six
-* units bring C_t to about 0.5 pF, for a step of about 60 mV at tt. With fewer units the
-* MIM's high corner lifts the ratio and fs passes -250 mV.
+* The drawn cell's bitlines bring the fixed part of C_t to about 0.38 pF at sf, and two
+* units hold C_t near 0.5 pF. With six units the level at sf was -118 mV, and four gave
+* -126 mV. Two give -133 mV at sf and stay well clear of -250 mV at fs.
 Xballast0 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xballast1 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xballast2 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xballast3 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xballast4 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xballast5 NVSS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends nbl_generator

@@ -16,7 +16,7 @@ SIZES = {
 CLAMP_DEVICES = 2
 FIRE_DEVICES = 1
 MIM_SIDE = 3.0
-BALLAST_UNITS = 6
+BALLAST_UNITS = 2
 
 # MIM ROWS
 # The coupling row has one slot per unit plus a dummy at each end, at the slot pitch, so

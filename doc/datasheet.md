@@ -167,8 +167,8 @@ weak_cell_flip is unmet and pending (Write Vmin at 6 sigma, below).
 ## Write assist
 
 The assist fires two coupling units at code 0 and one more unit for each code step, each a 3 um
-MIM square. NVSS also carries six ballast units of the same square, so the total capacitance on
-NVSS (about 0.56 pF at tt) sets the step, and both follow the MIM corner together.
+MIM square. NVSS also carries two ballast units of the same square, so the total capacitance on
+NVSS (about 0.5 pF at sf) sets the step, and both follow the MIM corner together.
 
 The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
 extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
@@ -352,9 +352,9 @@ low band's tables, which keep the fire inside the wordline down to 1.05 V.
 ## Layout
 
 The write column is drawn and extracted: eight 5.16 um I/O slices side by side, and under them the
-NBL generator with its fifteen 3 um MIM squares over its devices, in two rows: the coupling row
+NBL generator with its eleven 3 um MIM squares over its devices, in two rows: the coupling row
 (five units, the trim segments interleaved, a dummy at each end), each unit's fire NMOS, charge
-PMOS and diode clamp under its own square, and the ballast row (six units and two dummies). The
+PMOS and diode clamp under its own square, and the ballast row (two units and two dummies). The
 generator and its MIM lie within the slices' 41.28 um; supply straps and the rail pins take 2.4 um
 left of the first slice, so the cell is 43.86 by 27.72 um, 1215.6 um2 (write_column.area_um2 of its
 sign-off run; 5760 um2 with the earlier 100 um MIM row). It is clean in Magic's and the kit's

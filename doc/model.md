@@ -47,7 +47,7 @@ is changed in three places, because the block runs showed that the circuit needs
 | V_FH, V_90, t_held, t_f | generator run: the nbl_trim column without the far row's cells and the sense amplifiers, one write at code 1 at each block supply | fire node (`xcolumn.fire0a`) at the last local maximum before its fall; NVSS at the fall's 90 % point; the clamp gate (`clamp_g`) through half the supply; t_f = (t10 - t90) / 0.8, the fall of a linear ramp with the same 10 to 90 % time |
 | C_t | NVSS run: write column and far-row load held in the written state after the fire (DIN = 0, A0 = 0, wordline high, fire drivers on, NVSS clamp off) | 1 V AC at 10 MHz on NVSS, C_t = Im(Y) / omega |
 | C_unit | one cap_mim_m3_1 of the units' size, read from the simulated netlist (all units must be one size), in the same deck | the same AC reading |
-| C_fixed | none | C_t minus the MIM units with one plate on NVSS, counted in the extracted netlist (11: five coupling and six ballast units; the four dummies have both plates on NVSS) |
+| C_fixed | none | C_t minus the MIM units with one plate on NVSS, counted in the extracted netlist (7: five coupling and two ballast units; the four dummies have both plates on NVSS) |
 | R_nvss, R_cells, k_div | NVSS run, DC sweep of NVSS from 0 to -0.6 V in 0.1 V steps | current and far-row bitline (`xload.bl14_s3`) read at the NVSS level the equation gives, found by four substitutions |
 
 The generator run is the nbl_trim bench's own circuit lines (decoder, column control, extracted
