@@ -4,6 +4,166 @@ The write energy is the charge drawn from VDD over one write cycle of the energy
 bit of the word flipped, far row, code 1) times the supply, at 1.8 V tt 25 C. The limit is 3 pJ,
 and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
+## On the drawn cell
+
+With the drawn bitcell extracted in every macro bench the write draws **3.406 pJ** at tt
+(`python3 scripts/energy_split.py --run --sections row_decoder`, whose plain run is
+`signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 05:07 UTC), still
+0.406 pJ over the 3 pJ limit. Before the periphery was resized against the drawn cell's loads it
+drew 3.458 pJ (`python3 scripts/energy_split.py --run`, started 04:01 UTC),
+against 2.897 pJ on the old bitline estimate. The cell carries about 0.66 fF of wiring a cell on
+each bitline (0.192 fF estimated) and 0.98 fF on the wordline (0.258 fF), so a bitline is now about
+20 fF: 10.6 fF of cell wiring, 3.7 fF of track in the write column and the junctions of 16 pass
+gates and the slice's devices.
+
+The periphery gives back 52 fJ. The remaining 0.406 pJ is about 7.5 fF on every bitline at
+54 fJ/fF (below), as much as the drawn cell added, so write_energy stays missed until the cell's
+own bitline capacitance comes down. Most of the periphery's share is set by its loads: the
+wordline and its replica, the PCHB rail, the pull-down gates and the generator's fire and clamp
+gates.
+
+### Where the bitline charge goes
+
+A copy of the energy deck with the bitline nodes saved (started 04:07 UTC, before the changes
+below) gives each line's swing at the start of the precharge. Every column of the word is written
+on one side and read on the other, and the other column of its pair is half-selected. The energy
+column is the swing on about 20 fF a line at the 1.8 V supply.
+
+| Line (eight of each) | Swing | Energy |
+|---|---|---|
+| Written bitline (BLB14, down to -152 mV at the NBL pulse) | 1.88 V | 0.54 pJ |
+| Unwritten side of the written column (BL14, read down until the cell flips) | 0.52 V | 0.15 pJ |
+| Half-selected bitline on the cell's low node (BLB15) | 1.82 V | 0.52 pJ |
+| Other side of the half-selected column (BL15) | 0.06 V | 0.02 pJ |
+| Total | 4.29 V a column | 1.24 pJ |
+
+The half-selected line is empty 0.38 ns after the far wordline crosses half the supply (BLB15
+at 10 % of VDD at 11.13 ns against the wordline at 10.75 ns), so a shorter write wordline saves
+nothing at tt. The written line reaches half the supply 30 ps before the far wordline does, and the
+cell then flips in about 200 ps (QB down at 10.85 ns, Q up at 10.95 ns), which is the unwritten
+side's 0.52 V. A faster pull-down gate shortens that fight, but the wider NOR2 costs more than it
+saves (attempts below).
+
+### Split by block
+
+`python3 scripts/energy_split.py --run --sections row_decoder`, on the drawn cell and the
+extracted write column. The first column is before the periphery changes (started 04:13 UTC),
+the second is the final netlist (started 05:07 UTC). The write column holds the slices' bitline
+restore (about 1.24 pJ, above) and the NBL generator.
+
+The replica wordline draws more than the real one (0.197 against 0.165 pJ with the predecoder),
+because its pass-gate loads have both ends on VSS and take their full gate charge, while the real
+pass gates sit on high bitlines. That load belongs to the array netlist and is left as it is.
+
+| Group | Before (pJ) | Final (pJ) |
+|---|---|---|
+| Row decoder, WLEN buffer | 0.046 | 0.038 |
+| Row decoder, predecoder A[2:1] | 0.043 | 0.043 |
+| Row decoder, row gates and wordline drivers | 0.130 | 0.122 |
+| Row decoder, replica wordline driver | 0.206 | 0.197 |
+| Array | 0.095 | 0.104 |
+| Phase buffers | 0.282 | 0.273 |
+| Read select | 0.022 | 0.022 |
+| Write select | 0.112 | 0.108 |
+| Write gates | 0.350 | 0.349 |
+| Write replica | 0.030 | 0.030 |
+| Replica wordline delay | 0.098 | 0.096 |
+| NVSS clamp gate | 0.085 | 0.081 |
+| Fire timing | 0.185 | 0.185 |
+| Charge pulse | 0.097 | 0.097 |
+| Write column (slices and generator) | 1.676 | 1.662 |
+| Total | **3.458** | **3.406** |
+
+### Attempts
+
+Each is the energy bench at tt (`signoff sim`, one corner), on the drawn cell and the extracted
+write column, with the others kept as they stood at the time. The reference for the first three
+is 3.458 pJ.
+
+| Change | Write energy | Run (UTC) | Kept |
+|---|---|---|---|
+| Write-select NAND2 PMOS 2 to 1 um (deselect edge only) | 3.426 pJ | 04:31 | yes |
+| Wordline and replica wordline drivers size 3 to 2 (0.84 / 1.68) | 3.440 pJ | 04:31 | yes |
+| WLEN buffer size 2 to unit | 3.437 pJ | 04:31 | yes |
+| The three together | 3.412 pJ | 04:35 (split) | yes |
+| Clamp-gate NAND3 PMOS 1 to 0.42 um, on the three | 3.407 pJ | 04:35 | yes |
+| Wordline drivers at unit size, on the four | 3.425 pJ | 04:39 | no |
+| Two more inverters ahead of the WLEN buffer, on the four | 3.429 pJ | 04:39 | no |
+| Write-gate NOR2 PMOS 0.84 to 1.26 um, on the four | 3.469 pJ | 04:39 | no |
+| Write-gate NOR2 PMOS 0.84 to 0.42 um, on the four | 3.413 pJ | 04:43 | no |
+| wren_buf size 2 to unit, on the four | 3.395 pJ | 04:43 | no (late-WREN level at ff) |
+| wren_write size 2 to unit, on the four | 3.404 pJ | 04:43 | no (3 fJ, for a later write select) |
+| Two ballast units in place of six, with wren_buf at unit | 3.395 pJ | 04:53 | ballast kept |
+| Final: the four kept changes and two ballast units | 3.406 pJ | 05:07 (split) | |
+
+The write select's PMOS only raise WSELB after the wordline has fallen, and the clamp gate's PMOS
+only close the clamp again, so neither edge is timed. A wordline driver of size 2 still takes the
+wordline up in about 275 ps at ss, and the access time at ss moved from 3.027 to 3.035 ns
+(`access` at ss, 04:47 UTC). A slower wordline did not help: at unit size, or with the WLEN path
+two gates longer, the cells read their bitlines down for as long and the write drew more. The
+unit wren_buf saved 12 fJ, but with WREN 0.5 ns late it starts the charge pulse later, and the
+late-WREN level at ff was -45.3 mV against -55.2 mV with size 2 (nbl_skew at ff, 04:56 and 05:04
+UTC). The write-select change moves the same level by less (-52.6 mV with the 2 um PMOS, 05:04 UTC)
+and saves three times as much, so it stays.
+
+### Per femtofarad of bitline
+
+Copies of the energy and nbl decks under build/ with 1 fF more from every one of the 32 bitlines
+to ground, once before the periphery changes with six ballast units (started 04:21 UTC) and once on
+the final netlist with two (05:20 UTC):
+
+| Figure | Bench | Netlist | As drawn | With 1 fF a bitline | Per fF |
+|---|---|---|---|---|---|
+| write_pj | energy, tt | before | 3.458 pJ | 3.513 pJ | +54 fJ |
+| write_pj | energy, tt | final | 3.406 pJ | 3.460 pJ | +54 fJ |
+| level_mv | nbl, sf | before | -118.1 mV | -116.9 mV | +1.15 mV |
+| level_mv | nbl, sf | final | -132.6 mV | -131.1 mV | +1.49 mV |
+
+Only the eight written lines sit on NVSS, so the level moves little for what the energy costs.
+With less ballast each fF is a larger share of C_t and moves the level more.
+
+### NBL level and ballast
+
+The extra bitline capacitance on NVSS took the level at sf to -118.1 mV with six ballast units
+(nbl at sf and fs, 04:21 UTC). The ballast was cut in the schematic, in the generator's layout and
+in the bench's unit count (nbl bench, C_fixed). Each pair of units moves the level at sf by about
+7 mV.
+
+| Ballast units | Level at sf | Level at fs | Run (UTC) |
+|---|---|---|---|
+| 6 | -118.1 mV | -173.1 mV | 04:21, before the periphery changes |
+| 4 | -125.7 mV | -190.4 mV | 04:47 (sf), 04:50 (fs), with a unit wren_buf |
+| 2 | -132.6 mV | -204.2 mV | 04:50 (sf), 04:53 (fs), with a unit wren_buf |
+| 2, final netlist | -132.6 mV | -205.2 mV | 05:10 |
+
+Five and three units were not simulated, since the level follows the count in steps of about
+3.7 mV at sf. Two units is the lowest count tried and the closest to the -145 mV design target at
+sf, while fs stays well shallower than -225 mV. The trim steps at tt are 51.4 to 60.4 mV (nbl_trim
+at tt, 05:13 UTC), inside 40 to 80 mV.
+
+The rows that follow the level, on the final netlist:
+
+| Row | Bench and corner | Figure | Limit | Run (UTC) |
+|---|---|---|---|---|
+| nbl_level_slow | nbl, sf | -132.6 mV | at most -120 mV | 05:10 |
+| nbl_level_fast | nbl, fs | -205.2 mV | at least -250 mV | 05:10 |
+| nbl_level_slow, fire_high_slow | nbl, ss | -163.8 and 1527.5 mV | at most -120, at least 1450 mV | 05:15 |
+| fire_high_slow, fire_high_fast | nbl, sf and fs | 1505.9 and 1596.5 mV | at least 1450, at most 1700 mV | 05:10 |
+| nbl_step_min, nbl_step_max | nbl_trim, tt | 51.4 and 60.4 mV | 40 to 80 mV | 05:13 |
+| skew_late_level_slow | nbl_skew, sf | -129.6 mV | at most -120 mV | 05:13 |
+| skew_early_level_slow | nbl_skew, sf | -133.6 mV | at most -120 mV | 05:13 |
+| skew_late_level_fast, skew_early_level_fast | nbl_skew, ff | -55.2 and -170.7 mV | at least -250 mV | 05:13 |
+| skew_late_clamp_after_bitline | nbl_skew, sf and ff | 333 and 109 ps | at least 50 ps | 05:13 |
+| access_time | access, ss at 0 and 70 C | 3.035 and 3.020 ns | at most 6 ns | 04:47 |
+| write_margin (nominal sample only, `--samples 0`) | write_margin, sf | 654.5 mV | at least 150 mV at 3 sigma | 05:15 |
+| function | function, tt | 0 bit errors | 0 bit errors | 05:15 |
+
+The write column's own configuration (`signoff run signoff/write_column.toml`, started 05:04 UTC)
+ends in SIGNOFF PASS with LVS matched, and its column bench gives -134.7 mV at sf and -206.5 mV
+at fs at code 1, with steps of 52.6 to 60.3 mV at tt.
+
+## Data-line precharge phase, on the bitline estimate
+
 With the data-line precharge on its own phase the write energy is **2.897 pJ** at tt on the
 extracted write column (energy bench, `signoff sim signoff/terneg.toml energy --corner tt`,
 started 2026-12-25 03:26 UTC), 0.103 pJ inside the 3 pJ limit and 0.097 pJ above the design

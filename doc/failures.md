@@ -408,3 +408,33 @@ with its nodes probed, extracted write column, 2026-12-25 03:21 UTC). That level
 to spare before, and the buffer's edge moves it by about as much. The buffer stays at size 2,
 which on the lighter load rises faster than before and gives -120.7 mV at sf (03:23 UTC),
 against -120.5 mV before the change.
+
+## Write energy over its limit on the drawn cell
+
+With the drawn cell extracted in every macro bench the write drew 3.458 pJ at tt (energy split,
+2026-12-25 04:01 UTC), against 2.897 pJ on the old bitline estimate and the 3 pJ limit. The cell
+carries about 0.66 fF of wiring a cell on each bitline and 0.98 fF on the wordline, so a bitline is
+now about 20 fF. Each fF on all 32 bitlines costs 54 fJ a write ("Write energy", per femtofarad of
+bitline), because every write swings eight written lines fully, discharges eight half-selected
+lines fully and droops the eight unwritten lines by about 0.5 V. The periphery was resized
+against its real loads and gave back 52 fJ (3.406 pJ, 05:07 UTC). The rest has to come from the
+cell's own bitline capacitance, and write_energy stays missed until the cell is redrawn.
+
+## NBL level short at sf on the drawn cell
+
+The same extraction put about 60 fF more on NVSS through the eight written bitlines, and with six
+ballast units the level at sf was -118.1 mV against -120 mV (nbl bench, 04:21 UTC). Two ballast
+units take C_t at sf from 563 to 500 fF and the level to -132.6 mV, with fs at -205.2 mV (nbl at
+sf and fs, 05:10 UTC) and the trim steps inside 40 to 80 mV at tt. At about 3.7 mV a unit, even
+no ballast would leave sf near -140 mV, short of the -145 mV design target, because the fixed part
+of C_t (about 380 fF) is now most of it.
+
+## Late-WREN level at ff on the drawn cell
+
+With WREN 0.5 ns after WLEN the column bench at ff reaches only -51.0 mV on the drawn cell
+(nbl_skew at ff, six ballast units, before the periphery changes, 05:01 UTC). No row binds it,
+because at ff the late level only has the -250 mV floor, but the late write there gets little
+assist. The periphery changes with a unit wren_buf, which starts the charge pulse later in that
+write, took it to -29.2 mV with six ballast units and -45.3 mV with two (05:01 and 04:56 UTC).
+With wren_buf back at size 2 it was -55.2 mV (05:04 UTC), so wren_buf stays at size 2. With the
+final netlist it is -55.2 mV (nbl_skew at ff, 05:13 UTC).
