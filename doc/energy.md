@@ -158,9 +158,9 @@ The rows that follow the level, on the final netlist:
 | write_margin (nominal sample only, `--samples 0`) | write_margin, sf | 654.5 mV | at least 150 mV at 3 sigma | 05:15 |
 | function | function, tt | 0 bit errors | 0 bit errors | 05:15 |
 
-The write column's own configuration (`signoff run signoff/write_column.toml`, started 05:04 UTC)
-ends in SIGNOFF PASS with LVS matched, and its column bench gives -134.7 mV at sf and -206.5 mV
-at fs at code 1, with steps of 52.6 to 60.3 mV at tt.
+The write column's own configuration (`signoff run signoff/write_column.toml`, started 05:18 UTC
+on the final netlist) ends in SIGNOFF PASS with LVS matched, and its column bench gives -134.7 mV
+at sf and -207.5 mV at fs at code 1, with steps of 52.6 to 60.4 mV at tt.
 
 ## Data-line precharge phase, on the bitline estimate
 
