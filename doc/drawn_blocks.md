@@ -111,17 +111,33 @@ drawn array at ff, because an analog run needs a binding row that a bench measur
 ## The macro on the extracted cell
 
 - terneg.toml gives the bitcell its layout key, so every real cell in the macro's benches is the
-  extraction. array, array_full and column_load drop the capacitance estimate of every segment
-  where a real cell sits, and keep it for the load cells. Line resistance stays estimated, since
-  the extraction is capacitance only.
+  extraction. In array, column_load and the replica row, each bitline and wordline piece carries
+  a capacitance estimate only for its load cells, at the figures of a cell inside the drawn array
+  (0.53 fF a bitline, 0.94 fF an inner row's wordline), and a real cell carries its own.
+  array_full has no wire elements, since LVS compares the drawn array with it. Line resistance
+  stays estimated on every piece, since the extraction is capacitance only.
 - Benches read the stored data on the cells' Q and QB ports (nets q_rR_cC in the generated
-  netlists).
-- The read SNM row of terneg moves to the forcing bench.
+  netlists). The model inlines the generated column load without its bitcell include when signoff
+  supplies the extracted cell.
+- The read SNM rows of terneg and of the bitcell configuration use the forcing bench. On the
+  schematic it gives what the half-cell bench gave (306.0 against 305.9 mV at fs without
+  mismatch, 211.1 against 210.9 mV for mean minus 3 sigma of 30 samples).
+- Three benches keep a schematic on purpose: the weak-cell bench's skewed far cell (its sizes
+  are the skew), the model's device-shift sweeps of the cell alone (they need the named devices)
+  and the write_level bench's skewed cell beside the extracted one.
 
 ## Margins
 
-- Ballast count four or five units, to put nbl_level_slow near -145 mV at sf and nbl_level_fast
-  at -225 mV or shallower at fs on the extracted cell and column.
-- The data-line precharge gets its own phase, DPCHB, which leaves the data lines precharged for
-  a whole write and releases them in a read only. The write column's second precharge rail,
-  today strapped to PCHB, becomes that port.
+| Target | Figure | Run (2026-12-25 UTC) |
+|---|---|---|
+| nbl_level_slow at -145 mV or deeper, sf | -135.5 mV | nbl, 05:30 |
+| nbl_level_fast at -225 mV or shallower, fs | -209.0 mV | nbl, 05:30 |
+| Steps of 40 to 80 mV a code, tt | 51.4 to 60.4 mV (first redrawn cell) | nbl_trim, 05:13 |
+| write_energy at 2.8 pJ or less, tt | 3.287 pJ, over the 3 pJ limit | energy, 05:30 |
+
+- The ballast is two units. Each unit moves the level about 3.7 mV at sf, so even none would
+  leave sf near -140 mV: the fixed part of C_t (about 380 fF) is now mostly the drawn bitlines.
+- The data-line precharge has its own phase, DPCHB, a latch set one gate ahead of the read
+  select's enable and cleared by PCHB, so it stays low for a whole write. It saved 81 fJ.
+- The write energy misses its limit after three recorded attempts (Write energy, "On the drawn
+  cell"), and the level misses its design target by 9.5 mV.

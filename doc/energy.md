@@ -6,6 +6,25 @@ and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 
 ## On the drawn cell
 
+With the redrawn cell (0.14 um met1 bitlines, 0.53 fF a cell on each bitline), the periphery
+sized against its loads and two ballast units, the write draws **3.287 pJ** at tt and 2.686 pJ
+with NBLEN low (`signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 05:30
+UTC), 0.287 pJ over the 3 pJ limit. write_energy is on the pending list with that figure after
+three recorded attempts, each on the extracted cell and column:
+
+| Attempt | Write energy | Run (UTC) |
+|---|---|---|
+| First drawn cell, 0.26 um met1 bitlines, data-line precharge still on PCHB | 3.535 pJ | 03:52 |
+| Data-line precharge on its own phase (DPCHB) | 3.458 pJ | 04:16 |
+| Cell redrawn for its bitlines (0.66 to 0.53 fF a cell, attempts in doc/drawn_blocks.md) | 3.333 pJ | 04:13 |
+| Periphery sized against the drawn loads, two ballast units, with the redrawn cell | 3.287 pJ | 05:30 |
+
+The attempts ran on separate copies of the netlists, so the second and third rows each start from
+the first. What is left is the cell's own bitline load: at 54 fJ a write for each femtofarad on
+every bitline (below), the 0.287 pJ is about 5.3 fF a line, or 0.33 fF a cell, against the
+0.53 fF that the cell now carries. The paragraphs below are from the first redrawn cell (0.66 fF a
+cell) and give the split and the swings on that netlist.
+
 With the drawn bitcell extracted in every macro bench the write draws **3.406 pJ** at tt
 (`python3 scripts/energy_split.py --run --sections row_decoder`, whose plain run is
 `signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 05:07 UTC), still
