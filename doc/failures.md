@@ -440,6 +440,13 @@ lines fully and droops the eight unwritten lines by about 0.5 V. The periphery w
 against its real loads and gave back 52 fJ (3.406 pJ, 05:07 UTC). The rest has to come from the
 cell's own bitline capacitance, and write_energy stays missed until the cell is redrawn.
 
+The cell was then redrawn for its bitlines (0.14 um met1 tracks set 1.29 um apart, 0.53 fF a
+cell). With that cell, the periphery's sizing and two ballast units the write draws 3.287 pJ
+(energy bench at tt, 05:30 UTC), the best of three recorded attempts, and write_energy stands on
+the pending list with it. Meeting 3 pJ needs about 0.2 fF a cell on each bitline, which a tall
+cell of 2.855 um does not give, so the next step is a shorter cell. With the redrawn cell the
+level at sf is -135.5 mV and at fs -209.0 mV (nbl, 05:30 UTC).
+
 ## NBL level short at sf on the drawn cell
 
 The same extraction put about 60 fF more on NVSS through the eight written bitlines, and with six
