@@ -354,8 +354,10 @@ results table, from the full sign-off run named there.
      - Write energy and nbl_level_slow have no room for the array's extraction (about 55 fJ and
        2.7 mV a femtofarad of bitline).
      - Margins restored on the extracted cell and column together.
-     - Later: the drawn cell and array (signoff/pending: bitcell, array). The write replica
-       takes 34 fJ of the energy margin now (write_energy in the README).
+     - Now: write_energy and nbl_level_slow on the extracted cell and column. The drawn cell
+       carries 0.53 fF a cell on each bitline, so write_energy is 3.287 pJ and stands on the
+       pending list after three recorded attempts; the level at sf is -135.5 mV with two ballast
+       units (review of the drawn cell and array, F6 and F7).
    * - E4
      - medium
      - The model's supply-grid row compared the model with the bitline of its own fire run.
@@ -369,7 +371,8 @@ results table, from the full sign-off run named there.
      - high
      - The read SNM bench needs half_cell, which a flat extraction of the drawn cell does not have.
      - Q and QB as labelled ports of the cell; force Q and read QB, then the reverse, in one run.
-     - Later: the drawn cell (signoff/pending: bitcell, bitcell:spec:cell_read_snm_half_selected).
+     - Now: cell_read_snm_half_selected in signoff/bitcell.toml and read_snm_half_selected in
+       terneg, both on the extracted cell with the forcing bench (F12 below).
    * - E6
      - low
      - The read assist's static gain on this cell is about 5 %.
@@ -435,15 +438,17 @@ results table, from the full sign-off run named there.
      - high
      - Four or five ballast units would not reach -145 mV at sf once the drawn bitline adds to
        C_fixed.
-     - The count is chosen from a sweep on the extracted cell and column (doc/energy.md).
+     - Two units, from a sweep of six, four and two on the extracted cell and column: -135.5 mV
+       at sf and -209.0 mV at fs. Even none would leave sf near -140 mV, short of the -145 mV
+       target.
      - Now: nbl_level_slow, nbl_level_fast, the step rows and LVS of the write column.
    * - F7
      - high
      - The energy budget does not close: the data-line precharge saves about 0.08 pJ, and each
        femtofarad that the drawn cell adds to a bitline costs about 0.053 pJ.
      - The data-line precharge saved 81 fJ. The drawn cell added 0.56 pJ, and the cell and the
-       periphery were then cut as doc/energy.md records.
-     - Now: write_energy on the extracted cell and column.
+       periphery were then cut to 3.287 pJ in three recorded attempts (doc/energy.md).
+     - Now: write_energy on the extracted cell and column, unmet and on the pending list.
    * - F8
      - high
      - A data-line phase derived from PCHB and WREN would pulse in every write, and one gated by

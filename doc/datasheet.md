@@ -6,9 +6,9 @@ droops. A reduced-coupling negative-bitline (RCS-NBL) write assist takes the wri
 ground during a write, and a two-bit trim sets its depth. A test-mode sequencer finds the lowest
 trim code at which every cell of a die writes both ways.
 
-Every figure below names its source: the extracted write column with the other blocks on their
-schematics (as the macro's benches simulate it), a schematic alone, the Python model, the RTL, or
-the routed sequencer.
+Every figure below names its source: the extracted cell and write column with the other blocks on
+their schematics (as the macro's benches simulate it), a schematic alone, the Python model, the
+RTL, or the routed sequencer. Figures from runs made before the cell was drawn say so.
 
 ## Block diagram
 
@@ -358,17 +358,32 @@ PMOS and diode clamp under its own square, and the ballast row (two units and tw
 generator and its MIM lie within the slices' 41.28 um; supply straps and the rail pins take 2.4 um
 left of the first slice, so the cell is 43.86 by 27.72 um, 1215.6 um2 (write_column.area_um2 of its
 sign-off run; 5760 um2 with the earlier 100 um MIM row). It is clean in Magic's and the kit's
-KLayout DRC and matches its schematic in netgen. The row decoder, array, column control and sense
-amplifiers are schematics with estimated wire loads.
+KLayout DRC and matches its schematic in netgen.
+
+The 6T cell is drawn under logic rules at half the slice pitch, 2.58 by 2.855 um (7.37 um2 at its
+pitch), rows mirrored so that two rows share each bitline contact. BL and BLB are 0.14 um met1
+tracks, and WL, VSS and VDD run along the row on met2. Q and QB are labelled ports, which the read
+SNM bench forces in turn. The array tiles it 16 by 16 with a replica row above row 15, and both
+are clean in Magic's and the kit's KLayout DRC and match their schematics in netgen
+(signoff/bitcell.toml, signoff/array.toml). A cell inside the array extracts 0.53 fF on each
+bitline and 0.94 fF on an inner row's wordline. The macro's benches simulate the extracted cell
+and write column, with the row decoder, column control and sense amplifiers on their schematics.
 
 ![Write column layout](write_column_layout.png)
+
+![Bitcell layout](bitcell_layout.png)
+
+![Array corner with the replica row](array_corner_layout.png)
 
 ## Plots
 
 The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on
 2026-12-25 between 01:04 and 01:18 UTC (build/datasheet), with the write replica in the column
-control and the model held to column writes, and the layout picture by
-scripts/layout/plot_layout.py.
+control and the model held to column writes, and the layout pictures by
+scripts/layout/plot_layout.py. Those runs came before the cell was drawn, the data-line phase and
+the two-unit ballast: they simulate the schematic cell with the old bitline estimate and six
+ballast units, and have not been rerun. On the drawn cell the levels at sf and fs are in the
+table above.
 
 - doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
   bench (points) and from the model (lines). The model fires from 1.05 V at tt. Its fire
@@ -385,7 +400,8 @@ scripts/layout/plot_layout.py.
   6 sigma of 30 samples, schematic cell) against the NBL level of codes 1 and 3 (extracted write
   column, low-band table), with the three crossings, by scripts/assist_gain.py from `make
   assist-gain`.
-- doc/write_column_layout.png: the drawn write column.
+- doc/write_column_layout.png: the drawn write column; doc/bitcell_layout.png and
+  doc/array_corner_layout.png: the drawn cell and a corner of the array with its replica row.
 
 ![NBL level against supply](nbl_level_supply.png)
 
