@@ -283,9 +283,8 @@ UTC, extracted write column) unless a run is named.
      - The read SNM bench builds its butterfly from half_cell instances, which Magic's flat
        extraction of a drawn cell will not have.
      - Q and QB as ports of the cell, forced and read in one run.
-     - Later: covered by the next step, which draws the bitcell; until then the cell has no
-       layout key and the bench reads its schematic, as the README's netlist column says. Its
-       rows are on the pending list.
+     - Now: the cell is drawn with Q and QB as labelled ports, and both read SNM rows (terneg
+       and signoff/bitcell.toml) run the forcing bench on its extraction.
    * - D9
      - medium
      - The 2.5 pJ budget sat below loads that other rows fix; a realistic total was 2.81 pJ.
