@@ -62,6 +62,15 @@ def rail_y(row, rail):
     return row * HEIGHT + y0, row * HEIGHT + y1
 
 
+def place_rows(top, cell, rows, columns):
+    """Rows of the cell from the lower edge up, every odd row mirrored onto its neighbour."""
+    for row in range(rows):
+        mirrored = row % 2 == 1
+        y = (row + 1) * HEIGHT if mirrored else row * HEIGHT
+        for column in range(columns):
+            top.add(gdstk.Reference(cell, (column * WIDTH, y), x_reflection=mirrored))
+
+
 def array_full(output=OUTPUT):
     library = gdstk.Library("array_full", unit=1e-6, precision=1e-9)
     cell = bitcell.draw(library.new_cell("bitcell"), labels=False)
@@ -69,11 +78,7 @@ def array_full(output=OUTPUT):
     top = library.new_cell("array_full")
 
     # CELLS, ROW 0 AT THE BOTTOM
-    for row in range(ROWS):
-        mirrored = row % 2 == 1
-        y = (row + 1) * HEIGHT if mirrored else row * HEIGHT
-        for column in range(COLUMNS):
-            top.add(gdstk.Reference(cell, (column * WIDTH, y), x_reflection=mirrored))
+    place_rows(top, cell, ROWS, COLUMNS)
     replica_y = ROWS * HEIGHT
     for column in range(COLUMNS):
         top.add(gdstk.Reference(replica, (column * WIDTH, replica_y)))
@@ -131,11 +136,7 @@ def tile(rows, columns, output):
     library = gdstk.Library("tile", unit=1e-6, precision=1e-9)
     cell = bitcell.draw(library.new_cell("bitcell"), labels=False)
     top = library.new_cell("tile")
-    for row in range(rows):
-        mirrored = row % 2 == 1
-        y = (row + 1) * HEIGHT if mirrored else row * HEIGHT
-        for column in range(columns):
-            top.add(gdstk.Reference(cell, (column * WIDTH, y), x_reflection=mirrored))
+    place_rows(top, cell, rows, columns)
     library.write_gds(output)
 
 
