@@ -354,7 +354,7 @@ results table, from the full sign-off run named there.
        2.7 mV a femtofarad of bitline).
      - Margins restored on the extracted cell and column together.
      - Now: write_energy and nbl_level_slow on the extracted cell and column. The drawn cell
-       carries 0.53 fF a cell on each bitline, so write_energy is 3.287 pJ and stands on the
+       carries 0.53 fF a cell on each bitline, so write_energy is 3.300 pJ and stands on the
        pending list after three recorded attempts; the level at sf is -135.5 mV with two ballast
        units (review of the drawn cell and array, F6 and F7).
    * - E4
@@ -446,7 +446,7 @@ results table, from the full sign-off run named there.
      - The energy budget does not close: the data-line precharge saves about 0.08 pJ, and each
        femtofarad that the drawn cell adds to a bitline costs about 0.053 pJ.
      - The data-line precharge saved 81 fJ. The drawn cell added 0.56 pJ, and the cell and the
-       periphery were then cut to 3.287 pJ in three recorded attempts (doc/energy.md).
+       periphery were then cut to 3.300 pJ in three recorded attempts (doc/energy.md).
      - Now: write_energy on the extracted cell and column, unmet and on the pending list.
    * - F8
      - high

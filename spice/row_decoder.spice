@@ -19,10 +19,9 @@ Xa4   a4_n a4_t VDD VSS inv
 
 * WLEN BUFFER
 * wlen_buf carries five predecoder NAND3 inputs (four rows' and the replica's) of 1.26 um,
-* FO5 for a unit inverter: about 165 ps at ss (inverter_delay.csv), on the wordline and the
-* replica alike. At size 2 it was about 75 ps faster and drew 22 fJ more a write.
+* FO2.5 for a size-2 inverter, which a unit inverter drives at FO2 (inverter_delay.csv, ss).
 Xwlen_n WLEN   wlen_n   VDD VSS inv
-Xwlen   wlen_n wlen_buf VDD VSS inv
+Xwlen   wlen_n wlen_buf VDD VSS inv wn=0.84 wp=1.68
 
 * PREDECODER A[2:1] WITH WLEN
 * Each output runs 26 um down the decoder to four minimum row NAND2s (3.4 um and 3 fF of
@@ -59,11 +58,10 @@ Cphi2_wire phi2 VSS 3f
 Cphi3_wire phi3 VSS 3f
 
 * ROW GATES AND WORDLINE DRIVERS
-* A wordline is 32 pass gates and the drawn cells' 0.98 fF of wiring each, about 40 fF.
-* A 0.84 / 1.68 driver (size 2) takes it up in about 275 ps at ss (driver_delay.csv, ss
-* size 4 at 100 fF, scaled), which the 6 ns access time can spare. At size 3 the write drew
-* 18 fJ more, and at size 1 the slower wordline cost 18 fJ more again. The minimum row
-* NAND2 drives it at FO2 with half a unit's strength. Row r = 4 x A[4:3] + A[2:1].
+* A wordline is 32 pass gates and 38 um of met1, about 30 fF with the wire RC in the
+* array. A 1.26 / 2.52 driver (size 3) takes it up in about 200 ps at ss (driver_delay.csv,
+* ss size 4 at 100 fF, scaled), which the read's bitline split at SAE can spare. The
+* minimum row NAND2 drives it at FO3 with half a unit's strength. Row r = 4 x A[4:3] + A[2:1].
 Xrow0_b  plo0 phi0 row0_b  VDD VSS nand2 wn=0.42 wp=0.42
 Xrow1_b  plo1 phi0 row1_b  VDD VSS nand2 wn=0.42 wp=0.42
 Xrow2_b  plo2 phi0 row2_b  VDD VSS nand2 wn=0.42 wp=0.42
@@ -80,22 +78,22 @@ Xrow12_b plo0 phi3 row12_b VDD VSS nand2 wn=0.42 wp=0.42
 Xrow13_b plo1 phi3 row13_b VDD VSS nand2 wn=0.42 wp=0.42
 Xrow14_b plo2 phi3 row14_b VDD VSS nand2 wn=0.42 wp=0.42
 Xrow15_b plo3 phi3 row15_b VDD VSS nand2 wn=0.42 wp=0.42
-Xwl0  row0_b  WL0  VDD VSS inv wn=0.84 wp=1.68
-Xwl1  row1_b  WL1  VDD VSS inv wn=0.84 wp=1.68
-Xwl2  row2_b  WL2  VDD VSS inv wn=0.84 wp=1.68
-Xwl3  row3_b  WL3  VDD VSS inv wn=0.84 wp=1.68
-Xwl4  row4_b  WL4  VDD VSS inv wn=0.84 wp=1.68
-Xwl5  row5_b  WL5  VDD VSS inv wn=0.84 wp=1.68
-Xwl6  row6_b  WL6  VDD VSS inv wn=0.84 wp=1.68
-Xwl7  row7_b  WL7  VDD VSS inv wn=0.84 wp=1.68
-Xwl8  row8_b  WL8  VDD VSS inv wn=0.84 wp=1.68
-Xwl9  row9_b  WL9  VDD VSS inv wn=0.84 wp=1.68
-Xwl10 row10_b WL10 VDD VSS inv wn=0.84 wp=1.68
-Xwl11 row11_b WL11 VDD VSS inv wn=0.84 wp=1.68
-Xwl12 row12_b WL12 VDD VSS inv wn=0.84 wp=1.68
-Xwl13 row13_b WL13 VDD VSS inv wn=0.84 wp=1.68
-Xwl14 row14_b WL14 VDD VSS inv wn=0.84 wp=1.68
-Xwl15 row15_b WL15 VDD VSS inv wn=0.84 wp=1.68
+Xwl0  row0_b  WL0  VDD VSS inv wn=1.26 wp=2.52
+Xwl1  row1_b  WL1  VDD VSS inv wn=1.26 wp=2.52
+Xwl2  row2_b  WL2  VDD VSS inv wn=1.26 wp=2.52
+Xwl3  row3_b  WL3  VDD VSS inv wn=1.26 wp=2.52
+Xwl4  row4_b  WL4  VDD VSS inv wn=1.26 wp=2.52
+Xwl5  row5_b  WL5  VDD VSS inv wn=1.26 wp=2.52
+Xwl6  row6_b  WL6  VDD VSS inv wn=1.26 wp=2.52
+Xwl7  row7_b  WL7  VDD VSS inv wn=1.26 wp=2.52
+Xwl8  row8_b  WL8  VDD VSS inv wn=1.26 wp=2.52
+Xwl9  row9_b  WL9  VDD VSS inv wn=1.26 wp=2.52
+Xwl10 row10_b WL10 VDD VSS inv wn=1.26 wp=2.52
+Xwl11 row11_b WL11 VDD VSS inv wn=1.26 wp=2.52
+Xwl12 row12_b WL12 VDD VSS inv wn=1.26 wp=2.52
+Xwl13 row13_b WL13 VDD VSS inv wn=1.26 wp=2.52
+Xwl14 row14_b WL14 VDD VSS inv wn=1.26 wp=2.52
+Xwl15 row15_b WL15 VDD VSS inv wn=1.26 wp=2.52
 
 * REPLICA WORDLINE DRIVER
 * The same NAND3, inverter, NAND2 and driver as a row, with WLEN alone on the NAND3
@@ -108,5 +106,5 @@ Xplr_load1 plr VSS plr_load1 VDD VSS nand2 wn=0.42 wp=0.42
 Xplr_load2 plr VSS plr_load2 VDD VSS nand2 wn=0.42 wp=0.42
 Xplr_load3 plr VSS plr_load3 VDD VSS nand2 wn=0.42 wp=0.42
 Xrowr_b plr VDD rowr_b VDD VSS nand2 wn=0.42 wp=0.42
-Xwlr    rowr_b WLR VDD VSS inv wn=0.84 wp=1.68
+Xwlr    rowr_b WLR VDD VSS inv wn=1.26 wp=2.52
 .ends row_decoder

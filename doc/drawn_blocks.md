@@ -133,7 +133,7 @@ drawn array at ff, because an analog run needs a binding row that a bench measur
 | nbl_level_slow at -145 mV or deeper, sf | -135.5 mV | nbl, 05:30 |
 | nbl_level_fast at -225 mV or shallower, fs | -209.0 mV | nbl, 05:30 |
 | Steps of 40 to 80 mV a code, tt | 51.4 to 60.4 mV (first redrawn cell) | nbl_trim, 05:13 |
-| write_energy at 2.8 pJ or less, tt | 3.287 pJ, over the 3 pJ limit | energy, 05:30 |
+| write_energy at 2.8 pJ or less, tt | 3.300 pJ, over the 3 pJ limit | energy, 06:11 |
 
 - The ballast is two units. Each unit moves the level about 3.7 mV at sf, so even none would
   leave sf near -140 mV: the fixed part of C_t (about 380 fF) is now mostly the drawn bitlines.

@@ -7,9 +7,9 @@ and the plan's design target 2.8 pJ (2.82 pJ budgeted line by line).
 ## On the drawn cell
 
 With the redrawn cell (0.14 um met1 bitlines, 0.53 fF a cell on each bitline), the periphery
-sized against its loads and two ballast units, the write draws **3.287 pJ** at tt and 2.686 pJ
-with NBLEN low (`signoff sim signoff/terneg.toml energy --corner tt`, started 2026-12-25 05:30
-UTC), 0.287 pJ over the 3 pJ limit. write_energy is on the pending list with that figure after
+sized against its loads (but for the row decoder, below) and two ballast units, the write draws
+**3.300 pJ** at tt and 2.710 pJ with NBLEN low (`signoff sim signoff/terneg.toml energy --corner
+tt`, started 2026-12-25 06:11 UTC), 0.300 pJ over the 3 pJ limit. write_energy is on the pending list with that figure after
 three recorded attempts, each on the extracted cell and column:
 
 | Attempt | Write energy | Run (UTC) |
@@ -18,10 +18,11 @@ three recorded attempts, each on the extracted cell and column:
 | Data-line precharge on its own phase (DPCHB) | 3.458 pJ | 04:16 |
 | Cell redrawn for its bitlines (0.66 to 0.53 fF a cell, attempts in doc/drawn_blocks.md) | 3.333 pJ | 04:13 |
 | Periphery sized against the drawn loads, two ballast units, with the redrawn cell | 3.287 pJ | 05:30 |
+| The same with the row decoder at its earlier sizes (design failures, "Row decoder cut with its load") | 3.300 pJ | 06:11 |
 
 The attempts ran on separate copies of the netlists, so the second and third rows each start from
 the first. What is left is the cell's own bitline load: at 54 fJ a write for each femtofarad on
-every bitline (below), the 0.287 pJ is about 5.3 fF a line, or 0.33 fF a cell, against the
+every bitline (below), the 0.300 pJ is about 5.6 fF a line, or 0.35 fF a cell, against the
 0.53 fF that the cell now carries. The paragraphs below are from the first redrawn cell (0.66 fF a
 cell) and give the split and the swings on that netlist.
 

@@ -442,7 +442,8 @@ cell's own bitline capacitance, and write_energy stays missed until the cell is 
 
 The cell was then redrawn for its bitlines (0.14 um met1 tracks set 1.29 um apart, 0.53 fF a
 cell). With that cell, the periphery's sizing and two ballast units the write draws 3.287 pJ
-(energy bench at tt, 05:30 UTC), the best of three recorded attempts, and write_energy stands on
+(energy bench at tt, 05:30 UTC), and 3.300 pJ once the row decoder went back to its earlier sizes
+(06:11 UTC, below), the best of three recorded attempts, and write_energy stands on
 the pending list with it. Meeting 3 pJ needs about 0.2 fF a cell on each bitline, which a tall
 cell of 2.855 um does not give, so the next step is a shorter cell. With the redrawn cell the
 level at sf is -135.5 mV and at fs -209.0 mV (nbl, 05:30 UTC).
@@ -465,3 +466,14 @@ assist. The periphery changes with a unit wren_buf, which starts the charge puls
 write, took it to -29.2 mV with six ballast units and -45.3 mV with two (05:01 and 04:56 UTC).
 With wren_buf back at size 2 it was -55.2 mV (05:04 UTC), so wren_buf stays at size 2. With the
 final netlist it is -55.2 mV (nbl_skew at ff, 05:13 UTC).
+
+## Row decoder cut with its load
+
+The periphery sizing against the drawn loads took the WLEN buffer to unit size and the wordline
+and replica drivers from size 3 to 2, which saved about 40 fJ a write. On the full sign-off run
+the model's supply-grid row then failed at 1.05 V tt (95.6 mV against 25 mV): the slower replica
+wordline put the generator's fire after the 4.5 ns end of WREN in the model's run of the
+generator alone, so the model took the assist as absent there while the column still fired. The
+decoder went back to its earlier sizes, and the row gives 13.6 mV (model at tt, 06:11 UTC) for
+3.300 pJ a write.
+
