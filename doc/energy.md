@@ -103,8 +103,8 @@ is 3.458 pJ.
 | Change | Write energy | Run (UTC) | Kept |
 |---|---|---|---|
 | Write-select NAND2 PMOS 2 to 1 um (deselect edge only) | 3.426 pJ | 04:31 | yes |
-| Wordline and replica wordline drivers size 3 to 2 (0.84 / 1.68) | 3.440 pJ | 04:31 | yes |
-| WLEN buffer size 2 to unit | 3.437 pJ | 04:31 | yes |
+| Wordline and replica wordline drivers size 3 to 2 (0.84 / 1.68) | 3.440 pJ | 04:31 | yes, later undone |
+| WLEN buffer size 2 to unit | 3.437 pJ | 04:31 | yes, later undone |
 | The three together | 3.412 pJ | 04:35 (split) | yes |
 | Clamp-gate NAND3 PMOS 1 to 0.42 um, on the three | 3.407 pJ | 04:35 | yes |
 | Wordline drivers at unit size, on the four | 3.425 pJ | 04:39 | no |
@@ -114,7 +114,11 @@ is 3.458 pJ.
 | wren_buf size 2 to unit, on the four | 3.395 pJ | 04:43 | no (late-WREN level at ff) |
 | wren_write size 2 to unit, on the four | 3.404 pJ | 04:43 | no (3 fJ, for a later write select) |
 | Two ballast units in place of six, with wren_buf at unit | 3.395 pJ | 04:53 | ballast kept |
-| Final: the four kept changes and two ballast units | 3.406 pJ | 05:07 (split) | |
+| The four kept changes and two ballast units | 3.406 pJ | 05:07 (split) | |
+
+The two decoder changes were undone after the full sign-off run, because the slower replica
+wordline put the model's fire at 1.05 V after the end of WREN (design failures, "Row decoder cut
+with its load"). The split below is from before that.
 
 The write select's PMOS only raise WSELB after the wordline has fallen, and the clamp gate's PMOS
 only close the clamp again, so neither edge is timed. A wordline driver of size 2 still takes the
