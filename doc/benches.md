@@ -8,43 +8,40 @@ eight sense amplifiers, and drops the other rows' decoder outputs.
 
 | Bench | Circuit | Runs in CI | Wall time each | Run time total |
 |---|---|---|---|---|
-| function | macro, 32 cycles of 10 ns | 5 corners | 208 to 230 s | 18.1 min |
-| function_low | macro, 32 cycles of 25 ns, 0.2 ns step | ss and sf at 1.05 V | 254 to 260 s | 8.6 min |
-| row_pairs | macro, 8 cycles | tt | 91 s | 1.5 min |
-| nbl | macro, 2 cycles | 5 corners | 84 to 100 s | 7.6 min |
-| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 97 s; 93 to 102 s | 1.6 min + 8.1 min |
-| nbl_skew | column, 3 cycles (WREN with PCHB, then 0.5 ns after WLEN) | 5 corners | 63 to 77 s | 6.0 min |
-| access | macro, 5 cycles | ss at 0 and 70 C | 102 to 106 s | 3.5 min |
-| energy | macro, 4 cycles (assist on and off) | tt | 149 s | 2.5 min |
-| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 34 to 67 s | 44.6 min |
-| weak_cell | column, 4 cycles of 9 ns, far cell skewed | sf at 1.2 V, 30 samples | 45 to 66 s | 26.6 min |
-| read_snm | two half cells, DC | ff and fs, 30 samples each | under 1 s | 0.5 min |
-| vmin | column, 6 supplies of 3 cycles | ss | 89 s | 1.5 min |
-| leakage | array_full, 3 ns | ff | 7 s | 0.1 min |
-| model | generator over 11 supplies, NVSS and bitcell runs, column writes (every code at the corner's supply, code 1 over the grid) | 5 corners | 96 to 119 s (161 to 173 s of ngspice CPU in the first run below) | 8.8 min |
-| sequencer | cocotb on Icarus, 32 cases | once | 3 s | 0.1 min |
+| function | macro, 32 cycles of 10 ns | 5 corners | 236 to 266 s | 20.8 min |
+| function_low | macro, 32 cycles of 25 ns, 0.2 ns step | ss and sf at 1.05 V | 260 to 273 s | 8.9 min |
+| row_pairs | macro, 8 cycles | tt | 77 s | 1.3 min |
+| nbl | macro, 2 cycles | 5 corners | 81 to 112 s | 7.6 min |
+| nbl_trim | column, 5 cycles | tt (terneg), 5 corners (write_column) | 109 s; 78 to 89 s | 1.8 min + 6.8 min |
+| nbl_skew | column, 3 cycles (WREN with PCHB, then 0.5 ns after WLEN) | 5 corners | 57 to 70 s | 5.1 min |
+| access | macro, 5 cycles | ss at 0 and 70 C | 118 to 128 s | 4.1 min |
+| energy | macro, 4 cycles (assist on and off) | tt | 155 s | 2.6 min |
+| write_margin | column, 1.5 cycles and two DC sweeps | ss and sf, 30 samples each | 36 to 60 s | 48.5 min |
+| weak_cell | column, 4 cycles of 9 ns, far cell skewed | sf at 1.2 V, 30 samples | 36 to 64 s | 25.4 min |
+| read_snm | the cell, Q forced and then QB, DC | ff and fs, 30 samples each, in terneg and in the bitcell configuration | under 1 s | 0.5 + 0.6 min |
+| vmin | column, 6 supplies of 3 cycles | ss | 84 s | 1.4 min |
+| leakage | array_full, 3 ns | ff, in terneg and in the array configuration | 7 s; 10 s | 0.1 + 0.2 min |
+| model | generator over 11 supplies, NVSS and bitcell runs, column writes (every code at the corner's supply, code 1 over the grid) | 5 corners | 110 to 120 s | 9.5 min |
+| sequencer | cocotb on Icarus, 32 cases | once | 4 s | 0.1 min |
 | sequencer_reset | Icarus | once | under 1 s | 0 min |
-| flow | OpenROAD flow on the sequencer, two timing sessions | once, 2 threads | 98 s | 1.6 min |
-| write column DRC, LVS, extraction | Magic, KLayout, netgen | once | 5 s | 0.1 min |
-| faults: trim segments (nbl_trim at tt, and the model's supply-grid row at tt), decoder slip (row_pairs at tt), sequencer (sequencer bench), mux gate bar (LVS) | | one row each | | 112 s of wall time for the group |
+| flow | OpenROAD flow on the sequencer, two timing sessions | once, 2 threads | 86 s | 1.4 min |
+| DRC, LVS, extraction of the write column, the bitcell and the array | Magic, KLayout, netgen | once each | 3 to 5 s each | 0.3 min |
+| faults: trim segments (nbl_trim at tt, and the model's supply-grid row at tt), decoder slip (row_pairs at tt), sequencer (sequencer bench), mux gate bar (LVS) | | one row each | | 103 s of wall time for the group |
 
 The times are the wall time of each run folder (from its deck to its last file) in the full
-sign-off run of commit 7b2f9f8, made by `.ci/run` on a fresh clone with an empty HOME
-(2026-12-25, from 02:05:12 UTC), with each ngspice run one thread and eight at a time on 8 cores,
-so a run is slower than alone and its wall time stands for its CPU time. The runs add up to 133
-CPU minutes for terneg and 8 for write_column. The whole of `.ci/run` took 1339 s (22.3 minutes):
-terneg's spec group took 1029 s and its faults 112 s, write_column's spec 104 s, and the tests
-54 s. The macro benches simulate the extracted write column, which has about 870 parasitic
-capacitors.
+sign-off run of commit 6ba0728, made by `.ci/run` on a fresh clone with an empty HOME
+(2026-12-25, from 06:18 UTC), with each ngspice run one thread and eight at a time on 8 cores,
+so a run is slower than alone and its wall time stands for its CPU time. The runs add up to about
+139 CPU minutes for terneg's rows, 7 for write_column and under 1 each for the bitcell and the array. The
+whole of `.ci/run` took 1374 s (22.9 minutes): terneg's spec group took 1072 s and its faults
+101 s, write_column's spec 91 s, the bitcell's and the array's configurations 19 s together, and
+the tests 50 s. The macro benches now simulate the extracted cell as well as the extracted write
+column: the function bench took 236 to 266 s a corner against 208 to 230 s before the cell was
+drawn (commit 7b2f9f8, 22.3 minutes in all).
 
-The run before it, on commit f129bfc (the same netlists and decks), took 2081 s (34.7 minutes,
-over the 30 minutes aimed at): its spec group took 1456 s and its faults 382 s. There signoff
-started the two function_low runs last, 1154 s into the group, so they ran on almost alone at its
-end, and the trim fault's model entry reran model_nbl_agreement at all five corners. Commit
-7b2f9f8 puts the low band's rows and the weak cell first among the project rows, which signoff
-starts in the order of the rows, and aims the model's fault at the supply-grid row, which runs at
-tt alone. Every run of that first CI run also took about a quarter longer (174.8 CPU minutes for
-terneg against 133.2), so part of the difference is the machine's load and not the order.
+A run of the same configurations on commit 1994195 (2026-12-25, from 05:38 UTC) took 1736 s
+(28.9 minutes) while `make assist-gain` ran beside it on two cores. It failed model_nbl_agreement_supply,
+which the row decoder's later sizes mend (design failures, "Row decoder cut with its load").
 
 The previous full run (commit 44c195c) took about 47 minutes. Since then the write margin's DC
 sweeps were cut from 132 to about 57 points (a 50 mV coarse sweep up to the supply, then 4 mV
