@@ -35,36 +35,36 @@ and the assist is needed, on longer tables down to 1.05 V (doc/datasheet.md, "Cy
 
 ## Results
 
-The figures come from the full sign-off run of commit 7b2f9f8, made by `.ci/run` on a fresh clone
-with an empty HOME on 2026-12-25 (from 02:05 UTC), which runs `signoff run` on signoff/terneg.toml
-and signoff/write_column.toml. It ended with SIGNOFF OPEN for terneg, whose only failing row is
-weak_cell_flip on the pending list, and SIGNOFF PASS for write_column; it caught all five planted
-faults and passed 266 tests, and took 22.3 minutes on 8 cores (doc/benches.md). Later commits
-change documents, drop unused code from scripts/cycles.py and give the data-line precharge its own
-phase (DPCHB), which changes the column netlists and decks. The table below is still that run's.
+The figures come from the full sign-off run of commit 6ba0728, made by `.ci/run` on a fresh clone
+with an empty HOME on 2026-12-25 (from 06:18 UTC), which runs `signoff run` on signoff/array.toml,
+signoff/bitcell.toml, signoff/terneg.toml and signoff/write_column.toml. It ended with SIGNOFF
+PASS for the array, the bitcell and the write column, and SIGNOFF OPEN for terneg, whose two
+failing rows, write_energy and weak_cell_flip, are on the pending list. It caught all five planted
+faults, passed 272 tests and took 22.9 minutes on 8 cores (doc/benches.md).
 
-In the rows marked "extracted column" the write column is its Magic extraction (capacitance only)
-and the row decoder, column control, array, bitcell and sense amplifiers are schematics. The cell
-and the array are now drawn and signed off alone (signoff/bitcell.toml, signoff/array.toml), but
-terneg does not give the bitcell its layout key yet, so the macro's rows still simulate the
-schematic cell. The sense amplifier is drawn in the next step (signoff/pending). Mismatch rows give
-mean minus 3 sigma (or plus, for a maximum) over 30 fixed-seed samples. The margin is the distance
-from the worst figure to the limit. The table is typed out by scripts/datasheet_table.py from the
-run's spec/table.md files.
+In the rows marked "extracted cell and column" every real cell of the macro and the write column
+are their Magic extractions (capacitance only), and the row decoder, column control and sense
+amplifiers are schematics. The load cells of the generated array carry the drawn cell's extracted
+capacitance as an estimate. The weak-cell bench's skewed far cell is a schematic, since its sizes
+are the skew. "Extracted" rows are the write column, the bitcell or the array alone. The sense
+amplifier is drawn in a later step (signoff/pending). Mismatch rows give mean minus 3 sigma (or
+plus, for a maximum) over 30 fixed-seed samples. The margin is the distance from the worst figure
+to the limit. The table is typed out by scripts/datasheet_table.py from the run's spec/table.md
+files.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
-| function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -129.6 mV | 9.63 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -187.5 mV | 62.51 mV | extracted column | met |
-| nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 463.8 mV | 313.8 mV | extracted column | met |
-| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
-| access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 2.978 pJ | 0.022 pJ | extracted column | met |
-| model_nbl_agreement | at most 25 mV | fs | 6.287 mV | 18.71 mV | model on extracted column | met |
+| function_typical | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| function | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| nbl_level_slow | at most -120 mV | sf | -135.2 mV | 15.25 mV | extracted cell and column | met |
+| nbl_level_fast | at least -250 mV | fs | -205.3 mV | 44.67 mV | extracted cell and column | met |
+| nbl_step_min | at least 40 mV | tt | 54.19 mV | 14.19 mV | extracted cell and column | met |
+| nbl_step_max | at most 80 mV | tt | 61.09 mV | 18.91 mV | extracted cell and column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 481.1 mV | 331.1 mV | extracted cell and column | met |
+| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 244.7 mV | 164.7 mV | extracted cell | met |
+| access_time | at most 6 ns | ss temp=0 | 3.028 ns | 2.972 ns | extracted cell and column | met |
+| write_energy | at most 3 pJ | tt | 3.3 pJ | -0.2995 pJ | extracted cell and column | missed |
+| model_nbl_agreement | at most 25 mV | fs | 12.37 mV | 12.63 mV | model on extracted cell and column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -73,29 +73,40 @@ run's spec/table.md files.
 | flow_hold_slow | at least 0 ns | no corner | 0.903 ns | 0.903 ns | routed sequencer | met |
 | flow_setup_fast | at least 0 ns | no corner | 2.682 ns | 2.682 ns | routed sequencer | met |
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
-| write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
-| array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted column | met |
-| weak_cell_flip | at most 0.5 ns | | | | extracted column | not measured |
-| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted column | met |
-| fire_high_slow | at least 1450 mV | ss | 1514 mV | 63.8 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1572 mV | 128.4 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 207.2 ps | 157.2 ps | extracted column | met |
-| row_pairs | at most 0 | tt | 0 | 0 | extracted column | met |
-| skew_late_level_slow | at most -120 mV | sf | -120.5 mV | 0.46 mV | extracted column | met |
-| skew_late_level_fast | at least -250 mV | fs | -145.2 mV | 104.8 mV | extracted column | met |
-| skew_early_level_slow | at most -120 mV | sf | -130.1 mV | 10.05 mV | extracted column | met |
-| skew_early_level_fast | at least -250 mV | fs | -195.9 mV | 54.05 mV | extracted column | met |
-| skew_late_clamp_after_bitline | at least 50 ps | ff | 161.8 ps | 111.8 ps | extracted column | met |
-| model_nbl_agreement_supply | at most 25 mV | tt | 7.037 mV | 17.96 mV | model on extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -129.2 mV | 9.18 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -187 mV | 63.03 mV | extracted | met |
-| column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted | met |
+| write_vmin (stretch) | at most 1.35 V | ss | 1.031 V | 0.3188 V | extracted cell and column | met |
+| array_leakage (stretch) | at most 300 nA | ff | 8.643 nA | 291.4 nA | extracted cell | met |
+| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted cell and column | met |
+| weak_cell_flip | at most 0.5 ns | | | | extracted cell and column, skewed cell schematic | not measured |
+| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted cell and column, skewed cell schematic | met |
+| fire_high_slow | at least 1450 mV | ss | 1522 mV | 72.5 mV | extracted cell and column | met |
+| fire_high_fast | at most 1700 mV | fs | 1588 mV | 112.2 mV | extracted cell and column | met |
+| clamp_after_bitline | at least 50 ps | ff | 209.8 ps | 159.8 ps | extracted cell and column | met |
+| row_pairs | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| skew_late_level_slow | at most -120 mV | sf | -136.8 mV | 16.81 mV | extracted cell and column | met |
+| skew_late_level_fast | at least -250 mV | fs | -118.7 mV | 131.3 mV | extracted cell and column | met |
+| skew_early_level_slow | at most -120 mV | sf | -136.4 mV | 16.43 mV | extracted cell and column | met |
+| skew_early_level_fast | at least -250 mV | fs | -213.1 mV | 36.91 mV | extracted cell and column | met |
+| skew_late_clamp_after_bitline | at least 50 ps | ff | 116.2 ps | 66.21 ps | extracted cell and column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 13.56 mV | 11.44 mV | model on extracted cell and column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -137.3 mV | 17.32 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -208.3 mV | 41.74 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 54.61 mV | 14.61 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 61.75 mV | 18.25 mV | extracted | met |
+| cell_read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 244.7 mV | 164.7 mV | extracted | met |
+| array_leakage_drawn (stretch) | at most 300 nA | ff | 8.623 nA | 291.4 nA | extracted | met |
+| array_leakage_drawn_bound | at most 300 nA | ff | 8.623 nA | 291.4 nA | extracted | met |
+
+With the drawn cell the write energy is 3.300 pJ at tt, over the 3 pJ limit. The cell (2.58 by
+2.855 um) carries 0.53 fF of wiring a cell on each bitline, where the budget assumed 0.192 fF, and
+each femtofarad on every bitline costs 54 fJ a write. The data-line precharge on its own phase,
+the cell's redraw for its bitlines and the periphery's sizing against the drawn loads took it from
+3.535 pJ, and write_energy stands on the pending list with that figure after three recorded
+attempts (doc/energy.md). Two ballast units centre the level at -135.2 mV at sf and -205.3 mV at
+fs, against the design targets of -145 and -225 mV.
 
 The NVSS clamp and the fire wait for a write replica as well as for the replica wordline, so
 WREN may rise from 0.3 ns before WLEN to 0.5 ns after it (the skew rows, on the column bench).
-The late write at sf holds its level with only 0.46 mV to spare. Below 1.5 V the macro runs on
+The late write at sf holds its level with 16.8 mV to spare. Below 1.5 V the macro runs on
 the low band's tables down to 1.05 V (function_low_band at ss and sf), which lies below the write
 Vmin of a 6 sigma cell at code 1 (1.084 V, against 1.264 V without the assist, from `make
 assist-gain`). In transient the pulse does not write a far cell skewed to 6.1 sigma at sf 1.2 V,
@@ -103,13 +114,12 @@ because the unwritten bitline floats during the write and the unflipped cell rea
 the fire, so weak_cell_flip is unmet after three recorded attempts and stands on the pending list
 with its best figure (datasheet, "Write Vmin at 6 sigma"; design failures).
 
-The write energy is 2.978 pJ at tt with the extracted column, against the limit of 3 pJ and the
-design target of 2.8 pJ; the write replica added 34 fJ, and the assist's share is 0.59 pJ (2.384 pJ
-with NBLEN low). With the data-line precharge on its own phase it is 2.897 pJ (energy bench at tt,
-extracted column, 2026-12-25 03:26 UTC). doc/energy.md gives the split beside its budget. The write
-column, with the NBL generator and its fifteen 3 um MIM squares under the slices, is 43.86 by 27.72
-um, 1215.6 um2 (write_column.area_um2 of its sign-off run). It is DRC-clean in Magic and in the
-kit's KLayout deck and matches its schematic in netgen. The planted faults are a trim-segment slip
+doc/energy.md gives the split and the attempts. The write column, with the NBL generator and its
+eleven 3 um MIM squares under the slices, is 43.86 by 27.72 um, 1215.6 um2, and the array with
+its replica row 2047.4 um2 (the area_um2 figures of their sign-off runs, bounding boxes). The cell
+is 7.37 um2 at its pitch (its bounding box, with the taps and contacts that reach into its
+neighbours, is 9.17 um2). All three are DRC-clean in Magic and in the kit's KLayout deck and match
+their schematics in netgen. The planted faults are a trim-segment slip
 (caught by nbl_step_min and by the model's supply-grid row), a decoder input slip (row_pairs, a
 short readback of rows 0 and 8, 7 and 15), a mux gate bar cut short in the layout (LVS) and the
 sequencer's inverse pass left unchecked (sequencer_bench). The datasheet is doc/datasheet.md, the

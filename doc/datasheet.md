@@ -108,27 +108,29 @@ select before it had opened (design failures).
 
 ## Electrical characteristics
 
-Every row of the limits, from the full sign-off run of commit 7b2f9f8 (`.ci/run` on a fresh clone
-with an empty HOME, 2026-12-25, from 02:05 UTC). The table is typed out by
-scripts/datasheet_table.py from that run's spec/table.md files. "Extracted column" means the
-extracted write column with every other block on its schematic; "extracted" rows are the write
-column alone (signoff/write_column.toml). Mismatch rows give mean minus 3 sigma (plus, for a
-maximum) over 30 fixed-seed samples, and the margin is the distance from the worst figure to the
-limit. The logic rows run at no corner, and the flow times its own slow and fast corners.
+Every row of the limits, from the full sign-off run of commit 6ba0728 (`.ci/run` on a fresh clone
+with an empty HOME, 2026-12-25, from 06:18 UTC). The table is typed out by
+scripts/datasheet_table.py from that run's spec/table.md files. "Extracted cell and column" means
+the extracted cell and write column with the row decoder, column control and sense amplifiers on
+their schematics; "extracted" rows are the write column, the bitcell or the array alone. Mismatch
+rows give mean minus 3 sigma (plus, for a maximum) over 30 fixed-seed samples, and the margin is
+the distance from the worst figure to the limit. The logic rows run at no corner, and the flow
+times its own slow and fast corners. write_energy and weak_cell_flip are unmet and on the pending
+list.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 | tt | 0 | 0 | extracted column | met |
-| function | at most 0 | tt | 0 | 0 | extracted column | met |
-| nbl_level_slow | at most -120 mV | sf | -129.6 mV | 9.63 mV | extracted column | met |
-| nbl_level_fast | at least -250 mV | fs | -187.5 mV | 62.51 mV | extracted column | met |
-| nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted column | met |
-| nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted column | met |
-| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 463.8 mV | 313.8 mV | extracted column | met |
-| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 210.9 mV | 130.9 mV | schematic | met |
-| access_time | at most 6 ns | ss temp=0 | 3.027 ns | 2.973 ns | extracted column | met |
-| write_energy | at most 3 pJ | tt | 2.978 pJ | 0.022 pJ | extracted column | met |
-| model_nbl_agreement | at most 25 mV | fs | 6.287 mV | 18.71 mV | model on extracted column | met |
+| function_typical | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| function | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| nbl_level_slow | at most -120 mV | sf | -135.2 mV | 15.25 mV | extracted cell and column | met |
+| nbl_level_fast | at least -250 mV | fs | -205.3 mV | 44.67 mV | extracted cell and column | met |
+| nbl_step_min | at least 40 mV | tt | 54.19 mV | 14.19 mV | extracted cell and column | met |
+| nbl_step_max | at most 80 mV | tt | 61.09 mV | 18.91 mV | extracted cell and column | met |
+| write_margin | at least 150 mV | sf, 3sigma of 30 samples | 481.1 mV | 331.1 mV | extracted cell and column | met |
+| read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 244.7 mV | 164.7 mV | extracted cell | met |
+| access_time | at most 6 ns | ss temp=0 | 3.028 ns | 2.972 ns | extracted cell and column | met |
+| write_energy | at most 3 pJ | tt | 3.3 pJ | -0.2995 pJ | extracted cell and column | missed |
+| model_nbl_agreement | at most 25 mV | fs | 12.37 mV | 12.63 mV | model on extracted cell and column | met |
 | sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |
 | sequencer_reset | at most 0 | no corner | 0 | 0 | RTL | met |
 | flow_route | at most 0 | no corner | 0 | 0 | routed sequencer | met |
@@ -137,32 +139,34 @@ limit. The logic rows run at no corner, and the flow times its own slow and fast
 | flow_hold_slow | at least 0 ns | no corner | 0.903 ns | 0.903 ns | routed sequencer | met |
 | flow_setup_fast | at least 0 ns | no corner | 2.682 ns | 2.682 ns | routed sequencer | met |
 | flow_hold_fast | at least 0 ns | no corner | 0.2482 ns | 0.2482 ns | routed sequencer | met |
-| write_vmin (stretch) | at most 1.35 V | ss | 1.012 V | 0.3375 V | extracted column | met |
-| array_leakage (stretch) | at most 300 nA | ff | 8.583 nA | 291.4 nA | schematic | met |
-| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted column | met |
-| weak_cell_flip | at most 0.5 ns | | | | extracted column | not measured |
-| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted column | met |
-| fire_high_slow | at least 1450 mV | ss | 1514 mV | 63.8 mV | extracted column | met |
-| fire_high_fast | at most 1700 mV | fs | 1572 mV | 128.4 mV | extracted column | met |
-| clamp_after_bitline | at least 50 ps | ff | 207.2 ps | 157.2 ps | extracted column | met |
-| row_pairs | at most 0 | tt | 0 | 0 | extracted column | met |
-| skew_late_level_slow | at most -120 mV | sf | -120.5 mV | 0.46 mV | extracted column | met |
-| skew_late_level_fast | at least -250 mV | fs | -145.2 mV | 104.8 mV | extracted column | met |
-| skew_early_level_slow | at most -120 mV | sf | -130.1 mV | 10.05 mV | extracted column | met |
-| skew_early_level_fast | at least -250 mV | fs | -195.9 mV | 54.05 mV | extracted column | met |
-| skew_late_clamp_after_bitline | at least 50 ps | ff | 161.8 ps | 111.8 ps | extracted column | met |
-| model_nbl_agreement_supply | at most 25 mV | tt | 7.037 mV | 17.96 mV | model on extracted column | met |
-| column_nbl_level_slow | at most -120 mV | sf | -129.2 mV | 9.18 mV | extracted | met |
-| column_nbl_level_fast | at least -250 mV | fs | -187 mV | 63.03 mV | extracted | met |
-| column_nbl_step_min | at least 40 mV | tt | 51.16 mV | 11.16 mV | extracted | met |
-| column_nbl_step_max | at most 80 mV | tt | 55.74 mV | 24.26 mV | extracted | met |
+| write_vmin (stretch) | at most 1.35 V | ss | 1.031 V | 0.3188 V | extracted cell and column | met |
+| array_leakage (stretch) | at most 300 nA | ff | 8.643 nA | 291.4 nA | extracted cell | met |
+| function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted cell and column | met |
+| weak_cell_flip | at most 0.5 ns | | | | extracted cell and column, skewed cell schematic | not measured |
+| weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted cell and column, skewed cell schematic | met |
+| fire_high_slow | at least 1450 mV | ss | 1522 mV | 72.5 mV | extracted cell and column | met |
+| fire_high_fast | at most 1700 mV | fs | 1588 mV | 112.2 mV | extracted cell and column | met |
+| clamp_after_bitline | at least 50 ps | ff | 209.8 ps | 159.8 ps | extracted cell and column | met |
+| row_pairs | at most 0 | tt | 0 | 0 | extracted cell and column | met |
+| skew_late_level_slow | at most -120 mV | sf | -136.8 mV | 16.81 mV | extracted cell and column | met |
+| skew_late_level_fast | at least -250 mV | fs | -118.7 mV | 131.3 mV | extracted cell and column | met |
+| skew_early_level_slow | at most -120 mV | sf | -136.4 mV | 16.43 mV | extracted cell and column | met |
+| skew_early_level_fast | at least -250 mV | fs | -213.1 mV | 36.91 mV | extracted cell and column | met |
+| skew_late_clamp_after_bitline | at least 50 ps | ff | 116.2 ps | 66.21 ps | extracted cell and column | met |
+| model_nbl_agreement_supply | at most 25 mV | tt | 13.56 mV | 11.44 mV | model on extracted cell and column | met |
+| column_nbl_level_slow | at most -120 mV | sf | -137.3 mV | 17.32 mV | extracted | met |
+| column_nbl_level_fast | at least -250 mV | fs | -208.3 mV | 41.74 mV | extracted | met |
+| column_nbl_step_min | at least 40 mV | tt | 54.61 mV | 14.61 mV | extracted | met |
+| column_nbl_step_max | at most 80 mV | tt | 61.75 mV | 18.25 mV | extracted | met |
+| cell_read_snm_half_selected | at least 80 mV | fs, 3sigma of 30 samples | 244.7 mV | 164.7 mV | extracted | met |
+| array_leakage_drawn (stretch) | at most 300 nA | ff | 8.623 nA | 291.4 nA | extracted | met |
+| array_leakage_drawn_bound | at most 300 nA | ff | 8.623 nA | 291.4 nA | extracted | met |
 
-The write energy, 2.978 pJ at 1.8 V tt with the extracted column, is within its 3 pJ limit but 0.18
-pJ above the 2.8 pJ design target (doc/energy.md); 2.384 pJ of it is the write without the assist.
-Since the data-line precharge has its own phase the write draws 2.897 pJ, and 2.302 pJ without the
-assist (energy bench at tt, extracted column, 2026-12-25 03:26 UTC). The table above predates that
-change. The access time is from the clock to the slowest DOUT at 50 %, at ss 1.5 V at 0 and 70 C.
-weak_cell_flip is unmet and pending (Write Vmin at 6 sigma, below).
+The write energy is 3.300 pJ at 1.8 V tt on the extracted cell and column, over its 3 pJ limit,
+and 2.710 pJ of it is the write without the assist (energy bench, 2026-12-25 06:11 UTC). The
+drawn cell carries 0.53 fF a cell on each bitline against the 0.192 fF that the budget assumed
+(doc/energy.md). The access time is from the clock to the slowest DOUT at 50 %, at ss 1.5 V at 0
+and 70 C. weak_cell_flip is unmet and pending (Write Vmin at 6 sigma, below).
 
 ## Write assist
 
