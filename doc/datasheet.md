@@ -176,7 +176,9 @@ NVSS (about 0.5 pF at sf) sets the step, and both follow the MIM corner together
 
 The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
 extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
-2026-12-25 from 01:04 UTC, with the write replica in the column control:
+2026-12-25 from 01:04 UTC, with the write replica in the column control. That run predates the
+drawn cell and the two-unit ballast (schematic cell, six units), and was not repeated; on the drawn
+cell the steps at 1.8 V are 54.2 to 61.1 mV (the table above):
 
 | VDD | Code 0 | Code 1 | Code 2 | Code 3 | Steps |
 |---|---|---|---|---|---|
