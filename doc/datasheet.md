@@ -250,6 +250,23 @@ supply, to 00:24 UTC), and the curves are in doc/write_level_supply.png. The ske
 weak-cell bench sits 6.1 sigma below the cell's mean at 1.2 V in the same run (its own 30 samples
 average -40.0 mV).
 
+Those runs came before the cell was drawn and the ballast cut to two units. A rerun of the same
+benches on the drawn cell and the present generator (`make assist-gain`, write_level with 30
+samples from 06:43 UTC, nbl_low_band at 0.95 to 1.5 V to 07:01 UTC, the extracted cell in the
+sweep) gives the figures below, worked out from those runs with the script's own functions.
+With code 3 the 6 sigma cell still writes at 0.95 V, the lowest supply at which the low band's
+table keeps the fire inside the wordline (at 0.9 V the fire comes after WREN falls), so the
+script finds no crossing and wrote no new plot. doc/write_level_supply.png is still the earlier
+run's.
+
+| Setting, drawn cell | Write Vmin at 6 sigma, sf | Gain |
+|---|---|---|
+| Assist off | 1.249 V | |
+| Code 1 | 1.063 V | 186 mV |
+| Code 3 | below 0.95 V (margin +9.3 mV there) | over 299 mV |
+
+The skewed cell of the weak-cell bench sits 6.2 sigma below the cell's mean at 1.2 V in that run.
+
 These figures hold for a pulse that the cells see as a DC level, and in transient they do not
 yet. At sf 1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low,
 as it should, but the pulse writes none of its 30 samples, at code 1 or at code 3 (weak-cell
