@@ -6,8 +6,8 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bitcell
-from bitcell import HEIGHT, RAILS, WIDTH, licon, mcon, via, wordline
-from devices import box, label, pin
+from bitcell import HEIGHT, RAILS, WIDTH, wordline
+from devices import box, cut, label, pin
 
 OUTPUT = "build/layout/array_full.gds"
 ROWS = 16
@@ -41,13 +41,13 @@ def replica_cell(library):
         x1 = x0 + bitcell.PASS[0]
         xc = (x0 + x1) / 2
         box(cell, "diff", x0, y0, x1, y1)
-        licon(cell, xc, bottom_y)
-        licon(cell, xc, top_y)
+        cut(cell, "licon", xc, bottom_y)
+        cut(cell, "licon", xc, top_y)
         box(cell, "li", xc - 0.085, bottom_y - 0.165, xc + 0.085, top_y + 0.165)
-        mcon(cell, xc, top_y)
+        cut(cell, "mcon", xc, top_y)
         vss_y = sum(REPLICA_RAILS["VSS"]) / 2
         box(cell, "met1", xc - 0.13, top_y - 0.145, xc + 0.13, vss_y + 0.16)
-        via(cell, xc, vss_y)
+        cut(cell, "via", xc, vss_y)
     box(cell, "nsdm", bitcell.PASS_X - 0.125, 0, WIDTH - bitcell.PASS_X + 0.125, y1 + 0.125)
     for y0, y1 in (*REPLICA_RAILS.values(), REPLICA_SHIELD):
         box(cell, "met2", bitcell.RAIL_LEFT, y0, WIDTH, y1)
@@ -97,17 +97,17 @@ def array_full(output=OUTPUT):
     for row in range(ROWS):
         y0, y1 = rail_y(row, RAILS["VSS"])
         box(top, "met2", vss_x - 0.2, y0, bitcell.RAIL_LEFT, y1)
-        via(top, vss_x, (y0 + y1) / 2)
+        cut(top, "via", vss_x, (y0 + y1) / 2)
         y0, y1 = rail_y(row, RAILS["VDD"])
         box(top, "met2", vdd_x - 0.2, y0, bitcell.RAIL_LEFT, y1)
-        via(top, vdd_x, (y0 + y1) / 2)
+        cut(top, "via", vdd_x, (y0 + y1) / 2)
         y0, y1 = rail_y(row, RAILS["WL"])
         box(top, "met2", PORT_LEFT, y0, bitcell.RAIL_LEFT, y1)
         pin(top, "met2", f"WL{row}", PORT_LEFT, y0, PORT_LEFT + PORT_LENGTH, y1)
     for rail in (REPLICA_RAILS["VSS"], REPLICA_SHIELD):
         y0, y1 = (replica_y + y for y in rail)
         box(top, "met2", vss_x - 0.2, y0, bitcell.RAIL_LEFT, y1)
-        via(top, vss_x, (y0 + y1) / 2)
+        cut(top, "via", vss_x, (y0 + y1) / 2)
     y0, y1 = (replica_y + y for y in REPLICA_RAILS["WLR"])
     box(top, "met2", PORT_LEFT, y0, bitcell.RAIL_LEFT, y1)
     pin(top, "met2", "WLR", PORT_LEFT, y0, PORT_LEFT + PORT_LENGTH, y1)

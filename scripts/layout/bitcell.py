@@ -5,7 +5,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import box, pin, via_stack
+from devices import box, cut, pin, via_stack
 from slice import COLUMN_PITCH, HALF
 
 OUTPUT = "build/layout/bitcell.gds"
@@ -59,24 +59,12 @@ def mirror_x(x0, x1):
     return WIDTH - x1, WIDTH - x0
 
 
-def licon(cell, xc, yc):
-    box(cell, "licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-
-
-def mcon(cell, xc, yc):
-    box(cell, "mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-
-
-def via(cell, xc, yc):
-    box(cell, "via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-
-
 def wordline(cell, y0=WL_Y[0], y1=WL_Y[1]):
     """Wordline poly across the cell, with its contact on the left edge strapped up to the
     met2 rail. The replica row draws the same shapes."""
     box(cell, "poly", -0.135, y0, WIDTH, y1)
     box(cell, "poly", -0.135, y0, 0.135, y0 + 0.33)
-    licon(cell, 0, y0 + 0.165)
+    cut(cell, "licon", 0, y0 + 0.165)
     box(cell, "npc", -0.185, y0 - 0.14, 0.185, y0 + 0.35)
     via_stack(cell, 0, y0 + 0.165, "li", "met2")
 
@@ -85,8 +73,8 @@ def bitline_contact(cell, diff_x, track_x):
     """Shared contact centred on the lower edge: licon in the pass gate drain, mcon and its
     met1 pad under the bitline track."""
     centre = (diff_x[0] + diff_x[1]) / 2
-    licon(cell, centre, 0)
-    mcon(cell, track_x, 0)
+    cut(cell, "licon", centre, 0)
+    cut(cell, "mcon", track_x, 0)
     low, high = sorted((centre, track_x))
     box(cell, "li", low - 0.165, -0.085, high + 0.165, 0.085)
     box(cell, "met1", track_x - 0.13, -0.16, track_x + 0.13, 0.16)
@@ -125,12 +113,12 @@ def draw(cell, labels=True):
     box(cell, "tap", -0.235, TAP_Y, 0.235, down_top)
     box(cell, "psdm", -0.36, TAP_Y - 0.125, 0.36, down_top + 0.125)
     for y in (0.835, 1.175):
-        licon(cell, 0, y)
+        cut(cell, "licon", 0, y)
     box(cell, "li", -0.085, 0.67, 0.085, 1.34)
     tap_y = (UP_Y + up_top) / 2
     box(cell, "tap", -0.115, UP_Y, 0.115, up_top)
     box(cell, "nsdm", -0.24, UP_Y - 0.125, 0.24, HEIGHT)
-    licon(cell, 0, tap_y)
+    cut(cell, "licon", 0, tap_y)
     box(cell, "li", -0.085, tap_y - 0.165, 0.085, tap_y + 0.165)
     box(cell, "nwell", -0.295, WELL_Y, WIDTH, HEIGHT)
 
@@ -144,7 +132,7 @@ def draw(cell, labels=True):
     contact_y = sum(GATE_CONTACT) / 2
     for x in (LEFT_GATE_X, RIGHT_GATE_X):
         box(cell, "poly", x - 0.135, GATE_CONTACT[0] - 0.08, x + 0.135, UP_Y - 0.13)
-        licon(cell, x, contact_y)
+        cut(cell, "licon", x, contact_y)
     box(cell, "npc", LEFT_GATE_X - 0.185, GATE_CONTACT[0] - 0.1, RIGHT_GATE_X + 0.185, GATE_CONTACT[1] + 0.1)
 
     # BITLINE CONTACTS
@@ -153,23 +141,23 @@ def draw(cell, labels=True):
 
     # VSS AND VDD CONTACTS
     for y in (DOWN_Y + 0.145, DOWN_Y + 0.485):
-        licon(cell, MIDDLE, y)
+        cut(cell, "licon", MIDDLE, y)
     box(cell, "li", MIDDLE - 0.165, DOWN_Y + 0.06, MIDDLE + 0.165, DOWN_Y + 0.57)
     vdd_y = up_top - 0.145
-    licon(cell, MIDDLE, vdd_y)
-    mcon(cell, MIDDLE, vdd_y)
+    cut(cell, "licon", MIDDLE, vdd_y)
+    cut(cell, "mcon", MIDDLE, vdd_y)
     box(cell, "li", MIDDLE - 0.165, vdd_y - 0.085, MIDDLE + 0.165, vdd_y + 0.085)
     box(cell, "met1", MIDDLE - 0.13, vdd_y - 0.16, MIDDLE + 0.13, vdd_y + 0.16)
-    via(cell, MIDDLE, vdd_y)
+    cut(cell, "via", MIDDLE, vdd_y)
     vss_y = sum(RAILS["VSS"]) / 2
     for x in (0, MIDDLE):
         via_stack(cell, x, vss_y, "li", "met2")
 
     # The well tap's mcon sits at the tap centre and its via at the rail's height, since the
     # pull-up source sets the VDD rail.
-    mcon(cell, 0, tap_y)
+    cut(cell, "mcon", 0, tap_y)
     box(cell, "met1", -0.13, tap_y - 0.145, 0.13, vdd_y + 0.16)
-    via(cell, 0, vdd_y)
+    cut(cell, "via", 0, vdd_y)
 
     # STORAGE NODES
     # Drain contacts: Q on the left pull-down next to its gate, QB at the right end of its
@@ -180,10 +168,10 @@ def draw(cell, labels=True):
     q_up_x = up_left[0] - 0.14
     qb_up_x = up_right[1] + 0.14
     for y in drain_ys:
-        licon(cell, q_down_x, y)
-        licon(cell, qb_down_x, y)
-    licon(cell, q_up_x, tap_y)
-    licon(cell, qb_up_x, tap_y)
+        cut(cell, "licon", q_down_x, y)
+        cut(cell, "licon", qb_down_x, y)
+    cut(cell, "licon", q_up_x, tap_y)
+    cut(cell, "licon", qb_up_x, tap_y)
 
     box(cell, "li", q_down_x - 0.085, DOWN_Y - 0.02, q_down_x + 0.085, Q_STRAP[1])
     box(cell, "li", q_up_x - 0.085, Q_STRAP[0], q_up_x + 0.085, tap_y + 0.165)

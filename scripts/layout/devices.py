@@ -104,6 +104,12 @@ def cut_array(cell, kind, x0, y0, x1, y1):
     return columns * rows
 
 
+def cut(cell, kind, x, y):
+    """One cut of its minimum size centred on (x, y)."""
+    half = CUTS[kind][0] / 2
+    return box(cell, kind, x - half, y - half, x + half, y + half)
+
+
 def via_stack(cell, x, y, bottom, top, vertical=True):
     """One cut per level from layer bottom up to layer top, centred on (x, y).
 
@@ -111,8 +117,7 @@ def via_stack(cell, x, y, bottom, top, vertical=True):
     levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
     for lower, upper in zip(levels, levels[1:]):
         kind = STACK_CUT[lower]
-        half = CUTS[kind][0] / 2
-        box(cell, kind, x - half, y - half, x + half, y + half)
+        cut(cell, kind, x, y)
         for layer in (lower, upper):
             narrow, long = PAD[(layer, kind)]
             if not vertical:
