@@ -8,7 +8,7 @@ CONFIGS = {
     "bitcell": ["signoff/bitcell.limits.toml", "signoff/bitcell.toml"],
     "array": ["signoff/array.limits.toml", "signoff/array.toml"],
 }
-DRAWN_ALONE = ("write_column", "bitcell", "array")
+DRAWN_ALONE = tuple(name for name in CONFIGS if name != "terneg")    # each drawn block alone
 
 # What each bench simulates, for the datasheet's netlist column.
 SOURCES = {
