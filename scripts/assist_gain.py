@@ -64,7 +64,9 @@ def statistics(needed, samples=SAMPLES, sigmas=SIGMAS):
 # NBL LEVELS
 
 def read_nbl_levels(logs):
-    """Supplies and {code: level in mV} from nbl_low_band logs, sorted by supply."""
+    """Supplies, {code: level in mV} and {code: whether the fire lands inside the write}, from
+    nbl_low_band logs, sorted by supply. A fire less than FIRE_SPARE_NS before WREN falls leaves
+    the window with no level in it, so its level is not kept (NaN)."""
     rows = []
     for log in logs:
         for label, figures in read_bench_lines(log, "nbl_low_band").items():
@@ -76,16 +78,30 @@ def read_nbl_levels(logs):
             missing = [name for name in names if name not in figures]
             if missing:
                 raise DataError(f"run {label!r} has no {', '.join(missing)}")
-            # A fire after WREN's fall leaves the window with no level in it.
-            late = [code for code in CODES if figures[f"fire_to_release_code{code}_ns"] < FIRE_SPARE_NS]
-            if late:
-                raise DataError(f"run {label!r}: code {late[0]} fires less than {FIRE_SPARE_NS:g} ns before WREN falls")
-            rows.append((float(match.group(1)), [figures[f"level_code{code}_mv"] for code in CODES]))
-    if len({supply for supply, _ in rows}) != len(rows):
+            fires = [figures[f"fire_to_release_code{code}_ns"] >= FIRE_SPARE_NS for code in CODES]
+            levels = [figures[f"level_code{code}_mv"] if fired else np.nan
+                      for code, fired in zip(CODES, fires)]
+            rows.append((float(match.group(1)), levels, fires))
+    if len({supply for supply, _, _ in rows}) != len(rows):
         raise DataError("two runs at one supply")
-    rows.sort()
-    supplies = np.array([supply for supply, _ in rows])
-    return supplies, {code: np.array([levels[k] for _, levels in rows]) for k, code in enumerate(CODES)}
+    if not rows:
+        raise DataError("no nbl_low_band run")
+    rows.sort(key=lambda row: row[0])
+    supplies = np.array([supply for supply, _, _ in rows])
+    levels = {code: np.array([row[1][k] for row in rows]) for k, code in enumerate(CODES)}
+    fires = {code: np.array([row[2][k] for row in rows]) for k, code in enumerate(CODES)}
+    return supplies, levels, fires
+
+
+def fire_range(supplies, fires):
+    """The lowest supply of the run of firing supplies that ends at the highest one, and the
+    highest supply below it at which the fire misses the write (None if it never misses)."""
+    if not fires[-1]:
+        raise DataError(f"the fire misses the write at the highest supply, {supplies[-1]:g} V")
+    low = len(fires) - 1
+    while low > 0 and fires[low - 1]:
+        low -= 1
+    return supplies[low], (supplies[low - 1] if low > 0 else None)
 
 
 # CROSSINGS
@@ -106,14 +122,33 @@ def vmin(supplies, needed, level):
 
 
 def figures(cell, levels):
+    """Write Vmin at 6 sigma with the assist off and at each code, and the gains. Where a code
+    still writes at the lowest supply at which its fire lands inside the write, and the fire
+    misses at the next supply down, the code's Vmin is set by the fire timing: it lies between
+    those two supplies, and the figure given is the upper one (vmin_codeN_fire_floor_v is the
+    lower), so its gain is a lower bound."""
     supplies, mean, sigma, hard = statistics(cell)
-    level_supplies, by_code = levels
-    inside = (supplies >= level_supplies[0]) & (supplies <= level_supplies[-1])
+    level_supplies, by_code, fires = levels
     result = {"vmin_off_v": vmin(supplies, hard, np.zeros_like(hard))}
     for code in CODES:
-        level = np.interp(supplies[inside], level_supplies, by_code[code])
-        result[f"vmin_code{code}_v"] = vmin(supplies[inside], hard[inside], level)
-        result[f"gain_code{code}_mv"] = (result["vmin_off_v"] - result[f"vmin_code{code}_v"]) * 1000
+        lowest, floor = fire_range(level_supplies, fires[code])
+        inside = (supplies >= lowest - 1e-9) & (supplies <= level_supplies[-1] + 1e-9)
+        if not inside.any():
+            raise DataError(f"no sample supply between {lowest:g} and {level_supplies[-1]:g} V")
+        firing = level_supplies >= lowest - 1e-9
+        level = np.interp(supplies[inside], level_supplies[firing], by_code[code][firing])
+        margin = hard[inside] - level
+        key = f"vmin_code{code}_v"
+        if (margin <= 0).any() or floor is None:
+            result[key] = vmin(supplies[inside], hard[inside], level)
+        else:
+            # Without the fire the cell must fail at the floor, or the fire does not set Vmin.
+            if np.interp(floor, supplies, hard) > 0:
+                raise DataError(f"code {code}: the cell writes without the assist at {floor:g} V, "
+                                "below the supplies at which the fire lands")
+            result[key] = supplies[inside][0]
+            result[f"vmin_code{code}_fire_floor_v"] = floor
+        result[f"gain_code{code}_mv"] = (result["vmin_off_v"] - result[key]) * 1000
     return result
 
 
@@ -135,23 +170,32 @@ def plot(cell, levels, result, image):
     import matplotlib.pyplot as plt
 
     supplies, mean, sigma, hard = statistics(cell)
-    level_supplies, by_code = levels
+    level_supplies, by_code, fires = levels
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot(supplies, mean, "--", color="C0", label="needed level, mean of 30 samples")
     axes.plot(supplies, hard, "-", color="C0", label="needed level, mean - 6 sigma")
     for number, code in enumerate(CODES):
-        axes.plot(level_supplies, by_code[code], "o-", color=f"C{number + 1}", label=f"NBL level, code {code}")
+        fired = fires[code]
+        axes.plot(level_supplies[fired], by_code[code][fired], "o-", color=f"C{number + 1}",
+                  label=f"NBL level, code {code}")
+    missed = ~np.logical_or.reduce([fires[code] for code in CODES])
+    if missed.any():
+        axes.plot(level_supplies[missed], np.zeros(missed.sum()), "o", color="grey", fillstyle="none",
+                  label="fire after the write, no level")
     axes.axhline(0, color="grey", linewidth=0.8)
-    marks = [("off", result["vmin_off_v"], 0.0)]
-    marks += [(f"code {code}", result[f"vmin_code{code}_v"], np.interp(result[f"vmin_code{code}_v"], supplies, hard))
-              for code in CODES]
-    for name, supply, level in marks:
+    marks = [("off", f"{result['vmin_off_v']:.3f} V", result["vmin_off_v"], 0.0)]
+    for code in CODES:
+        supply = result[f"vmin_code{code}_v"]
+        floor = result.get(f"vmin_code{code}_fire_floor_v")
+        text = f"{supply:.3f} V" if floor is None else f"{floor:.2f} to {supply:.2f} V (fire timing)"
+        marks.append((f"code {code}", text, supply, np.interp(supply, supplies, hard)))
+    for name, text, supply, level in marks:
         axes.plot([supply], [level], "kx")
-        axes.annotate(f"{name}: {supply:.3f} V", (supply, level), textcoords="offset points", xytext=(5, -12),
+        axes.annotate(f"{name}: {text}", (supply, level), textcoords="offset points", xytext=(5, -12),
                       fontsize=7)
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("bitline level (mV)")
-    axes.set_title("Write Vmin at 6 sigma, sf 0 C: schematic cell, extracted column")
+    axes.set_title("Write Vmin at 6 sigma, sf 0 C: extracted cell and column")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -6,10 +6,12 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 config=signoff/terneg.toml
 out=build/assist_gain
-supplies="0.95 1.0 1.1 1.2 1.3 1.4 1.5"
+supplies="0.9 0.95 1.0 1.1 1.2 1.3 1.4 1.5"
 weak_supply=1.2
 mkdir -p "$out"
 : > "$out/runs.txt"
+# Only this run's level logs go into the figures.
+rm -f "$out"/nbl_low_band_sf_*.log "$out/figures.json"
 
 record() {
     local log=$1

@@ -30,9 +30,13 @@ def write_samples(root, needed, weak=None, count=30, spread=50.0):
 
 
 def level_log(path, rows):
-    lines = [f"nbl_low_band sf vdd={supply}: supply={supply}, level_code1_mv={one}, level_code3_mv={three}, "
-             f"fire_to_release_code1_ns={spare}, fire_to_release_code3_ns={spare}"
-             for supply, one, three, *rest in rows for spare in [rest[0] if rest else 5.0]]
+    """Rows of (supply, code 1 level, code 3 level[, spare before WREN falls, for both codes or
+    for code 1 and code 3])."""
+    lines = []
+    for supply, one, three, *spares in rows:
+        spare1, spare3 = (spares * 2)[:2] if spares else (5.0, 5.0)
+        lines.append(f"nbl_low_band sf vdd={supply}: supply={supply}, level_code1_mv={one}, level_code3_mv={three}, "
+                     f"fire_to_release_code1_ns={spare1}, fire_to_release_code3_ns={spare3}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -121,15 +125,60 @@ def test_a_level_run_without_code_3_fails(tmp_path):
         assist_gain.read_nbl_levels([path])
 
 
-def test_a_fire_after_the_write_fails(tmp_path):
-    path = level_log(tmp_path / "late.log", [(0.9, -1, -1, -4.5)])
+def test_a_fire_after_the_write_has_no_level(tmp_path):
+    supplies, levels, fires = assist_gain.read_nbl_levels([level_log(tmp_path / "late.log",
+                                                                     [(0.9, -1, -1, -4.5), (1.0, -80, -120)])])
+    assert np.isnan(levels[1][0]) and np.isnan(levels[3][0])
+    assert list(fires[1]) == [False, True]
+    assert levels[3][1] == -120
+
+
+def test_a_fire_after_the_write_at_the_highest_supply_fails(tmp_path):
+    levels = assist_gain.read_nbl_levels([level_log(tmp_path / "late.log",
+                                                    [(1.0, -80, -120), (1.4, -1, -1, 5.0, -4.5)])])
+    cell, _ = assist_gain.read_needed(write_samples(tmp_path, lambda v: 500 * v - 250))
     with pytest.raises(DataError):
-        assist_gain.read_nbl_levels([path])
+        assist_gain.figures(cell, levels)
+
+
+def test_vmin_set_by_the_fire_timing(tmp_path):
+    # mean - 6 sigma = 500 V - 550 mV: 0 mV at 1.1 V. Code 1 (-25 mV) fires everywhere and crosses
+    # at 1.05 V. Code 3 (-400 mV) writes wherever it fires, from 1.0 V, and misses at 0.9 V, so its
+    # Vmin lies between 0.9 and 1.0 V and is given as 1.0 V.
+    cell, _ = assist_gain.read_needed(write_samples(tmp_path, lambda v: 500 * v - 250))
+    rows = [(0.8, -25, -400, 5.0, -1.0), (0.9, -25, -400, 5.0, -1.0), (1.0, -25, -400), (1.4, -25, -400)]
+    for name, order in (("up.log", rows), ("down.log", rows[::-1])):
+        result = assist_gain.figures(cell, assist_gain.read_nbl_levels([level_log(tmp_path / name, order)]))
+        assert result["vmin_off_v"] == pytest.approx(1.1)
+        assert result["vmin_code1_v"] == pytest.approx(1.05)
+        assert "vmin_code1_fire_floor_v" not in result
+        assert result["vmin_code3_v"] == pytest.approx(1.0)
+        assert result["vmin_code3_fire_floor_v"] == pytest.approx(0.9)
+        assert result["gain_code3_mv"] == pytest.approx(100.0)
+
+
+def test_fire_range_takes_the_run_that_ends_at_the_top():
+    supplies = np.array([0.8, 0.9, 1.0, 1.1, 1.2])
+    assert assist_gain.fire_range(supplies, np.array([True, False, True, True, True])) == (1.0, 0.9)
+    assert assist_gain.fire_range(supplies, np.array([True] * 5)) == (0.8, None)
+    with pytest.raises(DataError):
+        assist_gain.fire_range(supplies, np.array([True, True, True, True, False]))
+
+
+def test_a_fire_floor_where_the_cell_writes_unassisted_fails(tmp_path):
+    # the cell writes without the assist from 1.1 V, so a fire that misses only at 1.2 V cannot
+    # set its Vmin; code 1, 60 mV above ground, crosses at 1.22 V on its own
+    cell, _ = assist_gain.read_needed(write_samples(tmp_path, lambda v: 500 * v - 250))
+    levels = assist_gain.read_nbl_levels([level_log(tmp_path / "high.log",
+                                                    [(1.2, 60, -400, 5.0, -1.0), (1.3, 60, -400)])])
+    with pytest.raises(DataError, match="without the assist"):
+        assist_gain.figures(cell, levels)
 
 
 def test_levels_come_back_sorted(tmp_path):
-    supplies, levels = assist_gain.read_nbl_levels([level_log(tmp_path / "a.log", [(1.2, -100, -170)]),
-                                                    level_log(tmp_path / "b.log", [(0.9, -70, -120)])])
+    supplies, levels, fires = assist_gain.read_nbl_levels([level_log(tmp_path / "a.log", [(1.2, -100, -170)]),
+                                                           level_log(tmp_path / "b.log", [(0.9, -70, -120)])])
     assert list(supplies) == [0.9, 1.2]
     assert list(levels[1]) == [-70, -100]
     assert list(levels[3]) == [-120, -170]
+    assert fires[1].all() and fires[3].all()
