@@ -45,8 +45,9 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - A fire timed from WREN lands within 0.1 ns of the far wordline, before or after the flips.
      - Fire timed from the far end of the replica wordline WLR.
      - Now: the nbl bench prints the fire time minus the far-wordline time (fire_minus_wl_ps) at
-       every corner, and weak_cell_flip writes a far cell by the generator's own pulse over 30
-       mismatch samples at sf.
+       every corner. weak_cell_flip holds the time from the fire to the flip of a skewed far cell
+       over 30 mismatch samples at sf 1.2 V; the pulse writes none of them, so the row is unmet
+       and on the pending list (design failures, "Weak cell: not written by the NBL pulse").
    * - R5
      - high
      - Write margin at sf with a pass-gate threshold sigma of about 55 mV: a pull-up as strong as
@@ -86,7 +87,7 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - Clamp knee on the fire node, which is charged by a pulse and held by a weak keeper, so the
        knee sets the high level (C2, C3).
      - Now: fire_high_slow at ss and fire_high_fast at ff and fs. The crossing runs
-       (doc/crossings.md) give code 3 at ss 1.95 V 0 C at -326 mV; the datasheet gives every
+       (doc/crossings.md) give code 3 at ss 1.95 V 0 C at -346 mV; the datasheet gives every
        code's level and pass-gate voltage at 1.95 V.
    * - R11
      - medium
@@ -103,8 +104,10 @@ says otherwise. "Later" names what is not built yet, and each of those items is 
      - low
      - Energy per write budget left out the half-selected bitlines and the precharge buffer.
      - Budget of 2.5 pJ, itemised.
-     - Now: write_energy at tt, met at 2.944 pJ with the resized generator (D1), with its
-       breakdown beside the budget in doc/energy.md.
+     - Now: write_energy at tt: 3.300 pJ on the drawn cell and extracted column, unmet after three
+       recorded attempts and on the pending list (doc/energy.md, "On the drawn cell"); on the
+       bitline estimate it was 2.944 pJ with the resized generator (D1).
+       The breakdown is beside the budget in doc/energy.md.
    * - M1
      - high
      - The model is only the NBL equation. Asked for a write-fail probability at tt, 1.6 V,
@@ -162,14 +165,15 @@ changed as the fix says.
      - Code 1 held within 2.2 V everywhere; codes 2 and 3 measured at the crossings and given in
        the datasheet; a supply-aware code limit is later work.
      - Now: the nbl_trim bench prints each code's pass-gate voltage; the crossing at ss 1.95 V 0 C
-       (doc/crossings.md) gives 2.15 V at code 1, 2.21 V at code 2 and 2.28 V at code 3.
+       (doc/crossings.md) gives 2.16 V at code 1, 2.23 V at code 2 and 2.30 V at code 3.
    * - C5
      - high
      - Write energy 4.64 pJ against 3 pJ, with the driver and mux already at the k_div floor.
      - Route (b): write pull-downs on the bitlines, gated by the column select, and the read mux
        open on reads only, so the data lines do not swing in a write.
-     - Now: write_energy at tt, met at 2.944 pJ after the generator was resized (D1,
-       doc/energy.md).
+     - Now: write_energy at tt: 3.300 pJ on the drawn cell and extracted column, unmet after three
+       recorded attempts and on the pending list (doc/energy.md, "On the drawn cell"); on the
+       bitline estimate it was 2.944 pJ after the generator was resized (D1).
    * - C6
      - medium
      - The NVSS clamp could open while the written lines still dump charge into NVSS.
@@ -186,8 +190,9 @@ changed as the fix says.
      - high
      - The margin row applies the peak NBL level, but the level decays within 1 ns of the fire.
      - A transient write of a far cell by the generator's own pulse over mismatch at sf.
-     - Now: weak_cell_flip, mean plus 3 sigma of the flip time after the far wordline, 30 samples
-       at sf, at most 3.5 ns against a wordline of about 3.7 ns.
+     - Now: weak_cell_flip, mean plus 3 sigma of the time from the fire to the flip of a far cell
+       skewed to about 6 sigma, 30 samples at sf 1.2 V, at most 0.5 ns (the pulse's width); unmet
+       and on the pending list, since the pulse writes none of the samples (E2).
    * - C9
      - high
      - The model's write-fail probability took its parameters from a recorded target, had a
@@ -232,8 +237,10 @@ UTC, extracted write column) unless a run is named.
      - Five 3 um coupling units and six 3 um ballast units (C_t about 0.56 pF at tt), each unit's
        devices scaled with it and its keeper removed, column logic and decoder sized by fanout,
        generator and MIM drawn under the slices.
-     - Now: write_energy at tt on the extracted column, 2.944 pJ; the split beside its budget in
-       doc/energy.md.
+     - Now: write_energy at tt: 3.300 pJ on the drawn cell and extracted column, unmet after three
+       recorded attempts and on the pending list (doc/energy.md, "On the drawn cell"); on the
+       bitline estimate it was 2.944 pJ; the split is beside its
+       budget in doc/energy.md.
    * - D2
      - high
      - The write column was 5760 um2, several times the array it serves.
@@ -379,7 +386,7 @@ results table, from the full sign-off run named there.
      - Later: the read assist and the drawn sense amplifier (signoff/pending: sense_amp).
 
 Review of the drawn cell and array
----------------------------------
+----------------------------------
 
 The plan of the drawn cell and array (doc/drawn_blocks.md, before drawing) was given to one reviewer
 with only the specification, the architecture plan and the netlists. The cases below are that

@@ -129,7 +129,7 @@ def plot_levels(transistor_log, model_table, image):
                   label=f"code {code}, model")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("NBL level (mV)")
-    axes.set_title(f"NBL level at {table['corner']}, extracted write column")
+    axes.set_title(f"NBL level at {table['corner']}, extracted cell and write column")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -173,7 +173,7 @@ def plot_waveform(path, image):
     for name in ("NVSS", "written bitline"):
         lower.plot(time[window] * 1e9, traces[name][window] * 1e3, label=name)
     upper.set_ylabel("V")
-    upper.set_title("Write at code 1, ss 1.5 V 0 C, extracted write column")
+    upper.set_title("Write at code 1, ss 1.5 V 0 C, extracted cell and write column")
     lower.set_ylabel("mV")
     lower.set_ylim(-250, 250)
     lower.set_xlabel("time (ns)")

@@ -108,8 +108,9 @@ The NVSS clamp and the fire wait for a write replica as well as for the replica 
 WREN may rise from 0.3 ns before WLEN to 0.5 ns after it (the skew rows, on the column bench).
 The late write at sf holds its level with 16.8 mV to spare. Below 1.5 V the macro runs on
 the low band's tables down to 1.05 V (function_low_band at ss and sf), which lies below the write
-Vmin of a 6 sigma cell at code 1 on the drawn cell (1.063 V, against 1.249 V without the assist,
-from `make assist-gain`; datasheet, "Write Vmin at 6 sigma"). In transient the pulse does not write a far cell skewed to 6.1 sigma at sf 1.2 V,
+Vmin of a 6 sigma cell at code 1 on the drawn cell (1.063 V, against 1.249 V without the assist;
+at code 3 the cell writes down to 0.95 V, where the band's fire timing ends, a gain of at least
+299 mV; from `make assist-gain`, datasheet, "Write Vmin at 6 sigma"). In transient the pulse does not write a far cell skewed to 6.1 sigma at sf 1.2 V,
 because the unwritten bitline floats during the write and the unflipped cell reads it down before
 the fire, so weak_cell_flip is unmet after three recorded attempts and stands on the pending list
 with its best figure (datasheet, "Write Vmin at 6 sigma"; design failures).

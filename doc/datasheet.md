@@ -101,8 +101,8 @@ wordline's far end, to open before it.
 The 25 ns table is held by the row function_low_band: the whole macro writes and reads the
 checkerboard and its inverse with 0 bit errors at ss and sf, 1.05 V (results table). The 15 ns
 table at its lowest supply is run by `make low-band`: 0 bit errors at ss and sf, 1.3 V (extracted
-write column, 2026-12-25 from 01:04 UTC, 211 and 213 s a run). 1.05 V lies below the assisted
-write Vmin of a 6 sigma cell at code 1 (1.084 V, below), so the band reaches that Vmin. The
+cell and write column, 2026-12-25 from 09:07 to 09:11 UTC, the two corners side by side). 1.05 V lies below the assisted
+write Vmin of a 6 sigma cell at code 1 (1.063 V, below), so the band reaches that Vmin. The
 stretched 10 ns table was the first try and failed at ss 1.1 V, because SAE closed the read
 select before it had opened (design failures).
 
@@ -175,100 +175,90 @@ MIM square. NVSS also carries two ballast units of the same square, so the total
 NVSS (about 0.5 pF at sf) sets the step, and both follow the MIM corner together.
 
 The NBL level on the written bitline of the far-row cell at tt, from the column bench (nbl_trim,
-extracted write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh) on
-2026-12-25 from 01:04 UTC, with the write replica in the column control. That run predates the
-drawn cell and the two-unit ballast (schematic cell, six units), and was not repeated; on the drawn
-cell the steps at 1.8 V are 54.2 to 61.1 mV (the table above):
+extracted cell and write column) at each supply, run by `make datasheet` (scripts/run_datasheet.sh)
+on 2026-12-25 from 08:33 UTC, with the drawn cell and two ballast units:
 
 | VDD | Code 0 | Code 1 | Code 2 | Code 3 | Steps |
 |---|---|---|---|---|---|
-| 1.2 V | -75.3 mV | -109.8 mV | -147.9 mV | -182.0 mV | 34.1 to 38.1 mV |
-| 1.35 V | -86.0 mV | -125.8 mV | -168.9 mV | -208.0 mV | 39.0 to 43.1 mV |
-| 1.5 V | -95.4 mV | -140.1 mV | -187.7 mV | -231.1 mV | 43.4 to 47.6 mV |
-| 1.65 V | -104.3 mV | -153.0 mV | -204.8 mV | -251.8 mV | 47.1 to 51.8 mV |
-| 1.8 V | -112.7 mV | -164.7 mV | -220.4 mV | -271.6 mV | 51.2 to 55.7 mV |
-| 1.95 V | -120.7 mV | -175.7 mV | -235.0 mV | -289.7 mV | 54.7 to 59.3 mV |
+| 1.2 V | -81.6 mV | -118.8 mV | -160.9 mV | -197.6 mV | 36.7 to 42.2 mV |
+| 1.35 V | -91.8 mV | -134.2 mV | -182.3 mV | -224.3 mV | 42.0 to 48.1 mV |
+| 1.5 V | -102.5 mV | -150.2 mV | -202.5 mV | -248.8 mV | 46.3 to 52.3 mV |
+| 1.65 V | -112.2 mV | -163.5 mV | -220.3 mV | -271.3 mV | 51.0 to 56.8 mV |
+| 1.8 V | -120.8 mV | -176.6 mV | -237.7 mV | -291.9 mV | 54.2 to 61.1 mV |
+| 1.95 V | -130.2 mV | -189.0 mV | -255.0 mV | -310.9 mV | 55.9 to 66.0 mV |
 
 The step limits (40 to 80 mV) apply at 1.8 V tt. The step follows the fire swing, so it is about
-44 mV at 1.5 V and 34 mV at 1.2 V.
+49 mV at 1.5 V and 39 mV at 1.2 V.
 
 Every code's level and the pass gate's gate-to-source voltage (VDD minus the level) at 1.95 V,
-from the column bench (nbl_trim, extracted write column, one nominal sample). The ff and fs rows
-are from the write column's configuration in the full sign-off run of commit 47a7e55, tt from the
-datasheet runs, and the two crossings from the crossing runs of doc/crossings.md.
+from the column bench (nbl_trim, extracted cell and write column, one nominal sample). The tt row
+is from the datasheet runs (08:36 UTC), the ff and fs rows from `signoff sim signoff/terneg.toml
+nbl_trim --corner ff,fs --samples 0 --at vdd=1.95` (2026-12-25 08:52 UTC), and the two crossings
+from the crossing runs of doc/crossings.md.
 
 | Corner | Temp | Code 0 | Code 1 | Code 2 | Code 3 | Pass gate, codes 0 to 3 |
 |---|---|---|---|---|---|---|
-| tt | 25 C | -121.2 mV | -177.4 mV | -237.2 mV | -291.5 mV | 2.071, 2.127, 2.187, 2.242 V |
-| ff | 70 C | -111.2 mV | -161.0 mV | -214.6 mV | -263.8 mV | 2.061, 2.111, 2.165, 2.214 V |
-| fs | 70 C | -128.2 mV | -188.8 mV | -251.9 mV | -309.7 mV | 2.078, 2.139, 2.202, 2.260 V |
-| ss, MIM high (crossing ss_high_cold) | 0 C | -133.5 mV | -194.8 mV | -260.1 mV | -319.7 mV | 2.084, 2.145, 2.210, 2.270 V |
-| ff, MIM high (crossing ff_mim_high) | 70 C | -128.5 mV | -188.2 mV | -250.5 mV | -308.1 mV | 2.079, 2.138, 2.201, 2.258 V |
+| tt | 25 C | -130.2 mV | -189.0 mV | -255.0 mV | -310.9 mV | 2.080, 2.139, 2.205, 2.261 V |
+| ff | 70 C | -117.0 mV | -168.8 mV | -226.4 mV | -275.6 mV | 2.067, 2.119, 2.176, 2.226 V |
+| fs | 70 C | -141.6 mV | -205.2 mV | -276.1 mV | -338.3 mV | 2.092, 2.155, 2.226, 2.288 V |
+| ss, MIM high (crossing ss_high_cold) | 0 C | -145.2 mV | -211.1 mV | -284.0 mV | -346.4 mV | 2.095, 2.161, 2.234, 2.296 V |
+| ff, MIM high (crossing ff_mim_high) | 70 C | -140.6 mV | -204.0 mV | -272.8 mV | -335.6 mV | 2.091, 2.154, 2.223, 2.286 V |
 
-Code 1 keeps the pass gate within 2.2 V everywhere (2.145 V at most, on a slow die at 0 C). Codes 2
-and 3 reach 2.17 to 2.27 V at 1.95 V (design review, case C4). They are meant for dies that fail
+Code 1 keeps the pass gate within 2.2 V everywhere (2.161 V at most, on a slow die at 0 C). Codes 2
+and 3 reach 2.18 to 2.30 V at 1.95 V (design review, case C4). They are meant for dies that fail
 code 1 at the low end of the supply, and a system that runs such a die at 1.95 V must take that
 stress into account.
 
 ## What the assist costs and buys
 
-At sf, 1.5 V, 0 C, the write corner, the nominal cell's wordline-sweep write margin is 649.0 mV
-with the assist at code 1 (NBL -128.0 mV) and 500.2 mV with NBLEN held low, so the assist buys
-149 mV of margin there (write_margin bench and its assist-off copy, one nominal sample, extracted
-write column, `make datasheet`, 2026-12-25 01:14 UTC). It costs 0.59 pJ a write at 1.8 V tt: the
-energy bench draws 2.978 pJ for a write with the assist and 2.384 pJ for the same write with
-NBLEN low (extracted write column, `signoff sim signoff/terneg.toml energy --corner tt`,
-2026-12-25 00:35 UTC). The write replica is drawn in both, about 30 fJ. A die that passes the screen with the
-assist off (assist_off_pass) can therefore be run with NBLEN low and save about a fifth of the
-write energy.
+At sf, 1.5 V, 0 C, the write corner, the nominal cell's wordline-sweep write margin is 655.0 mV
+with the assist at code 1 (NBL -135.7 mV) and 500.2 mV with NBLEN held low, so the assist buys
+155 mV of margin there (write_margin bench and its assist-off copy, one nominal sample, extracted
+cell and write column, `make datasheet`, 2026-12-25 08:42 to 08:44 UTC). It costs 0.59 pJ a write
+at 1.8 V tt: the energy bench draws 3.300 pJ for a write with the assist and 2.710 pJ for the same
+write with NBLEN low (extracted cell and write column, `signoff sim signoff/terneg.toml energy
+--corner tt`, 2026-12-25 06:11 UTC). A die that passes the screen with the assist off
+(assist_off_pass) can therefore be run with NBLEN low and save about a sixth of the write energy.
 
 By the model (below), a write at 1.5 V at sf fails about once in 1e19 cells with the assist off
-and once in 1e31.7 at code 1, so in the 1.5 to 1.95 V range no cell within the kit's mismatch
+and once in 1e32.5 at code 1, so in the 1.5 to 1.95 V range no cell within the kit's mismatch
 statistics needs the assist. It is meant for the rail's droop below 1.5 V, where the low band's
 tables keep the fire inside the wordline (Cycle, above), and its gain there is given next.
 
 ## Write Vmin at 6 sigma
 
 We measure the assist's gain as the reference paper does in its Section 3 (Fig. 4). The bitline
-level that writes a cell is found by a DC sweep of the written bitline of the schematic cell alone,
+level that writes a cell is found by a DC sweep of the written bitline of the extracted cell alone,
 with the wordline and the other bitline at VDD, for 30 fixed-seed mismatch samples at sf (0 C) from
-0.6 to 1.5 V in 25 mV steps. The 6 sigma level is the samples' mean minus 6 times their sigma,
-extrapolated from those two figures. Write Vmin without the assist is where that level crosses
-0 V, and with the assist where it crosses the NBL level of the code, taken from the column bench
-with the extracted write column and a low-band phase table (25 ns cycle, wordline to 14 ns).
-Crossings are interpolated linearly between grid points.
+0.6 to 1.5 V in 25 mV steps (a DC sweep sees the extraction's devices, not its capacitance). The
+6 sigma level is the samples' mean minus 6 times their sigma, extrapolated from those two figures.
+Write Vmin without the assist is where that level crosses 0 V, and with the assist where it
+crosses the NBL level of the code, taken from the column bench with the extracted cell and write
+column and a low-band phase table (25 ns cycle, wordline to 14 ns) at 0.9 to 1.5 V. Crossings are
+interpolated linearly between grid points. Where a code still writes at the lowest supply at which
+its fire lands inside the write, and the fire misses at the next supply down, its Vmin lies
+between the two and is set by the fire timing, not by the level; the figure given is the upper
+supply, so the gain is a lower bound.
 
 | Setting | Write Vmin at 6 sigma, sf | Gain |
 |---|---|---|
-| Assist off | 1.264 V | |
-| Code 1 | 1.084 V | 179 mV |
-| Code 3 | 0.987 V | 276 mV |
-
-The paper reports 295 mV. The figures come from the runs of `make assist-gain` on 2026-12-25
-(write_level with 30 samples from 00:09 to 00:15 UTC, then nbl_low_band at 0.95 to 1.5 V, one run a
-supply, to 00:24 UTC), and the curves are in doc/write_level_supply.png. The skewed cell of the
-weak-cell bench sits 6.1 sigma below the cell's mean at 1.2 V in the same run (its own 30 samples
-average -40.0 mV).
-
-Those runs came before the cell was drawn and the ballast cut to two units. A rerun of the same
-benches on the drawn cell and the present generator (`make assist-gain`, write_level with 30
-samples from 06:43 UTC, nbl_low_band at 0.95 to 1.5 V to 07:01 UTC, the extracted cell in the
-sweep) gives the figures below, worked out from those runs with the script's own functions.
-With code 3 the 6 sigma cell still writes at 0.95 V, the lowest supply at which the low band's
-table keeps the fire inside the wordline (at 0.9 V the fire comes after WREN falls), so the
-script finds no crossing and wrote no new plot. doc/write_level_supply.png is still the earlier
-run's.
-
-| Setting, drawn cell | Write Vmin at 6 sigma, sf | Gain |
-|---|---|---|
 | Assist off | 1.249 V | |
 | Code 1 | 1.063 V | 186 mV |
-| Code 3 | below 0.95 V (margin +9.3 mV there) | over 299 mV |
+| Code 3 | 0.90 to 0.95 V, set by the fire timing | at least 299 mV |
 
-The skewed cell of the weak-cell bench sits 6.2 sigma below the cell's mean at 1.2 V in that run.
+The paper reports 295 mV. The figures come from the runs of `make assist-gain` on 2026-12-25
+(write_level with 30 samples from 08:35 to 08:41 UTC, then nbl_low_band at 0.9 to 1.5 V, two runs
+at a time, to 08:52 UTC; build/assist_gain/runs.txt), and the curves are in
+doc/write_level_supply.png. At 0.95 V code 3 takes the written bitline to -165.3 mV and the 6 sigma
+cell needs -156 mV; at 0.9 V the fire comes 9.3 ns after the far wordline and after WREN has
+fallen, so there is no level. The skewed cell of the weak-cell bench sits 6.2 sigma below the
+cell's mean at 1.2 V in the same run. On the schematic cell, before the cell was drawn and the
+ballast cut to two units, the same runs gave 1.264 V with the assist off, 1.084 V at code 1 and
+0.987 V at code 3 (00:09 to 00:24 UTC).
 
 These figures hold for a pulse that the cells see as a DC level, and in transient they do not
-yet. At sf 1.2 V a far cell skewed to 6.1 sigma (its DC needed level -40 mV) fails with NBLEN low,
+yet. At sf 1.2 V a far cell skewed to 6.1 sigma (6.2 on the drawn cell; its DC needed level
+-40 mV) fails with NBLEN low,
 as it should, but the pulse writes none of its 30 samples, at code 1 or at code 3 (weak-cell
 bench, extracted write column). The cause is the other bitline of the written column: a write
 pulls one side down and leaves the other floating at its precharge, and a cell that has not
@@ -281,23 +271,26 @@ write column, keeps the high side up, and the pulse then writes 26 of the 30 sam
 1.21 ns after the fire, while 29 of 30 still fail with NBLEN low. It adds 35 fJ to a write, which
 the 3 pJ limit does not leave room for beside the write replica, so the weak-cell row
 weak_cell_flip stands on the pending list with these three attempts (design failures, "Weak cell:
-not written by the NBL pulse"). Until the hold is in, the assisted figures above are the DC
+not written by the NBL pulse"). On the drawn cell the pair writes the nominal skewed cell only
+0.617 ns after the fire, over the row's 0.5 ns, and adds 38.5 fJ to a write. Until the hold is in, the assisted figures above are the DC
 gain, and a cell that needs the assist in the low band is written only if it flips while its
 other bitline is still high.
 
 The weak-cell bench writes with its own low-band table at 1.2 V: a 9 ns cycle, WLEN from 0.3 to
-5 ns, WREN to 5.5 ns and the precharge off to 6.5 ns. Over its 30 samples at sf (extracted write
-column, 2026-12-24 23:53 to 2026-12-25 00:05 UTC) the assisted write's events fall as follows,
-in ns from the cycle's start:
+5 ns, WREN to 5.5 ns and the precharge off to 6.5 ns. Over its 30 samples at sf (extracted cell
+and write column, skewed cell on its schematic, `signoff sim signoff/terneg.toml weak_cell
+--corner sf --at vdd=1.2`, 2026-12-25 from 08:55 UTC) the assisted write's events fall as
+follows, in ns from the cycle's start:
 
 | Event | Time |
 |---|---|
-| Far wordline up (half VDD) | 1.32 to 1.63 |
-| Fire | 2.82 to 3.37 |
-| Far wordline down | 6.01 to 6.35 (2.73 to 3.25 after the fire) |
-| Written bitline back to 90 % of VDD | 8.21 to 8.63 |
+| Far wordline up (half VDD) | 1.37 to 1.68 |
+| Fire | 2.90 to 3.39 |
+| Far wordline down | 6.05 to 6.38 (2.79 to 3.37 after the fire) |
+| Written bitline back to 90 % of VDD | 8.27 to 8.56 |
 
-No sample flips, so there is no flip time. All 30 keep their 1 when written with NBLEN low.
+The level at the skewed cell is -124.9 to -159.6 mV (code 3). No sample flips, so there is no
+flip time. All 30 keep their 1 when written with NBLEN low.
 
 ## Trim procedure
 
@@ -401,12 +394,11 @@ and write column, with the row decoder, column control and sense amplifiers on t
 ## Plots
 
 The plots are written by scripts/datasheet_plots.py from the runs of `make datasheet` on
-2026-12-25 between 01:04 and 01:18 UTC (build/datasheet), with the write replica in the column
-control and the model held to column writes, and the layout pictures by
-scripts/layout/plot_layout.py. Those runs came before the cell was drawn, the data-line phase and
-the two-unit ballast: they simulate the schematic cell with the old bitline estimate and six
-ballast units, and have not been rerun. On the drawn cell the levels at sf and fs are in the
-table above.
+2026-12-25 between 08:33 and 08:48 UTC (build/datasheet), on the drawn cell with two ballast units,
+the data-line phase and the write replica, and doc/write_level_supply.png by scripts/assist_gain.py
+from the runs of `make assist-gain` (08:35 to 08:52 UTC); the layout pictures are by
+scripts/layout/plot_layout.py. Every macro bench behind them has the extracted cell and write
+column, with the other blocks on their schematics.
 
 - doc/nbl_level_supply.png: NBL level against supply at tt for codes 0 to 3, from the column
   bench (points) and from the model (lines). The model fires from 1.05 V at tt. Its fire
@@ -415,14 +407,15 @@ table above.
   at 1.2 V came from the cell presets of its own fire run and is gone.
 - doc/write_fail_probability.png: the model's write-fail probability a cell against supply, for
   assist off and codes 0 to 3, at sf and ss. The grey line is 1/256.
-- doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C, with the extracted write column
-  (the nbl_trim deck's code-1 cycle). The far cell flips before the fire, and the NBL pulse takes
-  the written bitline to -152.8 mV. After the wordline has closed, the bitline dips once more to
-  about -100 mV as the write pull-down turns off, before the precharge restores it.
+- doc/write_waveform_ss.png: a write at code 1 at ss, 1.5 V, 0 C (the nbl_trim deck's code-1
+  cycle). The far cell flips before the fire (Q through half the supply at 21.22 ns, the fire at
+  22.11 ns), and the NBL pulse takes the written bitline to -166.5 mV. After the wordline has
+  closed, the bitline dips once more to about -55 mV as the write pull-down turns off, before the
+  precharge restores it.
 - doc/write_level_supply.png: the bitline level that writes the cell at sf (mean and mean minus
-  6 sigma of 30 samples, schematic cell) against the NBL level of codes 1 and 3 (extracted write
-  column, low-band table), with the three crossings, by scripts/assist_gain.py from `make
-  assist-gain`.
+  6 sigma of 30 samples, extracted cell) against the NBL level of codes 1 and 3 (column bench,
+  low-band table), with the three Vmin figures; code 3's is marked at 0.95 V, where its fire
+  timing ends (Write Vmin at 6 sigma).
 - doc/write_column_layout.png: the drawn write column; doc/bitcell_layout.png and
   doc/array_corner_layout.png: the drawn cell and a corner of the array with its replica row.
 

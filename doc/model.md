@@ -153,11 +153,10 @@ place a bench may write there. The table holds the corner, the command and date 
 supply grid (0.9 to 1.95 V in 50 mV steps), P_fail, mu and the NBL level for assist off and codes 0
 to 3 at each supply, and sigma. The recorded table in tests/cases/model_table_sf.json was made by
 `signoff sim signoff/terneg.toml model --corner sf --samples 0` within `make datasheet` on
-2026-12-24 at 17:23 UTC (resized generator) and copied from build/datasheet/model_sf.json. It must
-be made again in the same way whenever the write column, the bitcell or the model changes. It
-predates the generator run and has not been made again yet: it gives P_fail with the assist off
-at sf 1.0 V as 7.5e-4 a cell and sigma as 57.6 mV, where this model gives 4.7e-4 and 55.3 mV. The
-table's format is unchanged.
+2026-12-25 at 08:42 UTC (drawn cell, two ballast units, write replica) and copied from
+build/datasheet/model_sf.json. It must be made again in the same way whenever the write column,
+the bitcell or the model changes. It gives P_fail with the assist off at sf 1.0 V as 4.7e-4 a
+cell and sigma as 55.3 mV, and 1e-19.0 with the assist off and 1e-32.5 at code 1 at 1.5 V.
 
 ## Results
 
@@ -241,6 +240,40 @@ With the write replica in the column control (commit 7b2f9f8), the full sign-off
 The ss grid figure is at 1.0 V, where the generator does not fire within the write and the model
 gives zero; the column's bitline at that supply was not traced in this run. The grid row is held
 at tt alone.
+
+### On the drawn cell
+
+With the drawn cell extracted in every macro bench, two ballast units and the data-line phase, one
+model run a corner (`signoff sim signoff/terneg.toml model --corner C --samples 0 -j 1`, the five
+started together on 2026-12-25 at 09:03 UTC on the netlists of commit eec7dc0, beside a
+three-thread weak-cell run) gives the following. The figures are the model's, but for the column
+levels and the grid differences, which compare with the transistors.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| nbl_error_mv (limit 25) | 5.5 | 6.1 | 9.4 | 3.5 | 12.4 |
+| worst code | 1 | 3 | 2 | 1 | 3 |
+| model, codes 0 to 3 (mV) | -125.4, -181.5, -237.5, -293.5 | -116.5, -171.8, -226.8, -281.6 | -114.6, -166.8, -218.9, -271.0 | -95.7, -138.6, -181.7, -224.4 | -145.5, -214.8, -283.7, -350.5 |
+| column, codes 0 to 3 (mV) | -122.0, -176.0, -237.5, -291.8 | -114.0, -166.5, -224.9, -275.5 | -117.9, -169.4, -228.3, -277.2 | -94.4, -135.2, -183.2, -223.7 | -141.9, -206.0, -276.4, -338.1 |
+| grid difference, held at tt only (mV at V) | 13.6 at 1.05 | 205.7 at 1.0 | 6.7 at 1.0 | 7.7 at 1.05 | 10.4 at 1.65 |
+| grid difference where the generator fires (mV at V) | 13.6 at 1.05 | 9.1 at 1.8 | 6.7 at 1.0 | 7.4 at 1.8 | 10.4 at 1.65 |
+| V_FH (mV) | 1661 | 1519 | 1845 | 1503 | 1826 |
+| C_t, C_fixed, C_unit (fF) | 443, 304, 19.8 | 479, 315, 23.5 | 408, 292, 16.6 | 438, 321, 16.6 | 450, 286, 23.5 |
+| lowest block supply that fires; in time (V) | 1.05; 1.1 | 1.2; 1.2 | 1.0; 1.0 | 1.1; 1.15 | 1.05; 1.1 |
+| sigma at 1.5 V code 1; at 1.0 V off (mV) | 55.3; 57.3 | 56.8; 57.2 | 57.1; 55.0 | 55.3; 55.7 | 58.9; 56.6 |
+| mu at 1.5 V: off, code 1 (mV) | 639, 820 | 569, 776 | 704, 861 | 499, 660 | 784, 984 |
+| log10 P_fail at 1.5 V: off, 0, 1, 2, 3 | -30.5, -42.7, -49.4, -56.7, -64.9 | -23.2, -35.3, -42.0, -49.6, -58.5 | -34.5, -45.6, -50.9, -56.9, -63.5 | -19.0, -27.8, -32.5, -37.6, -43.3 | -40.0, -54.3, -62.3, -71.1, -80.9 |
+| CPU time of the simulations (s) | 139 | 137 | 117 | 132 | 127 |
+
+The model is within 12.4 mV of the transistors at every corner and code (fs, code 3), and within
+5.5 mV at tt. The grid row at tt (model_nbl_agreement_supply, 13.6 mV against 25) is set at
+1.05 V, the lowest supply at which the generator fires at tt, but not in time (model -99.4 mV,
+column -113.0 mV); from 1.1 V it is within 5 mV. C_t is 32 to 61 fF below the run of commit a940008
+above: four ballast units (66 to 94 fF, four times C_unit) went, and the eight written bitlines
+of the drawn cell took back only part of that. At ss 1.0 V
+the column's bitline is still +205.7 mV at the end of the write, as in the sign-off run above
+(213.5 mV), where the model gives zero; the grid row is held at tt alone. The trim-fault and
+sigma sections below were not rerun on the drawn cell.
 
 ## Sigma against the write_margin row
 
