@@ -146,6 +146,30 @@ the final netlist with two (05:20 UTC):
 Only the eight written lines sit on NVSS, so the level moves little for what the energy costs.
 With less ballast each fF is a larger share of C_t and moves the level more.
 
+### What would reach the limit
+
+These are estimates from the figures above and the extractions, not runs. The 0.300 pJ over the
+limit is about 5.6 fF on every bitline at 54 fJ/fF. A bitline is about 20 fF: 8.5 fF of cell
+wiring (16 cells of 0.53 fF), about 3.8 fF of track and coupling in the write column, and the
+junctions and overlaps of the 16 pass gates and the slice's devices. In the write column's
+extraction BL14 couples 1.20 fF to DL7, 0.77 fF to NVSS, 0.49 fF to BLB14, 0.31 fF to VDD, 0.22 fF
+to VSS and 0.50 fF to the four select lines; nothing else is over 0.15 fF.
+
+| Change | Estimated saving | Basis |
+|---|---|---|
+| Data line moved off the bitline track in the slice, NVSS off its side | 55 to 80 fJ | 1 to 1.5 fF a line of the couplings above |
+| Cell 0.2 um shorter (one VSS contact in the pull-down source, the Q strap lowered) | about 30 fJ | 0.04 fF a cell at 0.186 fF/um |
+| Replica row's pass gates with one side on VDD, as in a real row | about 25 fJ | half the channel charge of 32 gates |
+| Thin cell (devices along the wordline, well in the middle), slices re-pitched | about 0.14 pJ net | 0.2 fF a cell saves 0.29 pJ; the wordline, its replica and the 80 um phase and select lines grow with the width (3.1 to 3.8 um a cell), about 0.15 pJ |
+
+None of these alone closes the 0.300 pJ. The first three together give about 0.11 to 0.14 pJ,
+and with the thin cell in place of the shorter one about 0.22 to 0.25 pJ, which still leaves 0.05
+to 0.08 pJ over the limit, about the error of the estimates. The thin cell also needs the write
+column redrawn at the new pitch. So under logic
+rules, with this organisation of 16 columns behind a 2:1 mux and every half-selected line
+discharged in a write, write_energy stays on the pending list until the specification's other
+blocks are built, and the bitline's capacitance a cell is the figure to hold any new cell to.
+
 ### NBL level and ballast
 
 The extra bitline capacitance on NVSS took the level at sf to -118.1 mV with six ballast units
