@@ -35,12 +35,14 @@ and the assist is needed, on longer tables down to 1.05 V (doc/datasheet.md, "Cy
 
 ## Results
 
-The figures come from the full sign-off run of commit 6ba0728, made by `.ci/run` on a fresh clone
-with an empty HOME on 2026-12-25 (from 06:18 UTC), which runs `signoff run` on signoff/array.toml,
+The figures come from the full sign-off run of commit 4410eb3, made by `.ci/run` on a fresh clone
+with an empty HOME on 2026-12-25 (from 09:14 UTC), which runs `signoff run` on signoff/array.toml,
 signoff/bitcell.toml, signoff/terneg.toml and signoff/write_column.toml. It ended with SIGNOFF
 PASS for the array, the bitcell and the write column, and SIGNOFF OPEN for terneg, whose two
 failing rows, write_energy and weak_cell_flip, are on the pending list. It caught all five planted
-faults, passed 272 tests and took 22.9 minutes on 8 cores (doc/benches.md).
+faults, passed 276 tests and took 29.7 minutes on 8 cores, about 30 % longer than the 22.9 minutes
+of the same netlists on commit 6ba0728, with the Python tests as much slower as the simulations
+(doc/benches.md). The commits after it change only documents.
 
 In the rows marked "extracted cell and column" every real cell of the macro and the write column
 are their Magic extractions (capacitance only), and the row decoder, column control and sense

@@ -39,6 +39,12 @@ the tests 50 s. The macro benches now simulate the extracted cell as well as the
 column: the function bench took 236 to 266 s a corner against 208 to 230 s before the cell was
 drawn (commit 7b2f9f8, 22.3 minutes in all).
 
+The last full run, on commit 4410eb3 (same netlists and benches as 6ba0728; 2026-12-25 from
+09:14 UTC, empty HOME, nothing else of this project running), took 1779 s (29.7 minutes):
+terneg's spec group 1369 s, its faults 145 s, write_column's spec 120 s and the tests 74 s. Every
+part was 28 to 48 % slower than on 6ba0728, the Python tests as much as the simulations (74
+against 50 s), so the machine ran slower that hour; the table above keeps the times of 6ba0728.
+
 A run of the same configurations on commit 1994195 (2026-12-25, from 05:38 UTC) took 1736 s
 (28.9 minutes) while `make assist-gain` ran beside it on two cores. It failed model_nbl_agreement_supply,
 which the row decoder's later sizes mend (design failures, "Row decoder cut with its load").

@@ -108,8 +108,8 @@ select before it had opened (design failures).
 
 ## Electrical characteristics
 
-Every row of the limits, from the full sign-off run of commit 6ba0728 (`.ci/run` on a fresh clone
-with an empty HOME, 2026-12-25, from 06:18 UTC). The table is typed out by
+Every row of the limits, from the full sign-off run of commit 4410eb3 (`.ci/run` on a fresh clone
+with an empty HOME, 2026-12-25, from 09:14 UTC). The table is typed out by
 scripts/datasheet_table.py from that run's spec/table.md files. "Extracted cell and column" means
 the extracted cell and write column with the row decoder, column control and sense amplifiers on
 their schematics; "extracted" rows are the write column, the bitcell or the array alone. Mismatch
