@@ -58,10 +58,11 @@ Cphi2_wire phi2 VSS 3f
 Cphi3_wire phi3 VSS 3f
 
 * ROW GATES AND WORDLINE DRIVERS
-* A wordline is 32 pass gates and 38 um of met1, about 30 fF with the wire RC in the
-* array. A 1.26 / 2.52 driver (size 3) takes it up in about 200 ps at ss (driver_delay.csv,
-* ss size 4 at 100 fF, scaled), which the read's bitline split at SAE can spare. The
-* minimum row NAND2 drives it at FO3 with half a unit's strength. Row r = 4 x A[4:3] + A[2:1].
+* A wordline is 32 pass gates and the drawn cells' poly with its met2 strap, 0.77 to 0.94 fF
+* of wiring a cell, about 45 fF. A 1.26 / 2.52 driver (size 3) takes it up in about 200 ps at
+* ss (driver_delay.csv, ss size 4 at 100 fF, scaled), which the read's bitline split at SAE
+* can spare. The minimum row NAND2 drives it at FO3 with half a unit's strength.
+* Row r = 4 x A[4:3] + A[2:1].
 Xrow0_b  plo0 phi0 row0_b  VDD VSS nand2 wn=0.42 wp=0.42
 Xrow1_b  plo1 phi0 row1_b  VDD VSS nand2 wn=0.42 wp=0.42
 Xrow2_b  plo2 phi0 row2_b  VDD VSS nand2 wn=0.42 wp=0.42
