@@ -340,7 +340,7 @@ results table, from the full sign-off run named there.
        WLEN.
      - Now: skew_late_level_slow, skew_late_level_fast, skew_early_level_slow,
        skew_early_level_fast and skew_late_clamp_after_bitline on the nbl_skew column bench
-       (extracted write column). The late level at sf has under 1 mV to spare.
+       (extracted write column). The late level at sf 0 C has 16.8 mV to spare.
    * - E2
      - high
      - No cell in the 1.5 to 1.95 V range needs the assist, and below about 1.25 V the 10 ns table

@@ -1,3 +1,5 @@
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,6 +23,10 @@ SOURCES = {
     "leakage": "extracted cell", "model": "model on extracted cell and column", "sequencer": "RTL",
     "sequencer_reset": "RTL", "flow": "routed sequencer",
 }
+
+# Rows whose bench prints no figure for a sample that fails in a known way, and the words for it:
+# the weak-cell bench prints flip_ns only when the pulse writes the skewed cell.
+NO_FIGURE = {"weak_cell_flip": ("flip", "written")}
 
 
 class TableError(Exception):
@@ -61,6 +67,36 @@ def read_signoff_table(path):
     return table
 
 
+def read_report_items(path):
+    """{row: item} of the spec check in a signoff report.json."""
+    try:
+        items = json.loads(Path(path).read_text())["checks"]["spec"]["items"]
+        return {item["name"]: item for item in items}
+    except (ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: no spec items ({error})") from error
+
+
+def no_figure(row, item):
+    """(figure, status) of a row that ran and gave no figure in some runs, or None for a row that
+    did not run (no bench yet, or a run that could not finish), which stays not measured."""
+    if item is None:
+        raise TableError(f"row {row['name']} has no figure and no item in the report")
+    if not isinstance(item.get("text"), str) or item.get("status") not in ("pass", "fail", "error"):
+        raise TableError(f"row {row['name']}: cannot read {item!r}")
+    if item["status"] != "fail" or "runs gave no value" not in item["text"]:
+        return None
+    found = re.match(r"(\d+) of (\d+) runs gave no value", item["text"])
+    if not found:
+        raise TableError(f"row {row['name']}: cannot read {item['text']!r}")
+    missing, runs = int(found[1]), int(found[2])
+    if not 0 < missing <= runs:
+        raise TableError(f"row {row['name']}: {missing} of {runs} runs without a value")
+    event, done = NO_FIGURE.get(row["name"], ("value", "measured"))
+    if missing == runs:
+        return f"no {event} (0 of {runs} {done})", "missed"
+    return f"no {event} in {missing} of {runs} runs", "missed"
+
+
 def margin(row, worst):
     """Distance from the worst figure to the limit, positive when the row holds."""
     if "min" in row and "max" in row:
@@ -95,7 +131,7 @@ def source(config, row):
     return SOURCES[bench]
 
 
-def table_lines(config, rows, signoff_table, cornerless=frozenset()):
+def table_lines(config, rows, signoff_table, cornerless=frozenset(), items=None):
     lines = []
     for row in rows:
         entry = signoff_table.get(row["about"])
@@ -103,7 +139,9 @@ def table_lines(config, rows, signoff_table, cornerless=frozenset()):
             raise TableError(f"row {row['name']} is not in the sign-off table")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if entry["Worst"] == "":
-            lines.append(f"| {name} | {limit_text(row)} | | | | {source(config, row)} | {status(entry)} |")
+            figure, verdict = no_figure(row, (items or {}).get(row["name"])) or ("", status(entry))
+            lines.append(f"| {name} | {limit_text(row)} | |{f' {figure} ' if figure else ' '}| | "
+                         f"{source(config, row)} | {verdict} |")
             continue
         try:
             worst = float(entry["Worst"])
@@ -121,7 +159,8 @@ def main():
     print("|---|---|---|---|---|---|---|")
     for config, paths in CONFIGS.items():
         signoff_table = read_signoff_table(f"build/signoff/{config}/spec/table.md")
-        for line in table_lines(config, read_rows(paths), signoff_table, benches_without_corners(paths)):
+        items = read_report_items(f"build/signoff/{config}/report.json")
+        for line in table_lines(config, read_rows(paths), signoff_table, benches_without_corners(paths), items):
             print(line)
 
 

@@ -64,3 +64,64 @@ def test_a_bench_without_corners_shows_no_corner(tmp_path):
     rows = [{"name": "sequencer_bench", "figure": "sequencer.failures", "max": 0, "about": "failed checks"}]
     [line] = table.table_lines("terneg", rows, table.read_signoff_table(path), {"sequencer"})
     assert line == "| sequencer_bench | at most 0 | no corner | 0 | 0 | RTL | met |"
+
+
+WEAK_ROW = {"name": "weak_cell_flip", "figure": "weak_cell.flip_ns", "max": 0.5, "unit": "ns",
+            "samples": 30, "about": "flip time of the skewed cell"}
+WEAK_LINE = "| flip time of the skewed cell | at most 0.5 |  | ns |  |  |  | not measured |\n"
+
+
+def weak_item(text, status="fail"):
+    return {"weak_cell_flip": {"name": "weak_cell_flip", "status": status, "text": text}}
+
+
+def test_a_row_that_no_sample_met_reads_missed(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + WEAK_LINE)
+    items = weak_item("30 of 30 runs gave no value: at sf seed 3, no line 'flip_ns = number' was printed")
+    [line] = table.table_lines("terneg", [WEAK_ROW], table.read_signoff_table(path), items=items)
+    assert line == ("| weak_cell_flip | at most 0.5 ns | | no flip (0 of 30 written) | | "
+                    "extracted cell and column, skewed cell schematic | missed |")
+
+
+def test_a_row_that_some_samples_met_counts_the_rest(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + WEAK_LINE)
+    items = weak_item("4 of 30 runs gave no value: at sf seed 7, no line 'flip_ns = number' was printed")
+    [line] = table.table_lines("terneg", [WEAK_ROW], table.read_signoff_table(path), items=items)
+    assert "| no flip in 4 of 30 runs |" in line and line.endswith("| missed |")
+
+
+def test_a_row_that_could_not_run_stays_not_measured(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + WEAK_LINE)
+    items = weak_item("30 of 30 runs gave no value: at sf seed 0, ngspice stopped", status="error")
+    [line] = table.table_lines("terneg", [WEAK_ROW], table.read_signoff_table(path), items=items)
+    assert line.endswith("| | | | extracted cell and column, skewed cell schematic | not measured |")
+
+
+def test_a_row_without_figure_or_report_item_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + WEAK_LINE)
+    with pytest.raises(table.TableError):
+        table.table_lines("terneg", [WEAK_ROW], table.read_signoff_table(path), items={})
+
+
+def test_garbled_count_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + WEAK_LINE)
+    for text in ("thirty of 30 runs gave no value: at sf", "31 of 30 runs gave no value: at sf"):
+        with pytest.raises(table.TableError):
+            table.table_lines("terneg", [WEAK_ROW], table.read_signoff_table(path), items=weak_item(text))
+
+
+def test_report_without_spec_items_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"drc": {"items": []}}}')
+    with pytest.raises(table.TableError):
+        table.read_report_items(path)
+    path.write_text('{"checks": {"spec": {"items": [{"name": "weak_cell_flip"')
+    with pytest.raises(table.TableError):
+        table.read_report_items(path)
+    path.write_text('{"checks": {"spec": {"items": [{"name": "weak_cell_flip", "status": "fail", "text": "x"}]}}}')
+    assert table.read_report_items(path)["weak_cell_flip"]["text"] == "x"

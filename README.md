@@ -52,7 +52,7 @@ are the skew. "Extracted" rows are the write column, the bitcell or the array al
 amplifier is drawn in a later step (signoff/pending). Mismatch rows give mean minus 3 sigma (or
 plus, for a maximum) over 30 fixed-seed samples. The margin is the distance from the worst figure
 to the limit. The table is typed out by scripts/datasheet_table.py from the run's spec/table.md
-files.
+and report.json files.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ files.
 | write_vmin (stretch) | at most 1.35 V | ss | 1.031 V | 0.3188 V | extracted cell and column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.643 nA | 291.4 nA | extracted cell | met |
 | function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted cell and column | met |
-| weak_cell_flip | at most 0.5 ns | | | | extracted cell and column, skewed cell schematic | not measured |
+| weak_cell_flip | at most 0.5 ns | | no flip (0 of 30 written) | | extracted cell and column, skewed cell schematic | missed |
 | weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted cell and column, skewed cell schematic | met |
 | fire_high_slow | at least 1450 mV | ss | 1522 mV | 72.5 mV | extracted cell and column | met |
 | fire_high_fast | at most 1700 mV | fs | 1588 mV | 112.2 mV | extracted cell and column | met |
@@ -108,8 +108,8 @@ fs, against the design targets of -145 and -225 mV.
 
 The NVSS clamp and the fire wait for a write replica as well as for the replica wordline, so
 WREN may rise from 0.3 ns before WLEN to 0.5 ns after it (the skew rows, on the column bench).
-The late write at sf holds its level with 16.8 mV to spare. Below 1.5 V the macro runs on
-the low band's tables down to 1.05 V (function_low_band at ss and sf), which lies below the write
+The late write at sf, 0 C, holds its level with 16.8 mV to spare, and with less when hot. Below 1.5 V
+the macro runs on the low band's tables down to 1.05 V (function_low_band at ss and sf), which lies below the write
 Vmin of a 6 sigma cell at code 1 on the drawn cell (1.063 V, against 1.249 V without the assist;
 at code 3 the cell writes down to 0.95 V, where the band's fire timing ends, a gain of at least
 299 mV; from `make assist-gain`, datasheet, "Write Vmin at 6 sigma"). In transient the pulse does not write a far cell skewed to 6.1 sigma at sf 1.2 V,

@@ -82,8 +82,9 @@ instead of racing it. The nbl_skew column bench writes once at each end of the w
 rows hold the level at both ends to the limits of nbl_level_slow and nbl_level_fast and the clamp
 at least 50 ps after the late write's bitline (results table below). The late write is the weaker
 one: the selected cells are read for a moment before the write starts, so they flip later and
-drain more of the pulse, and at sf its level has less than 1 mV to spare. WREN must not rise
-before PCHB, because the write pull-downs would then fight the precharge.
+drain more of the pulse, and at sf, 0 C, its level has 16.8 mV to spare (skew_late_level_slow),
+and less when hot, where the skew rows do not run. WREN must not rise before PCHB, because the
+write pull-downs would then fight the precharge.
 
 ### Low-voltage band
 
@@ -110,7 +111,7 @@ select before it had opened (design failures).
 
 Every row of the limits, from the full sign-off run of commit 4410eb3 (`.ci/run` on a fresh clone
 with an empty HOME, 2026-12-25, from 09:14 UTC). The table is typed out by
-scripts/datasheet_table.py from that run's spec/table.md files. "Extracted cell and column" means
+scripts/datasheet_table.py from that run's spec/table.md and report.json files. "Extracted cell and column" means
 the extracted cell and write column with the row decoder, column control and sense amplifiers on
 their schematics; "extracted" rows are the write column, the bitcell or the array alone. Mismatch
 rows give mean minus 3 sigma (plus, for a maximum) over 30 fixed-seed samples, and the margin is
@@ -142,7 +143,7 @@ list.
 | write_vmin (stretch) | at most 1.35 V | ss | 1.031 V | 0.3188 V | extracted cell and column | met |
 | array_leakage (stretch) | at most 300 nA | ff | 8.643 nA | 291.4 nA | extracted cell | met |
 | function_low_band | at most 0 | ss vdd=1.05 | 0 | 0 | extracted cell and column | met |
-| weak_cell_flip | at most 0.5 ns | | | | extracted cell and column, skewed cell schematic | not measured |
+| weak_cell_flip | at most 0.5 ns | | no flip (0 of 30 written) | | extracted cell and column, skewed cell schematic | missed |
 | weak_cell_needs_assist | at least 0.75 | sf vdd=1.2, mean of 30 samples | 1 | 0.25 | extracted cell and column, skewed cell schematic | met |
 | fire_high_slow | at least 1450 mV | ss | 1522 mV | 72.5 mV | extracted cell and column | met |
 | fire_high_fast | at most 1700 mV | fs | 1588 mV | 112.2 mV | extracted cell and column | met |
