@@ -42,7 +42,8 @@ PASS for the array, the bitcell and the write column, and SIGNOFF OPEN for terne
 failing rows, write_energy and weak_cell_flip, are on the pending list. It caught all five planted
 faults, passed 276 tests and took 29.7 minutes on 8 cores, about 30 % longer than the 22.9 minutes
 of the same netlists on commit 6ba0728, with the Python tests as much slower as the simulations
-(doc/benches.md). The commits after it change only documents.
+(doc/benches.md). The commits after it change only documents and the script that types out the
+table below, with its tests; the full run of 77ba2cc types out the same table (doc/benches.md).
 
 In the rows marked "extracted cell and column" every real cell of the macro and the write column
 are their Magic extractions (capacitance only), and the row decoder, column control and sense

@@ -45,6 +45,17 @@ terneg's spec group 1369 s, its faults 145 s, write_column's spec 120 s and the 
 part was 28 to 48 % slower than on 6ba0728, the Python tests as much as the simulations (74
 against 50 s), so the machine ran slower that hour; the table above keeps the times of 6ba0728.
 
+The run on commit 77ba2cc (same netlists and benches as 6ba0728; it changes documents and the
+script that types out the results table; 2026-12-25 from 21:11 UTC, fresh clone, empty HOME,
+nothing else of this project running) ended with rc 0 after 2039 s (34.0 minutes), over the
+30-minute aim: terneg's spec group 1553 s, its faults 173 s, write_column's spec 170 s and the
+tests 76 s. Its run folders add up to 201 minutes for terneg's rows (write_margin 71.7,
+weak_cell 37.3, function 29.8, model 14.1), 13.5 for write_column, 0.6 for the bitcell and 0.2
+for the array. terneg's total is 45 % above the 139 minutes of 6ba0728 for the same decks (20 to
+86 % bench by bench), and the tests took 52 % longer (76 against 50 s).
+scripts/datasheet_table.py typed out from that run the same results table as the README's and the
+datasheet's.
+
 A run of the same configurations on commit 1994195 (2026-12-25, from 05:38 UTC) took 1736 s
 (28.9 minutes) while `make assist-gain` ran beside it on two cores. It failed model_nbl_agreement_supply,
 which the row decoder's later sizes mend (design failures, "Row decoder cut with its load").
